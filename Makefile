@@ -1,0 +1,56 @@
+PYTHON ?= python3
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS := creinvn_2
+CELL ?= $(CELLS)
+
+# plans written directly, until crgen writes them
+PLAN_creinvn_2 := tests/cases/creinvn_2.plan.json
+
+TEMPLATE := template/sg13g2_row.json
+CONFIG := signoff/crimux.toml
+
+GDS := $(foreach cell,$(CELL),build/gds/$(cell).gds)
+LEF := $(foreach cell,$(CELL),build/lef/$(cell).lef)
+EXTRACTED := $(foreach cell,$(CELL),build/extracted/$(cell).spice)
+
+.PHONY: all gds lef extract views template unit signoff test clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: gds lef extract views
+
+gds: $(GDS)
+lef: $(LEF)
+extract: $(EXTRACTED)
+
+build/gds/%.gds: $$(PLAN_$$*) $(TEMPLATE) gen/draw_cell.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r gen/draw_cell.py -rd plan=$< -rd template=$(TEMPLATE) -rd out=$@
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(TEMPLATE) gen/write_lef.py
+	@mkdir -p $(@D)
+	$(PYTHON) gen/write_lef.py --gds $< --cdl cells/$*/$*.cdl --template $(TEMPLATE) -o $@
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	$(SIGNOFF) extract $(CONFIG) $*
+
+views: $(LEF)
+	@for cell in $(CELL); do cmp -s build/lef/$$cell.lef cells/$$cell/$$cell.lef || cp -v build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+
+template:
+	$(PYTHON) template/extract_template.py -o $(TEMPLATE)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: gds lef extract
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+# creinvn_2
+
+Tri-state inverter: Z = !A while TE_B is low, and Z floats while TE_B is high. The kit's
+counterpart is sg13g2_einvn_2.
+
+| pin | direction | function |
+|---|---|---|
+| A | input | data |
+| TE_B | input | enable, active low |
+| Z | output (three-state) | !A when TE_B = 0, high impedance when TE_B = 1 |
+| VDD, VSS | supply | rails |
+
+## Circuit
+
+An inverter (MN0, MP0) makes TE from TE_B. The output stack is a clocked inverter, with the data
+pair MN1 and MP2 next to Z and the enable pair MN2 (gate TE) and MP1 (gate TE_B) next to the
+rails. Every stack device has two fingers.
+
+| device | role | w (um) | fingers |
+|---|---|---|---|
+| MN0, MP0 | TE inverter | 0.60, 0.94 | 1 |
+| MN1, MP2 | data pair | 1.20, 1.88 | 2 |
+| MN2, MP1 | enable pair | 1.20, 1.88 | 2 |
+
+## Sizing
+
+The layout fixes the finger widths. The fingers of the enable pair are placed one on each side of
+the data pair, so Z is a single column in the middle and each stack node (n1, n2) is joined under
+the nMOS row or over the pMOS row on Metal1. Those two wires, kept 0.22 um from the rails (M1.e,
+because they run more than 1 um beside the 0.44 um rail), and the NWell spacing of the nMOS
+(NW.d) leave 0.60 um for an nMOS finger and 0.94 um for a pMOS finger. A narrower gap between the
+rows would leave no room for the Metal1 pins of A and TE_B on the 1.68 um track with the Via1
+enclosure that the router needs. The TE inverter uses the same finger widths so that it shares
+its rail contact column with the stack.
+
+The stack is therefore about 19 % narrower (nMOS) and 16 % narrower (pMOS) than the kit's
+sg13g2_einvn_2 (1.48 and 2.24 um), in 7 sites instead of 9.
+
+| figure | creinvn_2 | sg13g2_einvn_2 |
+|---|---|---|
+| area (um2) | 12.701 | 16.330 |
+| A to Z fall, tt (ps) | 53.0 | 46.8 |
+| A to Z rise, tt (ps) | 63.7 | 57.8 |
+| A to Z fall, ss (ps) | 79.4 | 68.6 |
+| A to Z rise, ss (ps) | 94.0 | 84.7 |
+
+The area is signoff's figure. The delays are from `make study-einvn` (benches/cmp_einvn_2.sp):
+both cells are extracted by `signoff extract`, enabled, loaded with 10 fF and driven by a 60 ps
+straight ramp, with the delay taken at 50 %. These are one bench's figures, before
+characterisation. The same bench, run for the kit's cell at the first point of the kit's own
+Liberty table (31 ps ramp, 5.56 fF), gave 38.7 ps rise and 30.8 ps fall against the table's 27.6
+and 24.1 ps, so the bench and the kit's Liberty differ by up to 40 % at that point. The comparison
+between the two cells in one bench is not affected, but the absolute values are not yet confirmed
+by a second method (a pending row).
+
+## Layout
+
+The plan is written directly in tests/cases/creinvn_2.plan.json until crgen draws the cell. It is
+7 sites wide (3.36 um). A and TE_B are Metal1 pins between the rows on the 1.68 um track, at
+x = 1.44 and 0.96 um. Z is the middle column, with the pin grid point x = 1.92 um on its pMOS part.
+TE reaches the two TE gates through a poly strap under the nMOS row, and TE_B reaches the pMOS
+enable gates through a strap over the pMOS row.

@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
@@ -45,10 +46,10 @@ template:
 	$(PYTHON) template/extract_template.py -o $(TEMPLATE)
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	@start=$$SECONDS; $(PYTHON) -m pytest -q tests; status=$$?; echo "stage unit: $$((SECONDS - start)) s"; exit $$status
 
 signoff: gds lef extract
-	$(SIGNOFF) run $(CONFIG)
+	@start=$$SECONDS; $(SIGNOFF) run $(CONFIG); status=$$?; echo "stage signoff: $$((SECONDS - start)) s"; exit $$status
 
 test: unit signoff
 

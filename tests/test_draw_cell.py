@@ -150,6 +150,19 @@ def test_drawer_writes_cell(tmp_path):
     assert labels == ["A", "TE_B", "VDD", "VSS", "Z"]
     assert top.child_cells() == 0
 
+    with open(PLAN) as handle:
+        plan = json.load(handle)
+    expected = db.Region()
+    for pin in plan["pins"]:
+        for rect in pin["rects"]:
+            expected.insert(db.Box(*rect))
+    expected.insert(db.Box(0, -220, 3360, 220))
+    expected.insert(db.Box(0, 3560, 3360, 4000))
+    pins = db.Region(top.shapes(layout.layer(8, 2)))
+    assert (pins ^ expected).is_empty()
+    assert db.Region(top.shapes(layout.layer(5, 2))).is_empty()
+    assert top.shapes(layout.layer(63, 0)).is_empty()
+
 
 def test_drawer_refuses_and_writes_nothing(plan, tmp_path):
     garbled = tmp_path / "garbled.json"

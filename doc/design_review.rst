@@ -1,0 +1,139 @@
+Design review
+=============
+
+Each finding against the crimux plan is listed with the case that fails, its severity, the fix
+and the test or run that covers it. DR rows come from the first design review of the plan, SR rows
+from the second review's cases, and F rows from work on the design. Where the part concerned is
+not built yet, the row names the step of the order of work that builds it and the pending row that
+holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The block's tri-state sum bus has several drivers, and Yosys's ``check -assert`` stops ORFS
+       synthesis, so no database is written.
+     - high
+     - The structural netlist enters ORFS through SYNTH_NETLIST_FILES, with tie cells
+       instantiated.
+     - Not built yet (step 5). Will be covered by the block flow in CI and signoff's routed check.
+       Pending: ``crimux:routed``, ``crimux-brief:block:csel8``.
+   * - DR-2
+     - Views written straight to their committed paths make signoff's rebuilt check compare a
+       file with itself, so a stale view passes.
+     - high
+     - Every view is built under build/; ``make views`` copies it to cells/CELL/, and
+       signoff/crimux.toml pairs the two under [[rebuilt]].
+     - signoff's rebuilt check in CI (creinvn_2.lef, passing since the run of 2026-12-22). The
+       Liberty and Verilog pairs come with step 4.
+   * - DR-3
+     - Characterisation left out of CI, and 100 minutes allowed on two cores.
+     - high
+     - Characterisation runs in CI, one ngspice run per arc, within a core-minute budget; stage
+       times are printed by .ci/run and kept in doc/ci.md from a run pinned to two cores.
+     - The timed CI run in doc/ci.md (stage times). Characterisation itself is not built yet
+       (step 4, pending ``crimux-brief:char:crchar``).
+   * - DR-4
+     - A lexicographic z3 objective over integer positions does not finish on cells of ten
+       columns, so crmux4_tg_1, crfa14_1 and crebufn_4 could never be built.
+     - high
+     - Only width and diffusion breaks are proven optimal, with successor Booleans, mirror
+       symmetry excluded and multi-finger devices placed as one unit; routing is best found within
+       its rlimit.
+     - Not built yet (step 2). Pending: ``crimux-brief:crgen:placement``,
+       ``crimux-brief:study:solver``.
+   * - DR-5
+     - Each planted fault rebuilt the whole library on one core, about 120 core-minutes each, and
+       the dropped diffusion-sharing fault was missing.
+     - high
+     - Each fault rebuilds only its cell and names it in fails; the diffusion-sharing fault is
+       caught by the plan check on a case in tests/cases/.
+     - Not built yet (steps 2 to 4). Pending: the ``crimux-brief:fault:*`` rows.
+   * - DR-6
+     - OpenROAD's resizer can swap one mux2 topology for another, or for a kit cell with the same
+       pins, so the per-topology comparison is wrong or a cell vanishes.
+     - high
+     - set_dont_touch on every cr instance in PRE_FLOORPLAN_TCL, and a test that compares the
+       routed cell list with the netlist.
+     - Not built yet (step 5). Pending: ``crimux-brief:block:csel8``.
+   * - DR-7
+     - The sensitivity estimate of sigma(tpd) used threshold shifts only, so a correct Monte
+       Carlo run fails the factor-of-1.5 comparison.
+     - medium
+     - One deterministic one-sigma run for each kit mismatch parameter (delvto, factuo, dw, dl) of
+       each device, added in quadrature.
+     - Not built yet (step 6). Pending: ``crimux-brief:study:mismatch``.
+   * - DR-8
+     - The platform's decap fill cells break M1.b after routing, so the routed check's DRC fails.
+     - high
+     - FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only.
+     - Not built yet (step 5). Pending: ``crimux:routed``.
+   * - DR-9
+     - Pins off the router's tracks: the technology LEF has Metal1 at 0.42 um in y and Metal2 at
+       0.48 um in x, while the platform's tracks are the other way round.
+     - medium
+     - The template takes the pin grid from the technology LEF (x on 0.48 um, y on 0.42 um, the
+       row nine tracks high), and the cells' pins cover grid points. MAKE_TRACKS comes with the
+       block.
+     - tests/test_template.py (pin grid and whole tracks per row). creinvn_2's A, TE_B and Z
+       labels sit on grid points (x = 1.44, 0.96, 1.92 um). MAKE_TRACKS: step 5.
+   * - DR-10
+     - The first step held about three issues of work.
+     - medium
+     - The order of work starts with the template and drawing backend on one cell drawn from a
+       written plan, then placement, then routing and the other central cells.
+     - The order of work: this step built the template, the drawing backend and creinvn_2 only.
+   * - DR-11
+     - CI's 25-sample mismatch rows could pass with mismatch silently off, because the zero-spread
+       and missing-parameter guards ran only in ``make mc``.
+     - medium
+     - The summariser runs in CI on the sign-off run's samples, with both guards.
+     - Not built yet (step 6). Pending: ``crimux-brief:study:mismatch``.
+   * - SR-1
+     - The unrestored carry chain of crfa14_1 (four transmission gates, and a fifth pass device in
+       the crmux2_pt_1 copy) is never checked for levels as a chain, so the block can pass every
+       check and still give a wrong or late carry at ss.
+     - high
+     - Simulate the extracted four-bit ripple with its tie cell and carry mux at tt and ss, for
+       every propagate length and both carry values, with the 10 % level check; add restoring
+       buffers where it fails.
+     - Not built yet (step 5). Pending: ``crimux-brief:block:carry_chain_levels``.
+   * - SR-2
+     - The select-path comparison sets output loads but no input drivers, which leaves the
+       driver's resistance and charge out of the pass mux's delay and energy, and can rank the
+       topologies wrongly.
+     - high
+     - benches/cmp_mux2.sp drives every data and select pin of every topology from the same kit
+       gate, measures delay from that gate's input and counts its supply energy.
+     - Not built yet. Pending: ``crimux-brief:study:select_path_drivers``.
+   * - SR-3
+     - A least-width placement that cannot be routed makes crgen exit with status 2, although a
+       wider placement within the area goal would route, and such a plan would also fail the
+       width-equals-CP-SAT check.
+     - medium
+     - When routing is unsat, exclude that placement and try the next, then the next width;
+       compare z3 with CP-SAT on the unrouted optimum and record the routed width apart, against
+       the area goal.
+     - Not built yet (step 3). Pending: ``crimux-brief:crgen:route_fallback``.
+   * - F-1
+     - The kit's nmos and pmos PCells draw Metal1.pin boxes on every diffusion stripe and a name
+       text on layer 63; left in a flattened cell they read as unlabelled pins.
+     - medium
+     - gen/draw_cell.py removes the PCells' Metal1.pin, GatPoly.pin and text shapes after
+       flattening and draws only the plan's pins.
+     - tests/test_draw_cell.py (the drawn cell's pin shapes are the plan's pins and rails only),
+       and signoff's lef check (5 pins on creinvn_2).
+   * - F-2
+     - benches/cmp_einvn_2.sp, run for the kit's sg13g2_einvn_2 at the first point of the kit's
+       Liberty table, gives delays up to 40 % above the table's, so its absolute figures are not
+       confirmed.
+     - low
+     - None yet; the comparison between the two cells in one bench stands, and crchar will give a
+       second measure.
+     - Pending: ``crimux-brief:study:einvn_bench_check``.

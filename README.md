@@ -1,0 +1,55 @@
+# crimux
+
+crimux is a library of row cells for IHP SG13G2 at 1.2 V: rival 2:1 multiplexer topologies,
+tri-state drivers and a 14-transistor full adder, for choosing the select stage of carry-select
+logic. The cells are drawn by the project's own generator from their CDL, fit the kit's CoreSite
+row (0.48 x 3.78 um) and abut the kit's sg13g2_stdcell cells.
+
+## Cells
+
+| cell | function | area (um2) | kit counterpart (um2) | state |
+|---|---|---|---|---|
+| creinvn_2 | Z = !A, high impedance when TE_B = 1 | 12.701 | sg13g2_einvn_2 (16.330) | drawn, DRC, LVS and logic clean |
+
+The area is signoff's figure from the run of 2026-12-22. Every other cell of the plan, and every
+view, study and fault still missing, is listed in signoff/pending.
+
+## Build and test
+
+    make            # every view of every built cell: GDS, LEF, extracted netlist; copies views
+    make test       # unit tests, then signoff run signoff/crimux.toml whole
+
+`make CELL=creinvn_2 gds` rebuilds one cell. `make views` copies the built LEF over the committed
+one in cells/CELL/, and signoff's rebuilt check compares the two on every run.
+`make study-einvn` runs creinvn_2 beside sg13g2_einvn_2 in benches/cmp_einvn_2.sp at tt and ss.
+`make template` rewrites template/sg13g2_row.json from the kit.
+
+## Tools
+
+The project needs, on PATH: KLayout with its Python module, Magic, Netgen, ngspice, GNU make,
+Python 3.11 with pytest (requirements.txt), the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk),
+and `signoff`.
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI
+prints. No release is made while that list has a row.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| template/ | the row template and its extractor (KLayout Python) |
+| gen/ | the drawing script and the LEF writer (KLayout Python) |
+| cells/CELL/ | CDL, committed LEF, Verilog model, notes |
+| benches/ | SPICE benches |
+| signoff/ | signoff configuration, locked limits, pending list |
+| tests/ | unit tests; cases/ holds inputs written here, fixtures/ files taken from elsewhere |
+| doc/ | plan and template formats, design review table, CI times |
+
+The plan format between the generator and the drawing script is in doc/plan_format.md, and the
+template format in doc/template_format.md.
+
+## Packages
+
+The plan names z3-solver and OR-Tools for the generator, which is not built yet. Neither is
+installed by this version.

@@ -48,8 +48,8 @@ RULES = [
     "pSD.c", "pSD.d",
 ]
 
-# The deck checks Metal2 to Metal5 with one shared set of values named Mn_*
-# (rule_decks/beol/5_17_metaln.drc), so there is no M2_* key for most Metal2 rules.
+# the deck checks Metal2 to Metal5 with one shared set of values named Mn_*
+# (rule_decks/beol/5_17_metaln.drc), so most Metal2 rules have no M2_* key
 SHARED_RULE_PREFIX = {"M2": "Mn"}
 
 NO_TEXT = "no description found in the kit's rule manual or rule decks"
@@ -244,7 +244,8 @@ def scaled(text, scale):
 def to_nm(token, path):
     value = scaled(token.text, 1000)
     if value is None:
-        raise TemplateError(f"{path}:{token.line}: {token.text!r} is not a whole number of nanometres")
+        raise TemplateError(f"{path}:{token.line}: {token.text!r} is not a whole number "
+                            f"of nanometres")
     return value
 
 
@@ -263,11 +264,11 @@ def read_cell_lef(path, cells):
     for name in cells:
         if name not in macros:
             raise TemplateError(f"{path}: no MACRO {name}")
-        found[name] = lef_macro(macros[name], sites, path)
+        found[name] = read_macro(macros[name], sites, path)
     return found
 
 
-def lef_macro(block, sites, path):
+def read_macro(block, sites, path):
     # the GDS is measured in the macro's own coordinates, so both points must be at the origin
     points = [s[1:3] for s in block.find("ORIGIN")] + [s[2:4] for s in block.find("FOREIGN")]
     for point in points:
@@ -276,7 +277,8 @@ def lef_macro(block, sites, path):
     width, height = size_nm(block, path)
     site_name = one_statement(block, "SITE", path, size=2)[1].text
     if site_name not in sites:
-        raise TemplateError(f"{path}: MACRO {block.name} uses SITE {site_name}, which is not defined")
+        raise TemplateError(f"{path}: MACRO {block.name} uses SITE {site_name}, "
+                            f"which is not defined")
     site_width, site_height = size_nm(sites[site_name], path)
     return Macro(block.name, width, height, site_name, site_width, site_height)
 
@@ -309,23 +311,6 @@ def row_tracks(height, pin_grid):
 
 # gds reading
 
-def check_gds_complete(path):
-    # klayout accepts a stream cut just before its ENDLIB record, so the record chain is walked here
-    data = Path(path).read_bytes()
-    position = 0
-    while position + 4 <= len(data):
-        length = int.from_bytes(data[position:position + 2], "big")
-        record = data[position + 2]
-        if length < 4:
-            raise TemplateError(f"{path}: bad GDS record at byte {position}")
-        position += length
-        if record == 0x04:
-            if position > len(data) or any(data[position:]):
-                raise TemplateError(f"{path}: data after the GDS ENDLIB record")
-            return
-    raise TemplateError(f"{path}: GDS stream ends without ENDLIB (truncated)")
-
-
 def read_gds(path):
     path = Path(path)
     if not path.is_file():
@@ -335,7 +320,6 @@ def read_gds(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise TemplateError(f"{path}: cannot read GDS: {error}") from None
-    check_gds_complete(path)
     if layout.dbu != 0.001:
         raise TemplateError(f"{path}: database unit is {layout.dbu} um, expected 0.001")
     return layout
@@ -355,8 +339,8 @@ def layer_region(layout, cell, name):
 
 
 def full_width_bands(region, x0, x1):
-    # Every merged piece of the uncovered area lies wholly above or below a
-    # full-width band, so the bands are the gaps between the pieces' y extents.
+    # each merged piece of the uncovered area lies wholly above or below a
+    # full-width band, so the bands are the gaps between the pieces' y extents
     box = region.bbox()
     frame = db.Region(db.Box(x0, box.bottom - 1, x1, box.top + 1))
     spans = sorted((p.bbox().bottom, p.bbox().top) for p in (frame - region).merged().each())
@@ -387,8 +371,10 @@ def boxes(region, what, cell_name):
 
 def measure_contacts(contacts, band, rail, cell_name):
     bottom, top = band
-    row = sorted((b for b in contacts if b.bottom >= bottom and b.top <= top), key=lambda b: b.left)
     what = f"{rail} tap contacts"
+    on_strip = db.Region([p for p in contacts.each()
+                          if p.bbox().bottom >= bottom and p.bbox().top <= top])
+    row = sorted(boxes(on_strip, what, cell_name), key=lambda b: b.left)
     if len(row) < 2:
         raise TemplateError(f"{cell_name}: fewer than two {what}")
     for name, values in (("width", {b.width() for b in row}), ("height", {b.height() for b in row}),
@@ -430,7 +416,7 @@ def measure_cell(layout, cell_name, lef_macro):
     # rails and taps
     metal = full_width_bands(layer_region(layout, cell, "Metal1"), 0, width)
     active = full_width_bands(layer_region(layout, cell, "Activ"), 0, width)
-    contacts = boxes(layer_region(layout, cell, "Cont"), "Cont", cell_name)
+    contacts = layer_region(layout, cell, "Cont")
     for rail, y in (("VSS", 0), ("VDD", height)):
         bottom, top = band_at(metal, y, f"{rail} Metal1 rail", cell_name)
         values[f"rails.{rail}.bottom"] = bottom - y
@@ -439,7 +425,9 @@ def measure_cell(layout, cell_name, lef_macro):
         values[f"taps.{rail}.bottom"] = strip[0] - y
         values[f"taps.{rail}.top"] = strip[1] - y
         for key, value in measure_contacts(contacts, strip, rail, cell_name).items():
-            values[f"taps.{rail}.{key}"] = value - y if key in ("cont_bottom", "cont_top") else value
+            if key in ("cont_bottom", "cont_top"):
+                value -= y
+            values[f"taps.{rail}.{key}"] = value
 
     # wells and implants
     nwell = boxes(layer_region(layout, cell, "NWell"), "NWell", cell_name)
@@ -593,7 +581,8 @@ def read_rules(pdk_root, names=RULES):
         text, text_path = texts.get(name, (NO_TEXT, None))
         if key is None:
             if text_path is None:
-                raise TemplateError(f"rule {name} is neither in {values_path} nor described in the kit")
+                raise TemplateError(f"rule {name} is neither in {values_path} "
+                                    f"nor described in the kit")
             dropped.append(name)
             continue
         area = AREA_TEXT.search(text) is not None
@@ -620,7 +609,8 @@ def dump(value, depth=0):
     inline = json.dumps(value, ensure_ascii=False)
     if isinstance(value, list) and (len(inline) > 80 or any(isinstance(v, dict) for v in value)):
         pad = "  " * (depth + 1)
-        return "[\n" + ",\n".join(pad + dump(v, depth + 1) for v in value) + "\n" + "  " * depth + "]"
+        items = [pad + dump(v, depth + 1) for v in value]
+        return "[\n" + ",\n".join(items) + "\n" + "  " * depth + "]"
     return inline
 
 

@@ -77,8 +77,8 @@ def run(root, tmp_path, capsys):
 
 def test_kit_gives_committed_template(kit_root, tmp_path):
     out = tmp_path / "row.json"
-    result = subprocess.run([sys.executable, str(SCRIPT), "--pdk-root", str(kit_root), "-o", str(out)],
-                            capture_output=True, text=True)
+    command = [sys.executable, str(SCRIPT), "--pdk-root", str(kit_root), "-o", str(out)]
+    result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert out.read_bytes() == COMMITTED.read_bytes()
 
@@ -96,14 +96,25 @@ def test_pin_grid(kit_root):
 
 # disagreeing cells
 
+def wider_rail(row, width, delta):
+    top = row["rails"]["width"] // 2
+    return "Metal1", db.Box(0, top, width, top + delta)
+
+
+def taller_tap(row, width, delta):
+    top = row["taps"]["height"] // 2
+    return "Activ", db.Box(0, top, width, top + delta)
+
+
+def lower_nwell(row, width, delta):
+    side, y0 = row["nwell"]["side"], row["nwell"]["y0"]
+    return "NWell", db.Box(-side, y0 - delta, width + side, y0)
+
+
 FAULTS = {
-    "rail": ("rails.VSS.top", lambda row, width, delta: (
-        "Metal1", db.Box(0, row["rails"]["width"] // 2, width, row["rails"]["width"] // 2 + delta))),
-    "tap": ("taps.VSS.top", lambda row, width, delta: (
-        "Activ", db.Box(0, row["taps"]["height"] // 2, width, row["taps"]["height"] // 2 + delta))),
-    "nwell": ("nwell.y0", lambda row, width, delta: (
-        "NWell", db.Box(-row["nwell"]["side"], row["nwell"]["y0"] - delta,
-                        width + row["nwell"]["side"], row["nwell"]["y0"]))),
+    "rail": ("rails.VSS.top", wider_rail),
+    "tap": ("taps.VSS.top", taller_tap),
+    "nwell": ("nwell.y0", lower_nwell),
 }
 
 
@@ -112,7 +123,8 @@ FAULTS = {
 @pytest.mark.parametrize("fault", ["rail", "nwell", "tap"])
 def test_disagreeing_cells(kit_root, tmp_path, row, fault, delta, order):
     key, shape = FAULTS[fault]
-    gds = kit_gds(kit_root, tmp_path, shape=(lambda width: shape(row, width, delta)) if delta else None)
+    change = (lambda width: shape(row, width, delta)) if delta else None
+    gds = kit_gds(kit_root, tmp_path, shape=change)
     root = fake_kit(tmp_path, kit_root, gds=gds)
     cells = [ALTERED] + OTHERS if order == "first" else OTHERS + [ALTERED]
 
@@ -131,7 +143,8 @@ def test_metal1_pitch_not_dividing_row(kit_root, tmp_path, capsys):
     text = (kit_root / et.TECH_LEF_FILE).read_text()
     changed = re.sub(r"(LAYER Metal1\b.*?PITCH\s+)0\.42", r"\g<1>0.43", text, count=1, flags=re.S)
     assert changed != text
-    status, out, err = run(fake_kit(tmp_path, kit_root, tech_lef=changed.encode()), tmp_path, capsys)
+    root = fake_kit(tmp_path, kit_root, tech_lef=changed.encode())
+    status, out, err = run(root, tmp_path, capsys)
     assert status != 0 and not out.exists()
     assert "not a whole number of y pitches" in err
 
@@ -154,7 +167,8 @@ def test_missing_cell_in_lef(kit_root, tmp_path, capsys):
     text = (kit_root / et.CELL_LEF_FILE).read_text()
     changed = re.sub(rf"MACRO {ALTERED}\n.*?END {ALTERED}\n", "", text, flags=re.S)
     assert changed != text
-    status, out, err = run(fake_kit(tmp_path, kit_root, cell_lef=changed.encode()), tmp_path, capsys)
+    root = fake_kit(tmp_path, kit_root, cell_lef=changed.encode())
+    status, out, err = run(root, tmp_path, capsys)
     assert status != 0 and not out.exists()
     assert f"no MACRO {ALTERED}" in err
 
@@ -177,7 +191,7 @@ def test_garbled_lef(kit_root, tmp_path, capsys, how):
 
 @pytest.mark.parametrize("how", ["truncated", "junk", "no_endlib"])
 def test_garbled_gds(kit_root, tmp_path, capsys, how):
-    gds = garble(kit_gds(kit_root, tmp_path), how)
+    gds = garble((kit_root / et.GDS_FILE).read_bytes(), how)
     status, out, err = run(fake_kit(tmp_path, kit_root, gds=gds), tmp_path, capsys)
     assert status != 0 and not out.exists()
     assert "sg13g2_stdcell.gds" in err

@@ -58,15 +58,7 @@ clean:
 
 # creinvn_2 beside the kit's sg13g2_einvn_2, both from signoff extract
 study-einvn: build/extracted/creinvn_2.spice build/extracted/sg13g2_einvn_2.spice
-	@for corner in tt ss; do \
-	  folder=build/study/einvn_$$corner; rm -rf $$folder; mkdir -p $$folder; \
-	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/; \
-	  if [ $$corner = ss ]; then edit='s/mos_tt/mos_ss/;s/^\.param vdd = 1\.2$$/.param vdd = 1.08/;s/^\.temp 25$$/.temp 125/'; else edit=''; fi; \
-	  sed -e "$$edit" benches/cmp_einvn_2.sp > $$folder/deck.sp; \
-	  (cd $$folder && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1) || { cat $$folder/run.log; exit 1; }; \
-	  ! grep -qi error $$folder/run.log || { cat $$folder/run.log; exit 1; }; \
-	  grep -E '^(cr|kit)_' $$folder/run.log | sort -u | awk -v corner=$$corner '{ printf "%s %-14s %6.1f ps\n", corner, $$1, $$3 * 1e12 }'; \
-	done
+	$(PYTHON) study/compare/einvn.py --deck benches/cmp_einvn_2.sp --out build/study
 
 build/extracted/sg13g2_%.spice:
 	$(SIGNOFF) extract $(CONFIG) sg13g2_$*

@@ -18,23 +18,34 @@ GDS := $(foreach cell,$(CELL),build/gds/$(cell).gds)
 LEF := $(foreach cell,$(CELL),build/lef/$(cell).lef)
 EXTRACTED := $(foreach cell,$(CELL),build/extracted/$(cell).spice)
 
-.PHONY: all gds lef extract views template unit signoff test clean study-einvn
+SETUP := build/setup.done
+
+.PHONY: all setup gds lef extract views template unit signoff test clean study-einvn
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds lef extract views
+all: setup gds lef extract views
+
+# the pinned packages go into the interpreter that runs the scripts and tests
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	$(PYTHON) -c "import klayout.db, pytest"
+	@touch $@
 
 gds: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
 
-build/gds/%.gds: $$(PLAN_$$*) $(TEMPLATE) gen/draw_cell.py
+build/gds/%.gds: $$(PLAN_$$*) $(TEMPLATE) gen/draw_cell.py | $(SETUP)
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -r gen/draw_cell.py -rd plan=$< -rd template=$(TEMPLATE) -rd out=$@
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(TEMPLATE) gen/write_lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.v $(TEMPLATE) gen/write_lef.py | $(SETUP)
 	@mkdir -p $(@D)
-	$(PYTHON) gen/write_lef.py --gds $< --cdl cells/$*/$*.cdl --template $(TEMPLATE) -o $@
+	$(PYTHON) gen/write_lef.py --gds $< --cdl cells/$*/$*.cdl --verilog cells/$*/$*.v --template $(TEMPLATE) -o $@
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	$(SIGNOFF) extract $(CONFIG) $*
@@ -45,13 +56,13 @@ views: $(LEF)
 template:
 	$(PYTHON) template/extract_template.py -o $(TEMPLATE)
 
-unit:
+unit: $(SETUP)
 	@start=$$SECONDS; $(PYTHON) -m pytest -q tests; status=$$?; echo "stage unit: $$((SECONDS - start)) s"; exit $$status
 
 signoff: gds lef extract
 	@start=$$SECONDS; $(SIGNOFF) run $(CONFIG); status=$$?; echo "stage signoff: $$((SECONDS - start)) s"; exit $$status
 
-test: unit signoff
+test: setup unit signoff
 
 clean:
 	rm -rf build

@@ -137,3 +137,29 @@ holds it open.
      - None yet; the comparison between the two cells in one bench stands, and crchar will give a
        second measure.
      - Pending: ``crimux-brief:study:einvn_bench_check``.
+   * - F-3
+     - In the POSIX locale of a bare container (no LANG, LC_ALL=C), ``make`` stops in
+       gen/draw_cell.py with a UnicodeDecodeError, because template/sg13g2_row.json carries a
+       micro sign in its rule texts and the file was opened in the locale's encoding.
+     - high
+     - Every text file that the scripts and tests read or write (JSON, CDL, Verilog, LEF, decks,
+       logs) is opened as UTF-8, and .ci/run runs with LC_ALL=C and no LANG.
+     - tests/test_locale.py draws creinvn_2 and writes its LEF under LC_ALL=C; it failed with
+       the UnicodeDecodeError before the fix. .ci/run itself runs under LC_ALL=C.
+   * - F-4
+     - On a fresh machine ``make test`` stops with "No module named pytest", because only .ci/run
+       installed requirements.txt.
+     - medium
+     - ``make`` and ``make test`` depend on ``make setup``, which installs the pinned packages into
+       the interpreter that runs the scripts and tests and checks that it imports klayout.db and
+       pytest; .ci/run calls that same target.
+     - .ci/run on a clean clone with an empty HOME, which installs only through ``make setup``.
+   * - F-5
+     - creinvn_2.lef gave Z as DIRECTION OUTPUT, so a router or timer would take a bus of such
+       drivers for a short between outputs.
+     - medium
+     - gen/write_lef.py reads the cell's Verilog model and writes OUTPUT TRISTATE for an output
+       driven by bufif0, bufif1, notif0, notif1 or an assignment of 'bz; the committed LEF was
+       rebuilt with ``make views``.
+     - tests/test_write_lef.py (each direction, comments ignored, and a missing, garbled or
+       mismatched model failing), and signoff's lef and rebuilt checks on creinvn_2.lef.

@@ -49,7 +49,7 @@ def check_rect(rect, where):
 
 def read_plan(path):
     try:
-        with open(path) as handle:
+        with open(path, encoding="utf-8") as handle:
             plan = json.load(handle)
     except OSError as error:
         raise PlanError(f"cannot read plan {path}: {error.strerror}")
@@ -125,7 +125,7 @@ def read_plan(path):
 
 def read_template(path):
     try:
-        with open(path) as handle:
+        with open(path, encoding="utf-8") as handle:
             template = json.load(handle)
         for key in ("layers", "site", "rails", "taps", "nwell", "psd", "boundary"):
             template[key]

@@ -13,6 +13,7 @@ ABSTRACT_LAYERS = ("Metal1", "Via1", "Metal2")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 RAIL_USES = {"VDD": "POWER", "VSS": "GROUND"}
 GDS_HEADER = b"\x00\x06\x00\x02"
+TRISTATE_GATES = ("bufif0", "bufif1", "notif0", "notif1")
 
 
 class AbstractError(Exception):
@@ -21,7 +22,7 @@ class AbstractError(Exception):
 
 def load_template(path):
     try:
-        with open(path) as f:
+        with open(path, encoding="utf-8") as f:
             template = json.load(f)
     except OSError as e:
         raise AbstractError(f"cannot read template {path}: {e.strerror}")
@@ -111,7 +112,7 @@ def cell_outline(layout, cell, template):
 
 def read_pininfo(path, cell_name):
     try:
-        with open(path) as f:
+        with open(path, encoding="utf-8") as f:
             text = f.read()
     except (OSError, UnicodeDecodeError) as e:
         raise AbstractError(f"cannot read CDL {path}: {getattr(e, 'strerror', None) or e}")
@@ -159,6 +160,42 @@ def read_pininfo(path, cell_name):
             f"CDL {path}: *.PININFO pins {' '.join(pins)} differ from the .SUBCKT {cell_name} ports {' '.join(ports)}"
         )
     return pins
+
+
+def read_tristate(path, cell_name, pininfo):
+    try:
+        with open(path, encoding="utf-8") as f:
+            text = f.read()
+    except (OSError, UnicodeDecodeError) as e:
+        raise AbstractError(f"cannot read Verilog {path}: {getattr(e, 'strerror', None) or e}")
+
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    match = re.search(rf"\bmodule\s+{re.escape(cell_name)}\b(.*?)\bendmodule\b", text, re.S)
+    if not match:
+        raise AbstractError(f"Verilog {path} has no module {cell_name} ... endmodule")
+    body = match.group(1)
+
+    outputs = set()
+    for declaration in re.findall(r"\boutput\b([^;]*);", body):
+        for item in declaration.split(","):
+            words = [word for word in item.split() if word not in ("wire", "reg", "tri")]
+            if len(words) != 1 or not re.fullmatch(r"[A-Za-z_]\w*", words[0]):
+                raise AbstractError(f"Verilog {path}: cannot read the output declaration '{item.strip()}' of {cell_name}")
+            outputs.add(words[0])
+    expected = {name for name, direction in pininfo.items() if direction == "OUTPUT"}
+    if outputs != expected:
+        raise AbstractError(
+            f"Verilog {path}: module {cell_name} outputs {' '.join(sorted(outputs)) or 'none'} "
+            f"differ from the CDL outputs {' '.join(sorted(expected)) or 'none'}")
+
+    # an output is three-state when a tri-state primitive or a 'bz assignment drives it
+    tristate = set()
+    for gate, target in re.findall(rf"\b({'|'.join(TRISTATE_GATES)})\b\s*(?:\w+\s*)?\(\s*(\w+)", body):
+        tristate.add(target)
+    for target, expression in re.findall(r"\bassign\s+(\w+)\s*=([^;]*);", body):
+        if re.search(r"'b[zZ]", expression):
+            tristate.add(target)
+    return tristate & outputs
 
 
 def find_pins(layout, cell, template, pininfo):
@@ -251,10 +288,12 @@ def geometry_lines(shapes, indent):
     return lines
 
 
-def build_abstract(gds_path, cdl_path, template):
+def build_abstract(gds_path, cdl_path, verilog_path, template):
     layout, cell = read_layout(gds_path)
     outline = cell_outline(layout, cell, template)
     pininfo = read_pininfo(cdl_path, cell.name)
+    for name in read_tristate(verilog_path, cell.name, pininfo):
+        pininfo[name] = "OUTPUT TRISTATE"
     pins, rest = find_pins(layout, cell, template, pininfo)
     rest["Via1"] = layer_region(layout, cell, template["layers"]["Via1"])
     site_name = template["site"][0]
@@ -375,22 +414,23 @@ def main(argv=None):
     parser.add_argument("--gds", required=True)
     parser.add_argument("--template", required=True)
     parser.add_argument("--cdl")
+    parser.add_argument("--verilog", help="the cell's Verilog model, which tells three-state outputs")
     parser.add_argument("-o", "--output")
     parser.add_argument("--check", metavar="LEF", help="only compare an existing LEF with the GDS metal")
     args = parser.parse_args(argv)
-    if args.check is None and (args.cdl is None or args.output is None):
-        parser.error("--cdl and -o are required unless --check is given")
+    if args.check is None and None in (args.cdl, args.verilog, args.output):
+        parser.error("--cdl, --verilog and -o are required unless --check is given")
 
     try:
         template = load_template(args.template)
         if args.check:
             try:
-                with open(args.check, encoding="ascii") as f:
+                with open(args.check, encoding="utf-8") as f:
                     text = f.read()
             except (OSError, UnicodeDecodeError) as e:
                 raise AbstractError(f"cannot read LEF {args.check}: {getattr(e, 'strerror', None) or e}")
         else:
-            text = build_abstract(args.gds, args.cdl, template)
+            text = build_abstract(args.gds, args.cdl, args.verilog, template)
             try:
                 text.encode("ascii")
             except UnicodeEncodeError:

@@ -14,13 +14,13 @@ TEMPLATE = os.path.join(ROOT, "template", "sg13g2_row.json")
 
 @pytest.fixture
 def plan():
-    with open(PLAN) as handle:
+    with open(PLAN, encoding="utf-8") as handle:
         return json.load(handle)
 
 
 def write(tmp_path, plan):
     path = tmp_path / "plan.json"
-    path.write_text(json.dumps(plan))
+    path.write_text(json.dumps(plan), encoding="utf-8")
     return str(path)
 
 
@@ -37,7 +37,7 @@ def test_missing_and_garbled_files(tmp_path):
     with pytest.raises(draw_cell.PlanError, match="cannot read"):
         draw_cell.read_plan(str(tmp_path / "absent.json"))
     garbled = tmp_path / "garbled.json"
-    garbled.write_text('{"format": "crimux-plan-1", "cell": ')
+    garbled.write_text('{"format": "crimux-plan-1", "cell": ', encoding="utf-8")
     with pytest.raises(draw_cell.PlanError, match="not JSON"):
         draw_cell.read_plan(str(garbled))
     rejects(tmp_path, [1, 2], "must be a JSON object")
@@ -132,7 +132,7 @@ def run_drawer(tmp_path, plan_path):
     environment["KLAYOUT_PATH"] = os.path.join(environment.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
     result = subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "gen", "draw_cell.py"),
                              "-rd", f"plan={plan_path}", "-rd", f"template={TEMPLATE}", "-rd", f"out={out}"],
-                            capture_output=True, text=True, env=environment)
+                            capture_output=True, encoding="utf-8", env=environment)
     return result, out
 
 
@@ -150,7 +150,7 @@ def test_drawer_writes_cell(tmp_path):
     assert labels == ["A", "TE_B", "VDD", "VSS", "Z"]
     assert top.child_cells() == 0
 
-    with open(PLAN) as handle:
+    with open(PLAN, encoding="utf-8") as handle:
         plan = json.load(handle)
     expected = db.Region()
     for pin in plan["pins"]:
@@ -166,7 +166,7 @@ def test_drawer_writes_cell(tmp_path):
 
 def test_drawer_refuses_and_writes_nothing(plan, tmp_path):
     garbled = tmp_path / "garbled.json"
-    garbled.write_text("{ devices")
+    garbled.write_text("{ devices", encoding="utf-8")
     result, out = run_drawer(tmp_path, str(garbled))
     assert result.returncode == 2 and "not JSON" in result.stderr
     assert not out.exists()

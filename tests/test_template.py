@@ -78,7 +78,7 @@ def run(root, tmp_path, capsys):
 def test_kit_gives_committed_template(kit_root, tmp_path):
     out = tmp_path / "row.json"
     command = [sys.executable, str(SCRIPT), "--pdk-root", str(kit_root), "-o", str(out)]
-    result = subprocess.run(command, capture_output=True, text=True)
+    result = subprocess.run(command, capture_output=True, encoding="utf-8")
     assert result.returncode == 0, result.stderr
     assert out.read_bytes() == COMMITTED.read_bytes()
 
@@ -140,7 +140,7 @@ def test_disagreeing_cells(kit_root, tmp_path, row, fault, delta, order):
 # bad inputs
 
 def test_metal1_pitch_not_dividing_row(kit_root, tmp_path, capsys):
-    text = (kit_root / et.TECH_LEF_FILE).read_text()
+    text = (kit_root / et.TECH_LEF_FILE).read_text(encoding="utf-8")
     changed = re.sub(r"(LAYER Metal1\b.*?PITCH\s+)0\.42", r"\g<1>0.43", text, count=1, flags=re.S)
     assert changed != text
     root = fake_kit(tmp_path, kit_root, tech_lef=changed.encode())
@@ -164,7 +164,7 @@ def test_missing_cell_in_gds(kit_root, tmp_path, capsys):
 
 
 def test_missing_cell_in_lef(kit_root, tmp_path, capsys):
-    text = (kit_root / et.CELL_LEF_FILE).read_text()
+    text = (kit_root / et.CELL_LEF_FILE).read_text(encoding="utf-8")
     changed = re.sub(rf"MACRO {ALTERED}\n.*?END {ALTERED}\n", "", text, flags=re.S)
     assert changed != text
     root = fake_kit(tmp_path, kit_root, cell_lef=changed.encode())

@@ -28,6 +28,14 @@ CDL = """.SUBCKT tcell A B Y VDD VSS
 .ENDS
 """
 
+VERILOG = """module tcell (A, B, Y);
+  input A, B;
+  output Y;
+
+  and (Y, A, B);
+endmodule
+"""
+
 METAL1 = [
     (0, -220, 960, 220), (200, 220, 360, 900),
     (0, 3560, 960, 4000),
@@ -112,7 +120,7 @@ END LIBRARY
 
 
 def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, encoding="utf-8")
 
 
 def draw(path, boundary=True, labels1=LABELS1, labels2=LABELS2):
@@ -154,7 +162,7 @@ def lef_geometry(text):
 
 
 def kit_macro(name):
-    text = (KIT / "lef" / "sg13g2_stdcell.lef").read_text()
+    text = (KIT / "lef" / "sg13g2_stdcell.lef").read_text(encoding="utf-8")
     match = re.search(rf"^MACRO {name}\n.*?^END {name}\n", text, re.M | re.S)
     assert match, f"no MACRO {name} in the kit LEF"
     return match.group(0)
@@ -163,7 +171,7 @@ def kit_macro(name):
 @pytest.fixture
 def template(tmp_path):
     path = tmp_path / "template.json"
-    path.write_text(json.dumps(TEMPLATE))
+    path.write_text(json.dumps(TEMPLATE), encoding="utf-8")
     return path
 
 
@@ -184,12 +192,12 @@ def kit_cell(kit_layout, tmp_path):
         gds = tmp_path / f"{name}.gds"
         layout.write(str(gds))
 
-        netlist = (KIT / "cdl" / "sg13g2_stdcell.cdl").read_text()
+        netlist = (KIT / "cdl" / "sg13g2_stdcell.cdl").read_text(encoding="utf-8")
         match = re.search(rf"^\.SUBCKT {name} .*?^\.ENDS.*?$", netlist, re.M | re.S | re.I)
         assert match, f"no .SUBCKT {name} in the kit CDL"
         cdl = tmp_path / f"{name}.cdl"
-        cdl.write_text(match.group(0) + "\n")
-        return gds, cdl
+        cdl.write_text(match.group(0) + "\n", encoding="utf-8")
+        return gds, cdl, KIT / "verilog" / "sg13g2_stdcell.v"
 
     return copy
 
@@ -197,15 +205,15 @@ def kit_cell(kit_layout, tmp_path):
 # kit cells
 @pytest.mark.parametrize("name", ["sg13g2_inv_1", "sg13g2_einvn_2"])
 def test_kit_cell_matches_kit_lef(name, kit_cell, template, tmp_path):
-    gds, cdl = kit_cell(name)
+    gds, cdl, verilog = kit_cell(name)
     out = tmp_path / f"{name}.lef"
-    result = run("--gds", gds, "--cdl", cdl, "--template", template, "-o", out)
+    result = run("--gds", gds, "--cdl", cdl, "--verilog", verilog, "--template", template, "-o", out)
     assert result.returncode == 0, result.stderr
 
-    size, pins, obstructions = lef_geometry(out.read_text())
+    size, pins, obstructions = lef_geometry(out.read_text(encoding="utf-8"))
     kit_size, kit_pins, _ = lef_geometry(kit_macro(name))
     assert size == kit_size
-    pininfo = re.search(r"^\*\.PININFO (.*)$", cdl.read_text(), re.M).group(1).split()
+    pininfo = re.search(r"^\*\.PININFO (.*)$", cdl.read_text(encoding="utf-8"), re.M).group(1).split()
     assert list(pins) == [token.split(":")[0] for token in pininfo]
     for pin, layers in kit_pins.items():
         assert set(pins[pin]) == set(layers), pin
@@ -222,35 +230,62 @@ def test_kit_cell_matches_kit_lef(name, kit_cell, template, tmp_path):
 
 
 def test_repeat_run_is_identical(kit_cell, template, tmp_path):
-    gds, cdl = kit_cell("sg13g2_einvn_2")
+    gds, cdl, verilog = kit_cell("sg13g2_einvn_2")
     first, second = tmp_path / "first.lef", tmp_path / "second.lef"
     for out in (first, second):
-        result = run("--gds", gds, "--cdl", cdl, "--template", template, "-o", out)
+        result = run("--gds", gds, "--cdl", cdl, "--verilog", verilog, "--template", template, "-o", out)
         assert result.returncode == 0, result.stderr
     assert first.read_bytes() == second.read_bytes()
 
 
 # drawn cell
-def test_drawn_cell_text(template, tmp_path):
+def write_cell(tmp_path, verilog=VERILOG):
     gds = draw(tmp_path / "tcell.gds")
     cdl = tmp_path / "tcell.cdl"
-    cdl.write_text(CDL)
+    cdl.write_text(CDL, encoding="utf-8")
+    model = tmp_path / "tcell.v"
+    model.write_text(verilog, encoding="utf-8")
+    return gds, cdl, model
+
+
+def test_drawn_cell_text(template, tmp_path):
+    gds, cdl, verilog = write_cell(tmp_path)
     out = tmp_path / "out" / "tcell.lef"
-    result = run("--gds", gds, "--cdl", cdl, "--template", template, "-o", out)
+    result = run("--gds", gds, "--cdl", cdl, "--verilog", verilog, "--template", template, "-o", out)
     assert result.returncode == 0, result.stderr
-    assert out.read_text() == EXPECTED
+    assert out.read_text(encoding="utf-8") == EXPECTED
     assert sorted(path.name for path in out.parent.iterdir()) == ["tcell.lef"]
+
+
+@pytest.mark.parametrize("function, direction", [
+    ("and (Y, A, B);", "OUTPUT"),
+    ("assign Y = A & B;", "OUTPUT"),
+    ("bufif0 (Y, A, B);", "OUTPUT TRISTATE"),
+    ("notif0 (Y, A, B);", "OUTPUT TRISTATE"),
+    ("bufif1 driver (Y, A, B);", "OUTPUT TRISTATE"),
+    ("assign Y = B ? 1'bz : A;", "OUTPUT TRISTATE"),
+    ("wire n;\n  bufif0 (n, A, B);\n  buf (Y, n);", "OUTPUT"),
+    ("and (Y, A, B); // bufif0 (Y, A, B);", "OUTPUT"),
+    ("/* notif0 (Y, A, B); */ and (Y, A, B);", "OUTPUT"),
+])
+def test_output_direction(function, direction, template, tmp_path):
+    gds, cdl, verilog = write_cell(tmp_path, VERILOG.replace("and (Y, A, B);", function))
+    out = tmp_path / "tcell.lef"
+    result = run("--gds", gds, "--cdl", cdl, "--verilog", verilog, "--template", template, "-o", out)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text(encoding="utf-8") == EXPECTED.replace(
+        "  PIN Y\n    DIRECTION OUTPUT ;", f"  PIN Y\n    DIRECTION {direction} ;")
 
 
 def test_check_finds_missing_rectangle(template, tmp_path):
     gds = draw(tmp_path / "tcell.gds")
     good = tmp_path / "good.lef"
-    good.write_text(EXPECTED)
+    good.write_text(EXPECTED, encoding="utf-8")
     result = run("--gds", gds, "--template", template, "--check", good)
     assert result.returncode == 0, result.stderr
 
     bad = tmp_path / "bad.lef"
-    bad.write_text(EXPECTED.replace("      RECT 0.12 2.15 0.38 2.45 ;\n", ""))
+    bad.write_text(EXPECTED.replace("      RECT 0.12 2.15 0.38 2.45 ;\n", ""), encoding="utf-8")
     result = run("--gds", gds, "--template", template, "--check", bad)
     assert result.returncode == 1
     assert "Metal1 not covered by the LEF: 0.12 2.15 0.38 2.45" in result.stderr
@@ -296,6 +331,30 @@ def no_prboundary(tmp_path):
     return draw(tmp_path / "tcell.gds", boundary=False), CDL
 
 
+def missing_verilog(tmp_path):
+    return draw(tmp_path / "tcell.gds"), CDL, None
+
+
+def garbled_verilog(tmp_path):
+    return draw(tmp_path / "tcell.gds"), CDL, "module tcell (A, B, Y);\n  output Y\n"
+
+
+def other_verilog_module(tmp_path):
+    return draw(tmp_path / "tcell.gds"), CDL, VERILOG.replace("module tcell", "module nokit_cell")
+
+
+def verilog_output_not_in_cdl(tmp_path):
+    return draw(tmp_path / "tcell.gds"), CDL, VERILOG.replace("output Y;", "output Y, Q;")
+
+
+def cdl_output_not_in_verilog(tmp_path):
+    return draw(tmp_path / "tcell.gds"), CDL, VERILOG.replace("output Y;", "input Y;")
+
+
+def unreadable_output_declaration(tmp_path):
+    return draw(tmp_path / "tcell.gds"), CDL, VERILOG.replace("output Y;", "output [1:0] Y;")
+
+
 @pytest.mark.parametrize("case, message", [
     (missing_gds, "cannot read GDS"),
     (garbled_gds, "cannot read GDS"),
@@ -306,14 +365,24 @@ def no_prboundary(tmp_path):
     (label_without_pininfo, "label C on 8/25 at (0.25, 2.3) has no entry"),
     (two_labels_one_polygon, "labels A and Y are on one Metal1 polygon"),
     (no_prboundary, "has no prBoundary"),
+    (missing_verilog, "cannot read Verilog"),
+    (garbled_verilog, "has no module tcell ... endmodule"),
+    (other_verilog_module, "has no module tcell ... endmodule"),
+    (verilog_output_not_in_cdl, "outputs Q Y differ from the CDL outputs Y"),
+    (cdl_output_not_in_verilog, "outputs none differ from the CDL outputs Y"),
+    (unreadable_output_declaration, "cannot read the output declaration '[1:0] Y'"),
 ])
 def test_failure_writes_nothing(case, message, template, tmp_path):
-    gds, netlist = case(tmp_path)
+    gds, netlist, *rest = case(tmp_path)
+    verilog_text = rest[0] if rest else VERILOG
     cdl = tmp_path / "tcell.cdl"
     if netlist is not None:
-        cdl.write_text(netlist)
+        cdl.write_text(netlist, encoding="utf-8")
+    verilog = tmp_path / "tcell.v"
+    if verilog_text is not None:
+        verilog.write_text(verilog_text, encoding="utf-8")
     out = tmp_path / "out" / "tcell.lef"
-    result = run("--gds", gds, "--cdl", cdl, "--template", template, "-o", out)
+    result = run("--gds", gds, "--cdl", cdl, "--verilog", verilog, "--template", template, "-o", out)
     assert result.returncode == 1
     assert message in result.stderr
     assert not out.parent.exists()

@@ -30,7 +30,7 @@ MACRO creinvn_2
     END
   END TE_B
   PIN Z
-    DIRECTION OUTPUT ;
+    DIRECTION OUTPUT TRISTATE ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;

@@ -43,18 +43,18 @@ def parse(log):
 
 
 def run(deck_path, corner, folder, pdk_root):
-    with open(deck_path) as handle:
+    with open(deck_path, encoding="utf-8") as handle:
         deck = handle.read()
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     shutil.copy(os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+    with open(os.path.join(folder, "deck.sp"), "w", encoding="utf-8") as handle:
         handle.write(corner_deck(deck, corner))
     environment = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+                            capture_output=True, encoding="utf-8", errors="replace")
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
+    with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as handle:
         handle.write(log)
     if result.returncode:
         raise StudyError(f"ngspice exited with {result.returncode}; see {folder}/run.log")

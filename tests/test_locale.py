@@ -1,0 +1,42 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PLAN = ROOT / "tests" / "cases" / "creinvn_2.plan.json"
+TEMPLATE = ROOT / "template" / "sg13g2_row.json"
+CELL = ROOT / "cells" / "creinvn_2"
+
+
+def bare_locale():
+    # the POSIX locale of a bare container: no LANG, no LC_*, no UTF-8 mode
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("LC_") and key not in ("LANG", "LANGUAGE", "PYTHONUTF8", "PYTHONIOENCODING")}
+    environment["LC_ALL"] = "C"
+    environment["PYTHONUTF8"] = "0"
+    environment["KLAYOUT_PATH"] = str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    return environment
+
+
+def test_template_carries_non_ascii_text():
+    assert any(byte > 127 for byte in TEMPLATE.read_bytes())
+
+
+def test_draw_and_lef_under_c_locale(tmp_path):
+    gds = tmp_path / "creinvn_2.gds"
+    lef = tmp_path / "creinvn_2.lef"
+    environment = bare_locale()
+
+    draw = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "gen" / "draw_cell.py"),
+                           "-rd", f"plan={PLAN}", "-rd", f"template={TEMPLATE}", "-rd", f"out={gds}"],
+                          capture_output=True, encoding="utf-8", errors="replace", env=environment)
+    assert draw.returncode == 0, draw.stderr
+    assert gds.exists()
+
+    write = subprocess.run([sys.executable, str(ROOT / "gen" / "write_lef.py"), "--gds", str(gds),
+                            "--cdl", str(CELL / "creinvn_2.cdl"), "--verilog", str(CELL / "creinvn_2.v"),
+                            "--template", str(TEMPLATE), "-o", str(lef)],
+                           capture_output=True, encoding="utf-8", errors="replace", env=environment)
+    assert write.returncode == 0, write.stderr
+    assert lef.read_bytes() == (CELL / "creinvn_2.lef").read_bytes()

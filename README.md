@@ -16,18 +16,25 @@ view, study and fault still missing, is listed in signoff/pending.
 
 ## Build and test
 
-    make            # every view of every built cell: GDS, LEF, extracted netlist; copies views
-    make test       # unit tests, then signoff run signoff/crimux.toml whole
+    make            # set-up, then every view of every built cell: GDS, LEF, extracted netlist; copies views
+    make test       # set-up, unit tests, then signoff run signoff/crimux.toml whole
+
+Both commands first run `make setup`, which installs the pinned packages of requirements.txt into
+the interpreter given by PYTHON (default python3, which must import klayout.db) and records that in
+build/setup.done. Nothing else needs to be installed by hand beyond the tools below.
 
 `make CELL=creinvn_2 gds` rebuilds one cell. `make views` copies the built LEF over the committed
 one in cells/CELL/, and signoff's rebuilt check compares the two on every run.
 `make study-einvn` runs creinvn_2 beside sg13g2_einvn_2 in benches/cmp_einvn_2.sp at tt and ss.
 `make template` rewrites template/sg13g2_row.json from the kit.
 
+Pin directions in the LEF come from the CDL's *.PININFO line, and an output that the cell's Verilog
+model drives through bufif0, bufif1, notif0, notif1 or a 'bz assignment is written OUTPUT TRISTATE.
+
 ## Tools
 
 The project needs, on PATH: KLayout with its Python module, Magic, Netgen, ngspice, GNU make,
-Python 3.11 with pytest (requirements.txt), the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk),
+Python 3.11 with the klayout module (pytest comes from requirements.txt), the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk),
 and `signoff`.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off.

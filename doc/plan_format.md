@@ -17,6 +17,7 @@ coordinates: x = 0 on the left edge of the outline and y = 0 on the centre of th
 | width | integer | outline width, a whole number of sites |
 | source | string | optional: the CDL the plan was made from |
 | notes | string | optional: free text |
+| placement | object | optional: the placement stage's record, below |
 | devices | list | PCell instances, below |
 | shapes | list | drawn rectangles, below |
 | pins | list | signal pins, below |
@@ -73,3 +74,58 @@ plan's shapes and pins, and the VDD and VSS pins and labels on the rails, merges
 and writes the flat cell. A plan that cannot be read, lacks a field, has an unknown key or PCell,
 or breaks one of the limits above stops the script with exit status 2 and a message naming the
 entry. No GDS is written then.
+
+## Placement
+
+crgen writes the plan of a cell in two stages. The placement stage fixes the devices and records
+how the optimum was found in a `placement` object. Until the routing stage fills in the wiring,
+`shapes` and `pins` are empty lists, `width` is the placement optimum, and `placement.routed_sites`
+is null. gen/draw_cell.py accepts the key and does not read it.
+
+| key | type | meaning |
+|---|---|---|
+| generator | string | "crgen" |
+| solver | string | "z3" and the library's version |
+| seed | integer | z3's random_seed |
+| rlimit | integer | the resource budget for the whole cell |
+| rlimit_used | integer | the resource units that the proofs took |
+| lower_bound_sites | integer | width of the densest row with no break |
+| sites | integer | the least width in sites, proved |
+| breaks | integer | the fewest diffusion breaks at that width, proved |
+| columns | integer | contact columns used by the widest row |
+| greedy_sites, greedy_breaks | integer | the netlist-order chain's width and breaks |
+| routed_sites | integer or null | the width after routing (step 3) |
+| rows | object | `nmos` and `pmos`, each a list of the row's devices from left to right |
+
+Each row entry is an object with `device` (the CDL name), `ng` (fingers after folding), `column`
+(the contact column of its left diffusion) and `stripes`, the nets of its ng + 1 diffusion
+stripes from left to right. A device's stripes alternate between its two source and drain nets.
+
+### Column model
+
+The kit's nmos and pmos PCells put a contact column on each diffusion stripe, 510 nm apart
+(Gat.a + 2 Cnt.f + Cnt.a), with the Activ 150 nm (Cnt.c + Cnt.a / 2) beyond the outer contact
+columns. Every stripe is contacted. Two neighbours in a row either share a stripe, which must
+carry one net, or are separated by a diffusion break. A break costs exactly one column, because
+the Activ space Act.b plus the two ends (2 Cnt.c + Cnt.a) is 510 nm as well. So a row is a chain
+of devices, device k + 1 starting at column c_k + ng_k when it shares with device k and at
+c_k + ng_k + 1 after a break, and the first device starts at column 0.
+
+With E the last column used in either row, the Activ of both rows fits in 510 (E + 1) nm, half an
+Act.b being left at each cell side for the neighbour, so the width is
+ceil(510 (E + 1) / 480) sites. Device origins are x = 105 + 510 c. nMOS devices sit with the top
+of their Activ at y = 1380 and pMOS devices with the bottom of theirs at y = 2060, which leaves
+one row of poly contacts between the rows (Cnt.e from each Activ).
+
+A device wider than its row takes more fingers (folding): nMOS fingers are at most 740 nm and
+pMOS fingers at most 1120 nm, the widest single fingers of sg13g2_mux2_1. ng is raised from the
+CDL's value to the least count whose finger is within the limit and on the 10 nm grid.
+
+The objective is lexicographic: the width in sites first, then the total number of breaks. The
+mirror image of a placement (every row reversed) is excluded by requiring, in the row with more
+devices (nMOS on a tie), that the first device's CDL index be lower than the last one's.
+
+The greedy baseline takes each row's devices in CDL order. The first starts with its source
+stripe. Each next device shares with the one before it when its source or its drain (tried in
+that order) is the net of the last stripe so far, and is otherwise placed after a break, starting
+with its source.

@@ -8,6 +8,13 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := creinvn_2
 CELL ?= $(CELLS)
 
+# cells that crgen places; drawing from crgen's plans comes with routing
+PLACED := creinvn_2 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1 crfa14_1
+PLACED_CASES := no_sharing
+RLIMIT := 200000000
+CPSAT_TIME := 20
+CRGEN := build/crgen/crgen
+
 # plans written directly, until crgen writes them
 PLAN_creinvn_2 := tests/cases/creinvn_2.plan.json
 
@@ -20,11 +27,11 @@ EXTRACTED := $(foreach cell,$(CELL),build/extracted/$(cell).spice)
 
 SETUP := build/setup.done
 
-.PHONY: all setup gds lef extract views template unit signoff test clean study-einvn
+.PHONY: all setup crgen plans check-plans solver-table truth gds lef extract views template unit signoff test clean study-einvn
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup gds lef extract views
+all: setup gds lef extract views plans
 
 # the pinned packages go into the interpreter that runs the scripts and tests
 setup: $(SETUP)
@@ -38,6 +45,49 @@ $(SETUP): requirements.txt
 gds: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
+
+# placer
+CRGEN_SOURCES := gen/CMakeLists.txt $(wildcard gen/src/*.cpp gen/src/*.hpp gen/tests/*.cpp gen/tests/*.cmake)
+
+crgen: $(CRGEN)
+
+# a cache copied from another checkout names that checkout's sources, so start afresh
+$(CRGEN): $(CRGEN_SOURCES) | $(SETUP)
+	@grep -qsF "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/gen" build/crgen/CMakeCache.txt || rm -rf build/crgen
+	cmake -S gen -B build/crgen -DZ3_ROOT="$$($(PYTHON) -c 'import os, z3; print(os.path.dirname(z3.__file__))')" >/dev/null
+	cmake --build build/crgen -j 2
+	@touch $@
+
+plans: $(foreach cell,$(PLACED),build/plan/$(cell).json) $(foreach case,$(PLACED_CASES),build/plan/cases/$(case).json)
+
+build/plan/%.json: cells/$$*/$$*.cdl $(TEMPLATE) $(CRGEN)
+	@mkdir -p $(@D)
+	$(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o $@ $<
+
+build/plan/cases/%.json: tests/cases/%.cdl $(TEMPLATE) $(CRGEN)
+	@mkdir -p $(@D)
+	$(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o $@ $<
+
+# every plan against its CDL and CP-SAT's proved optimum
+check-plans: plans
+	@status=0; \
+	for cell in $(PLACED); do \
+	  $(PYTHON) gen/plan_check.py --plan build/plan/$$cell.json --cdl cells/$$cell/$$cell.cdl --time $(CPSAT_TIME) || status=1; \
+	done; \
+	for case in $(PLACED_CASES); do \
+	  $(PYTHON) gen/plan_check.py --plan build/plan/cases/$$case.json --cdl tests/cases/$$case.cdl --time $(CPSAT_TIME) || status=1; \
+	done; \
+	exit $$status
+
+# pre-layout truth tables at tt and ss, every output within 10 % of its rail
+TRUTH_CELLS := crfa14_1 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1
+
+truth: | $(SETUP)
+	@status=0; for cell in $(TRUTH_CELLS); do $(PYTHON) study/adder/truth.py --cell $$cell --out build/truth || status=1; done; exit $$status
+
+# widths of z3, greedy, CP-SAT and the kit, for doc/solver.md
+solver-table: plans
+	$(PYTHON) study/solver/table.py --time $(CPSAT_TIME) $(PLACED)
 
 build/gds/%.gds: $$(PLAN_$$*) $(TEMPLATE) gen/draw_cell.py | $(SETUP)
 	@mkdir -p $(@D)
@@ -56,13 +106,16 @@ views: $(LEF)
 template:
 	$(PYTHON) template/extract_template.py -o $(TEMPLATE)
 
-unit: $(SETUP)
-	@start=$$SECONDS; $(PYTHON) -m pytest -q tests; status=$$?; echo "stage unit: $$((SECONDS - start)) s"; exit $$status
+unit: $(SETUP) $(CRGEN)
+	@start=$$SECONDS; status=0; \
+	(cd build/crgen && ctest --output-on-failure) || status=1; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	echo "stage unit: $$((SECONDS - start)) s"; exit $$status
 
-signoff: gds lef extract
+signoff: gds lef extract plans
 	@start=$$SECONDS; $(SIGNOFF) run $(CONFIG); status=$$?; echo "stage signoff: $$((SECONDS - start)) s"; exit $$status
 
-test: setup unit signoff
+test: setup unit check-plans truth signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,17 @@
+* crmux2_tg_1: Y = S ? D1 : D0
+
+.SUBCKT crmux2_tg_1 D0 D1 S Y VDD VSS
+*.PININFO D0:I D1:I S:I Y:O VDD:B VSS:B
+MN0 SB S VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MP0 SB S VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+MN1 D0B D0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP1 D0B D0 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN2 D1B D1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP2 D1B D1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN3 YB SB D0B VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP3 YB S D0B VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN4 YB S D1B VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP4 YB SB D1B VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN5 Y YB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP5 Y YB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,79 @@
+#include "geometry.hpp"
+#include "netlist.hpp"
+#include "placer.hpp"
+#include "plan.hpp"
+
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <z3++.h>
+
+namespace {
+
+const char* usage = "usage: crgen --template JSON [--rlimit N] [--seed N] [--source PATH] -o PLAN CDL\n";
+
+long number(const std::string& option, const char* text) {
+    char* end = nullptr;
+    long value = std::strtol(text, &end, 10);
+    if (!*text || *end || value <= 0) throw crgen::InputError(option, std::string("not a positive whole number: ") + text);
+    return value;
+}
+
+}
+
+int main(int argc, char** argv) {
+    std::string template_path, output, cdl, source;
+    long rlimit = 200000000;
+    long seed = 1;
+    try {
+        for (int i = 1; i < argc; ++i) {
+            std::string word = argv[i];
+            auto value = [&]() -> const char* {
+                if (i + 1 >= argc) throw crgen::InputError(word, "needs a value");
+                return argv[++i];
+            };
+            if (word == "--template") template_path = value();
+            else if (word == "-o") output = value();
+            else if (word == "--rlimit") rlimit = number(word, value());
+            else if (word == "--seed") seed = number(word, value());
+            else if (word == "--source") source = value();
+            else if (!word.empty() && word[0] == '-') throw crgen::InputError(word, "unknown option");
+            else if (cdl.empty()) cdl = word;
+            else throw crgen::InputError(word, "one CDL only");
+        }
+        if (template_path.empty() || output.empty() || cdl.empty()) {
+            std::cerr << usage;
+            return 2;
+        }
+        if (source.empty()) source = cdl;
+
+        auto geometry = crgen::read_geometry(template_path);
+        auto netlist = crgen::read_cdl(cdl);
+        crgen::fold(netlist);
+        auto solve = crgen::place(netlist, geometry, rlimit, unsigned(seed));
+        auto text = crgen::plan_json(netlist, geometry, solve, source);
+
+        std::string partial = output + ".part";
+        {
+            std::ofstream file(partial, std::ios::binary);
+            file << text;
+            if (!file) throw crgen::InputError(output, "cannot write the plan");
+        }
+        if (std::rename(partial.c_str(), output.c_str()) != 0) {
+            std::remove(partial.c_str());
+            throw crgen::InputError(output, "cannot write the plan");
+        }
+        std::cout << netlist.cell << ": " << solve.best.sites << " sites, " << solve.best.breaks << " breaks (greedy "
+                  << solve.greedy.sites << " sites, " << solve.greedy.breaks << " breaks), rlimit used " << solve.rlimit_used
+                  << " of " << solve.rlimit << "\n";
+    } catch (const crgen::InputError& error) {
+        std::cerr << "crgen: " << error.what() << "\n";
+        return 2;
+    } catch (const z3::exception& error) {
+        std::cerr << "crgen: z3: " << error.msg() << "\n";
+        return 2;
+    }
+    return 0;
+}

@@ -1,0 +1,40 @@
+#pragma once
+
+#include "geometry.hpp"
+#include "netlist.hpp"
+
+#include <string>
+#include <vector>
+
+namespace crgen {
+
+struct Slot {
+    int device = 0;  // index into Netlist::devices
+    int column = 0;
+    bool drain_first = false;
+};
+
+struct Placement {
+    std::vector<Slot> rows[2];  // nmos, pmos; left to right
+    int columns = 0;
+    int sites = 0;
+    int breaks = 0;
+};
+
+struct Solve {
+    Placement best;
+    Placement greedy;
+    int lower_bound_sites = 0;
+    long rlimit = 0;
+    long rlimit_used = 0;
+    unsigned seed = 0;
+    std::string solver;
+};
+
+std::vector<std::string> stripes(const Device& device, bool drain_first);
+void measure(const Netlist& netlist, const Geometry& geometry, Placement& placement);
+Placement greedy(const Netlist& netlist, const Geometry& geometry);
+int lower_bound_columns(const Netlist& netlist);
+Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed);
+
+}

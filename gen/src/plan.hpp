@@ -1,0 +1,13 @@
+#pragma once
+
+#include "geometry.hpp"
+#include "netlist.hpp"
+#include "placer.hpp"
+
+#include <string>
+
+namespace crgen {
+
+std::string plan_json(const Netlist& netlist, const Geometry& geometry, const Solve& solve, const std::string& source);
+
+}

@@ -1,0 +1,4 @@
+.SUBCKT cdl_fraction_nm A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.6005u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=0.94u l=0.13u
+.ENDS

@@ -1,0 +1,4 @@
+* a .SUBCKT with nothing in it
+
+.SUBCKT cdl_no_devices
+.ENDS

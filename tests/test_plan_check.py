@@ -1,0 +1,320 @@
+import copy
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import plan_check
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "gen" / "plan_check.py"
+
+
+def load(name):
+    with open(CASES / name, encoding="utf-8") as f:
+        return json.load(f)
+
+
+def check(capsys, tmp_path, plan, cdl="nand2.cdl"):
+    path = tmp_path / "plan.json"
+    with open(path, "w", encoding="utf-8") as f:
+        json.dump(plan, f)
+    code = plan_check.main(["--plan", str(path), "--cdl", str(CASES / cdl)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def entry(plan, row, device):
+    return next(e for e in plan["placement"]["rows"][row] if e["device"] == device)
+
+
+def device(plan, name):
+    return next(d for d in plan["devices"] if d["name"] == name)
+
+
+# edits that break one rule each
+
+def shared_two_nets(plan):
+    entry(plan, "nmos", "MN1")["stripes"] = ["VSS", "n1"]
+
+
+def overlap(plan):
+    entry(plan, "nmos", "MN1")["column"] = 0
+    device(plan, "MN1")["x"] = 105
+
+
+def gap_of_two(plan):
+    entry(plan, "nmos", "MN1")["column"] = 3
+    device(plan, "MN1")["x"] = 105 + 3 * 510
+
+
+def wrong_breaks(plan):
+    plan["placement"]["breaks"] = 1
+
+
+def wrong_sites(plan):
+    plan["placement"]["sites"] = 5
+    plan["width"] = 5 * 480
+
+
+def wrong_columns(plan):
+    plan["placement"]["columns"] = 4
+
+
+def width_not_sites(plan):
+    plan["width"] = 2000
+
+
+def routed_below_sites(plan):
+    plan["placement"]["routed_sites"] = 3
+    plan["width"] = 3 * 480
+
+
+def routed_width_wrong(plan):
+    plan["placement"]["routed_sites"] = 5
+
+
+def device_missing(plan):
+    plan["placement"]["rows"]["nmos"].pop()
+    plan["devices"] = [d for d in plan["devices"] if d["name"] != "MN1"]
+
+
+def device_twice(plan):
+    plan["placement"]["rows"]["pmos"].append({"device": "MP1", "ng": 1, "column": 2, "stripes": ["VDD", "Y"]})
+
+
+def device_listed_twice(plan):
+    plan["devices"].append(copy.deepcopy(device(plan, "MP1")))
+
+
+def wrong_row(plan):
+    rows = plan["placement"]["rows"]
+    rows["nmos"][1], rows["pmos"][1] = rows["pmos"][1], rows["nmos"][1]
+
+
+def wrong_ng(plan):
+    entry(plan, "nmos", "MN0")["ng"] = 2
+    entry(plan, "nmos", "MN0")["stripes"] = ["Y", "n1", "Y"]
+
+
+def wrong_device_ng(plan):
+    device(plan, "MP0")["ng"] = 2
+
+
+def stripes_not_alternating(plan):
+    entry(plan, "pmos", "MP1")["stripes"] = ["Y", "Y"]
+
+
+def first_not_at_zero(plan):
+    for e in plan["placement"]["rows"]["pmos"]:
+        e["column"] += 1
+        device(plan, e["device"])["x"] += 510
+
+
+def wrong_x(plan):
+    device(plan, "MN1")["x"] = 600
+
+
+def wrong_y(plan):
+    device(plan, "MN0")["y"] = 780
+
+
+def wrong_w(plan):
+    device(plan, "MN0")["w"] = 740
+    device(plan, "MN0")["y"] = 640
+
+
+def wrong_pcell(plan):
+    device(plan, "MP0")["pcell"] = "nmos"
+
+
+def split_into_parts(plan):
+    device(plan, "MP0")["part"] = "a"
+
+
+def unknown_device(plan):
+    plan["devices"].append({"name": "MX9", "pcell": "nmos", "model": "sg13_lv_nmos", "w": 640, "l": 130, "ng": 1, "x": 105, "y": 740})
+
+
+def greedy_sites_wrong(plan):
+    plan["placement"]["greedy_sites"] = 4
+
+
+def greedy_breaks_wrong(plan):
+    plan["placement"]["greedy_breaks"] = 0
+
+
+def lower_bound_wrong(plan):
+    plan["placement"]["lower_bound_sites"] = 3
+
+
+def wrong_cell(plan):
+    plan["cell"] = "nand3"
+
+
+@pytest.mark.parametrize("edit, words", [
+    (shared_two_nets, "MN0 and MN1 in row nmos share a diffusion between n1 and VSS"),
+    (overlap, "MN1 at column 0 overlaps MN0, which ends at column 1"),
+    (gap_of_two, "MN1 at column 3 leaves a gap of 2 columns after MN0"),
+    (wrong_breaks, "placement.breaks is 1, the rows have 0"),
+    (wrong_sites, "placement.sites is 5, the rows need 4"),
+    (wrong_columns, "placement.columns is 4, the rows use 3"),
+    (width_not_sites, "width is 2000, placement.sites 4 before routing gives 1920"),
+    (routed_below_sites, "placement.routed_sites 3 is below placement.sites 4"),
+    (routed_width_wrong, "width is 1920, placement.routed_sites 5 gives 2400"),
+    (device_missing, "MN1 is not placed in the rows"),
+    (device_missing, "MN1 is missing from devices"),
+    (device_twice, "MP1 is placed twice in the rows"),
+    (device_listed_twice, "MP1 is listed twice in devices"),
+    (wrong_row, "MN1 is a nmos device placed in row pmos"),
+    (wrong_ng, "MN0 has ng 2 in row nmos, the folded CDL device has ng 1"),
+    (wrong_device_ng, "MP0 has ng 2 in devices, the folded CDL device has 1"),
+    (stripes_not_alternating, "do not alternate between its drain Y and source VDD"),
+    (first_not_at_zero, "MP0 is first in row pmos at column 1, not at column 0"),
+    (wrong_x, "MN1 has x 600 in devices, column 1 puts it at 615"),
+    (wrong_y, "MN0 has y 780 in devices, a nmos device of that finger sits at 740"),
+    (wrong_w, "MN0 has w 740 in devices, the folded CDL device has 640"),
+    (wrong_pcell, "MP0 has pcell nmos in devices, a pmos device needs pmos"),
+    (split_into_parts, "MP0 is split into parts"),
+    (unknown_device, "devices lists MX9, which is not a device of the CDL"),
+    (greedy_sites_wrong, "greedy_sites and greedy_breaks are 4 and 1, the greedy baseline gives 5 and 1"),
+    (greedy_breaks_wrong, "greedy_sites and greedy_breaks are 5 and 0, the greedy baseline gives 5 and 1"),
+    (lower_bound_wrong, "placement.lower_bound_sites is 3, the densest row gives 4"),
+    (wrong_cell, "cell is nand3, the CDL holds nand2"),
+])
+def test_broken_rule(capsys, tmp_path, edit, words):
+    plan = load("nand2.plan.json")
+    edit(plan)
+    code, out, err = check(capsys, tmp_path, plan)
+    assert code == 1, err
+    assert words in out
+    assert "ok" not in out.splitlines()[-1]
+
+
+def test_correct_plans_pass(capsys):
+    for name in ("nand2", "no_sharing"):
+        code = plan_check.main(["--plan", str(CASES / f"{name}.plan.json"), "--cdl", str(CASES / f"{name}.cdl")])
+        out = capsys.readouterr().out
+        assert code == 0, out
+        assert out.startswith(f"plan check {name}: ok (sites ")
+
+
+def test_command_line():
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "--plan", str(CASES / "nand2.plan.json"), "--cdl", str(CASES / "nand2.cdl")],
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.startswith("plan check nand2: ok (sites 4, breaks 0, CP-SAT 4/0 in ")
+    assert result.stdout.rstrip().endswith(" s deterministic)")
+
+
+def test_routed_plan_passes(capsys, tmp_path):
+    plan = load("nand2.plan.json")
+    plan["placement"]["routed_sites"] = 5
+    plan["width"] = 5 * 480
+    code, out, err = check(capsys, tmp_path, plan)
+    assert code == 0, out
+
+
+def test_dropped_sharing_constraint(capsys, tmp_path):
+    # the plan a placer without the one-net rule writes for no_sharing: both
+    # pairs abut, 4 sites and no break, where the legal optimum is 5 sites and 2 breaks
+    plan = load("no_sharing.plan.json")
+    for row in plan["placement"]["rows"].values():
+        row[1]["column"] = 1
+    for name in ("MN1", "MP1"):
+        device(plan, name)["x"] = 615
+    plan["placement"].update(sites=4, breaks=0, columns=3)
+    plan["width"] = 4 * 480
+    code, out, err = check(capsys, tmp_path, plan, cdl="no_sharing.cdl")
+    assert code == 1
+    assert "MN0 and MN1 in row nmos share a diffusion between Y and N" in out
+    assert "MP0 and MP1 in row pmos share a diffusion between Y and P" in out
+    assert "placement.sites and breaks are 4 and 0, CP-SAT proves 5 and 2" in out
+
+
+def test_legal_but_not_optimal(capsys, tmp_path):
+    # the greedy chain of nand2: MN0 n1|Y, a break, MN1 VSS|n1, so 5 sites and 1 break
+    plan = load("nand2.plan.json")
+    rows = plan["placement"]["rows"]
+    rows["nmos"][0]["stripes"] = ["n1", "Y"]
+    rows["nmos"][1].update(column=2, stripes=["VSS", "n1"])
+    device(plan, "MN1")["x"] = 105 + 2 * 510
+    plan["placement"].update(sites=5, breaks=1, columns=4)
+    plan["width"] = 5 * 480
+    code, out, err = check(capsys, tmp_path, plan)
+    assert code == 1
+    assert out.splitlines() == [
+        "plan check nand2: placement.sites and breaks are 5 and 1, CP-SAT proves 4 and 0",
+        "plan check nand2: 1 problem",
+    ]
+
+
+def test_sites_above_greedy(capsys, tmp_path):
+    plan = load("nand2.plan.json")
+    plan["placement"]["greedy_sites"] = 3
+    code, out, err = check(capsys, tmp_path, plan)
+    assert code == 1
+    assert "placement.sites 4 is larger than placement.greedy_sites 3" in out
+
+
+def test_solver_failure_fails_the_check(capsys):
+    code = plan_check.main([
+        "--plan", str(CASES / "nand2.plan.json"), "--cdl", str(CASES / "nand2.cdl"), "--time", "1e-7",
+    ])
+    out = capsys.readouterr().out
+    assert code == 1
+    assert "CP-SAT did not prove the least width" in out
+
+
+# unreadable inputs
+
+def test_missing_plan(capsys, tmp_path):
+    code = plan_check.main(["--plan", str(tmp_path / "absent.json"), "--cdl", str(CASES / "nand2.cdl")])
+    err = capsys.readouterr().err
+    assert code == 2
+    assert "cannot read plan" in err and "absent.json" in err
+
+
+def test_garbled_plan(capsys, tmp_path):
+    path = tmp_path / "plan.json"
+    path.write_text('{"format": "crimux-plan-1", "cell": "nand2",', encoding="utf-8")
+    code = plan_check.main(["--plan", str(path), "--cdl", str(CASES / "nand2.cdl")])
+    err = capsys.readouterr().err
+    assert code == 2
+    assert "is not valid JSON" in err
+
+
+def test_plan_lacks_placement(capsys, tmp_path):
+    plan = load("nand2.plan.json")
+    del plan["placement"]
+    code, out, err = check(capsys, tmp_path, plan)
+    assert code == 2
+    assert "lacks placement" in err
+
+
+def test_row_entry_lacks_stripes(capsys, tmp_path):
+    plan = load("nand2.plan.json")
+    del entry(plan, "pmos", "MP1")["stripes"]
+    code, out, err = check(capsys, tmp_path, plan)
+    assert code == 2
+    assert "placement.rows.pmos[1] lacks stripes" in err
+
+
+def test_field_of_wrong_type(capsys, tmp_path):
+    plan = load("nand2.plan.json")
+    entry(plan, "nmos", "MN1")["column"] = "1"
+    code, out, err = check(capsys, tmp_path, plan)
+    assert code == 2
+    assert "placement.rows.nmos[1].column is not an integer" in err
+
+
+def test_missing_cdl(capsys, tmp_path):
+    code = plan_check.main(["--plan", str(CASES / "nand2.plan.json"), "--cdl", str(tmp_path / "absent.cdl")])
+    err = capsys.readouterr().err
+    assert code == 2
+    assert "cannot read CDL" in err

@@ -10,9 +10,14 @@ row (0.48 x 3.78 um) and abut the kit's sg13g2_stdcell cells.
 | cell | function | area (um2) | kit counterpart (um2) | state |
 |---|---|---|---|---|
 | creinvn_2 | Z = !A, high impedance when TE_B = 1 | 12.701 | sg13g2_einvn_2 (16.330) | drawn, DRC, LVS and logic clean |
+| crmux2_cmos_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement |
+| crmux2_tg_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement |
+| crmux2_pt_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement |
+| crfa14_1 | SUM = A ^ B ^ CIN, COUT = A.B + CIN.(A ^ B) | | 2 x sg13g2_xor2_1 + sg13g2_mux2_1 (47.174) | schematic and placement |
 
-The area is signoff's figure from the run of 2026-12-22. Every other cell of the plan, and every
-view, study and fault still missing, is listed in signoff/pending.
+The area is signoff's figure from the run of 2026-12-22. A cell with a schematic and a placement
+has its CDL and sizes in cells/CELL/ and a plan placed by crgen, but no wiring or layout yet.
+Every missing cell, view, study and fault is listed in signoff/pending.
 
 ## Build and test
 
@@ -23,6 +28,9 @@ Both commands first run `make setup`, which installs the pinned packages of requ
 the interpreter given by PYTHON (default python3, which must import klayout.db) and records that in
 build/setup.done. Nothing else needs to be installed by hand beyond the tools below.
 
+`make plans` builds crgen and places every cell with a schematic into build/plan/CELL.json, and
+`make check-plans` checks each plan against its CDL and against OR-Tools CP-SAT's proved optimum
+(gen/plan_check.py, gen/crosscheck.py). `make solver-table` prints the widths of doc/solver.md.
 `make CELL=creinvn_2 gds` rebuilds one cell. `make views` copies the built LEF over the committed
 one in cells/CELL/, and signoff's rebuilt check compares the two on every run.
 `make study-einvn` runs creinvn_2 beside sg13g2_einvn_2 in benches/cmp_einvn_2.sp at tt and ss.
@@ -34,8 +42,10 @@ model drives through bufif0, bufif1, notif0, notif1 or a 'bz assignment is writt
 ## Tools
 
 The project needs, on PATH: KLayout with its Python module, Magic, Netgen, ngspice, GNU make,
-Python 3.11 with the klayout module (pytest comes from requirements.txt), the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk),
-and `signoff`.
+g++ with C++17, CMake 3.16 or later, the Boost headers, Python 3.11 with the klayout module
+(pytest, z3-solver and ortools come from requirements.txt), the IHP SG13G2 kit under $PDK_ROOT
+(default /opt/pdk), and `signoff`. .ci/run installs make, g++, cmake and the Boost headers from
+Debian when they are missing.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI
@@ -46,17 +56,19 @@ prints. No release is made while that list has a row.
 | folder | contents |
 |---|---|
 | template/ | the row template and its extractor (KLayout Python) |
-| gen/ | the drawing script and the LEF writer (KLayout Python) |
+| gen/ | crgen, the placer (C++17 with z3, CMake, its ctest units in gen/tests), the CP-SAT cross-check and plan check, the drawing script and the LEF writer |
 | cells/CELL/ | CDL, committed LEF, Verilog model, notes |
 | benches/ | SPICE benches |
+| study/ | study scripts: the einvn comparison, the adder's truth table, the solver table |
 | signoff/ | signoff configuration, locked limits, pending list |
 | tests/ | unit tests; cases/ holds inputs written here, fixtures/ files taken from elsewhere |
-| doc/ | plan and template formats, design review table, CI times |
+| doc/ | plan and template formats, solver study, design review table, CI times |
 
 The plan format between the generator and the drawing script is in doc/plan_format.md, and the
 template format in doc/template_format.md.
 
 ## Packages
 
-The plan names z3-solver and OR-Tools for the generator, which is not built yet. Neither is
-installed by this version.
+requirements.txt pins z3-solver 5.4.0.0, whose wheel also carries the z3 C++ headers and libz3
+that crgen is built against, and ortools 9.15.6755 for the CP-SAT cross-check. Both are served
+under the names that the plan gives.

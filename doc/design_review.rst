@@ -46,15 +46,19 @@ holds it open.
      - Only width and diffusion breaks are proven optimal, with successor Booleans, mirror
        symmetry excluded and multi-finger devices placed as one unit; routing is best found within
        its rlimit.
-     - Not built yet (step 2). Pending: ``crimux-brief:crgen:placement``,
-       ``crimux-brief:study:solver``.
+     - crgen's ctest units (a budget one unit short of the proof fails, never a wider plan) and
+       ``make check-plans`` in CI. doc/solver.md records each cell's rlimit; crfa14_1, the largest
+       so far, used 88,344,554 of 200,000,000 units in about 17 s.
    * - DR-5
      - Each planted fault rebuilt the whole library on one core, about 120 core-minutes each, and
        the dropped diffusion-sharing fault was missing.
      - high
      - Each fault rebuilds only its cell and names it in fails; the diffusion-sharing fault is
        caught by the plan check on a case in tests/cases/.
-     - Not built yet (steps 2 to 4). Pending: the ``crimux-brief:fault:*`` rows.
+     - shared_diffusion_dropped is a [[fault]] whose build rebuilds crgen only and whose command is
+       ``make check-plans``; tests/cases/no_sharing.cdl places one site narrower without the
+       constraint. The other faults are not built yet (steps 3 and 4, the
+       ``crimux-brief:fault:*`` rows).
    * - DR-6
      - OpenROAD's resizer can swap one mux2 topology for another, or for a kit cell with the same
        pins, so the per-topology comparison is wrong or a cell vanishes.
@@ -88,7 +92,8 @@ holds it open.
      - medium
      - The order of work starts with the template and drawing backend on one cell drawn from a
        written plan, then placement, then routing and the other central cells.
-     - The order of work: this step built the template, the drawing backend and creinvn_2 only.
+     - The order of work: step 1 built the template, the drawing backend and creinvn_2, and step 2
+       the placement with its checks and the four central schematics, without routing.
    * - DR-11
      - CI's 25-sample mismatch rows could pass with mismatch silently off, because the zero-spread
        and missing-parameter guards ran only in ``make mc``.
@@ -120,7 +125,9 @@ holds it open.
      - When routing is unsat, exclude that placement and try the next, then the next width;
        compare z3 with CP-SAT on the unrouted optimum and record the routed width apart, against
        the area goal.
-     - Not built yet (step 3). Pending: ``crimux-brief:crgen:route_fallback``.
+     - The plan records the placement optimum (``placement.sites``) apart from ``routed_sites``,
+       which stays null until routing, and the plan check compares only the former with CP-SAT.
+       The fallback itself is not built yet (step 3). Pending: ``crimux-brief:crgen:route_fallback``.
    * - F-1
      - The kit's nmos and pmos PCells draw Metal1.pin boxes on every diffusion stripe and a name
        text on layer 63; left in a flattened cell they read as unlabelled pins.
@@ -163,3 +170,32 @@ holds it open.
        rebuilt with ``make views``.
      - tests/test_write_lef.py (each direction, comments ignored, and a missing, garbled or
        mismatched model failing), and signoff's lef and rebuilt checks on creinvn_2.lef.
+   * - F-6
+     - crgen places creinvn_2 in 8 sites, against 7 for its plan written directly, because each
+       enable device has one net on both outer stripes and is placed as one two-finger unit.
+     - low
+     - None. Splitting a device into parts would undo the DR-4 fix, so the written plan stays the
+       drawn cell until routing draws crgen's plans, and the area goal is judged on the drawn cell.
+     - ``make solver-table`` (doc/solver.md).
+   * - F-7
+     - z3 reads its resource counter only now and then, so a check given a limit of 780,000 units
+       finished after using 788,451, and a budget short of the proof still gave a plan.
+     - medium
+     - crgen takes any check that ends past the cell's budget as spent and exits with status 2.
+     - The ctest unit ``rlimit_short_fails_rather_than_widening`` and the ctest
+       ``refuses_rlimit_spent``, both with a budget one unit below the proof's use.
+   * - F-8
+     - crgen stopped with "z3: index out of bounds" on a cell with one device a row, because an
+       empty vector reached z3's pseudo-Boolean and sum builders.
+     - medium
+     - Empty vectors are skipped.
+     - The ctest unit ``one_device_a_row`` (tests/cases/inverter.cdl) and the plan check on its
+       plan.
+   * - F-9
+     - A pre-layout bench that walks the vectors in counting order reaches A = B = 0 only from
+       power-up, where the 3T XOR node H sits near 0.10 V, and so hides its weak low of about
+       0.4 V.
+     - medium
+     - benches/fa14_truth.sp enters every vector from each of the other seven (57 vectors), and
+       the table gives the worst level of each output.
+     - ``make truth`` in CI, at tt and ss.

@@ -70,20 +70,22 @@ build/plan/cases/%.json: tests/cases/%.cdl $(TEMPLATE) $(CRGEN)
 
 # every plan against its CDL and CP-SAT's proved optimum
 check-plans: plans
-	@status=0; \
+	@start=$$SECONDS; status=0; \
 	for cell in $(PLACED); do \
 	  $(PYTHON) gen/plan_check.py --plan build/plan/$$cell.json --cdl cells/$$cell/$$cell.cdl --time $(CPSAT_TIME) || status=1; \
 	done; \
 	for case in $(PLACED_CASES); do \
 	  $(PYTHON) gen/plan_check.py --plan build/plan/cases/$$case.json --cdl tests/cases/$$case.cdl --time $(CPSAT_TIME) || status=1; \
 	done; \
-	exit $$status
+	echo "stage check-plans: $$((SECONDS - start)) s"; exit $$status
 
 # pre-layout truth tables at tt and ss, every output within 10 % of its rail
 TRUTH_CELLS := crfa14_1 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1
 
 truth: | $(SETUP)
-	@status=0; for cell in $(TRUTH_CELLS); do $(PYTHON) study/adder/truth.py --cell $$cell --out build/truth || status=1; done; exit $$status
+	@start=$$SECONDS; status=0; \
+	for cell in $(TRUTH_CELLS); do $(PYTHON) study/adder/truth.py --cell $$cell --out build/truth || status=1; done; \
+	echo "stage truth: $$((SECONDS - start)) s"; exit $$status
 
 # widths of z3, greedy, CP-SAT and the kit, for doc/solver.md
 solver-table: plans

@@ -45,7 +45,7 @@ BOOST_AUTO_TEST_CASE(one_device_a_row) {
     BOOST_TEST(solve.best.columns == 2);
 }
 
-// nand2 worked by hand: nMOS stack Y-A-n1-B-VSS shares n1, pMOS A and B share Y
+// nand2, worked out here: nMOS stack Y-A-n1-B-VSS shares n1, pMOS A and B share Y
 // (VDD Y VDD), so each row is 2 fingers, 3 columns, 1530 nm, 4 sites, no break
 BOOST_AUTO_TEST_CASE(nand2_by_hand) {
     auto netlist = cell("MN0 D A n1 VSS sg13_lv_nmos w=0.6u l=0.13u\nMN1 n1 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n"

@@ -26,7 +26,7 @@ Every missing cell, view, study and fault is listed in signoff/pending.
 
 Both commands first run `make setup`, which installs the pinned packages of requirements.txt into
 the interpreter given by PYTHON (default python3, which must import klayout.db) and records that in
-build/setup.done. Nothing else needs to be installed by hand beyond the tools below.
+build/setup.done. Nothing else needs installing beyond the tools below.
 
 `make plans` builds crgen and places every cell with a schematic into build/plan/CELL.json, and
 `make check-plans` checks each plan against its CDL and against OR-Tools CP-SAT's proved optimum

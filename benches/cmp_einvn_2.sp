@@ -28,6 +28,5 @@ cl_kit z_kit 0 10f
 
 .control
 set num_threads = 1
-run
 .endc
 .end

@@ -1,6 +1,7 @@
 #include "placer.hpp"
 
 #include <algorithm>
+#include <limits>
 #include <memory>
 #include <z3++.h>
 
@@ -86,6 +87,10 @@ int lower_bound_columns(const Netlist& netlist) {
 }
 
 Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed) {
+    // z3 takes the limit as an unsigned int, which would wrap a larger budget silently
+    if (rlimit <= 0 || rlimit > long(std::numeric_limits<unsigned>::max()))
+        throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " is outside 1 to " +
+                                           std::to_string(std::numeric_limits<unsigned>::max()));
     Solve result;
     result.greedy = greedy(netlist, geometry);
     result.lower_bound_sites = geometry.sites(lower_bound_columns(netlist));

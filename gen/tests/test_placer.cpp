@@ -4,6 +4,7 @@
 #include "plan.hpp"
 
 #include <boost/test/unit_test.hpp>
+#include <limits>
 
 using namespace crgen;
 
@@ -119,6 +120,16 @@ BOOST_AUTO_TEST_CASE(rlimit_short_fails_rather_than_widening) {
     BOOST_CHECK_THROW(place(netlist, g, full.rlimit_used - 1, 1), InputError);
     auto again = place(netlist, g, full.rlimit_used, 1);
     BOOST_TEST(again.best.sites == full.best.sites);
+}
+
+BOOST_AUTO_TEST_CASE(rlimit_beyond_z3s_range_is_refused) {
+    auto netlist = read_cdl(CASES "/inverter.cdl");
+    fold(netlist);
+    auto g = geometry();
+    long widest = long(std::numeric_limits<unsigned>::max());
+    BOOST_TEST(place(netlist, g, widest, 1).best.sites == 3);
+    BOOST_CHECK_THROW(place(netlist, g, widest + 1, 1), InputError);
+    BOOST_CHECK_THROW(place(netlist, g, 0, 1), InputError);
 }
 
 BOOST_AUTO_TEST_CASE(same_plan_text_twice) {

@@ -1,9 +1,10 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import spice
 
 CORNERS = {"tt": ("mos_tt", 1.2, 25), "ss": ("mos_ss", 1.08, 125)}
 MUX_DECK = "benches/mux2_truth.sp"
@@ -135,9 +136,7 @@ def run(cell, corner, folder, pdk_root):
     deck_path = CELLS[cell]["deck"]
     with open(deck_path, encoding="utf-8") as handle:
         deck = corner_deck(handle.read(), corner, cell)
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    shutil.copy(os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    spice.prepare(folder, pdk_root)
 
     # cell netlist beside the deck
     include = re.search(r"^\.include\s+(\S+\.cdl)\s*$", deck, flags=re.M)
@@ -151,14 +150,10 @@ def run(cell, corner, folder, pdk_root):
     with open(os.path.join(folder, "deck.sp"), "w", encoding="utf-8") as handle:
         handle.write(deck)
 
-    environment = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, encoding="utf-8", errors="replace")
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as handle:
-        handle.write(log)
-    if result.returncode:
-        raise StudyError(f"ngspice exited with {result.returncode}; see {folder}/run.log")
+    try:
+        log = spice.run_deck(folder, pdk_root)
+    except spice.SpiceError as error:
+        raise StudyError(str(error))
     return parse(log, cell)
 
 

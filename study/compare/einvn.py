@@ -1,9 +1,10 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import spice
 
 CORNERS = {"tt": ("mos_tt", 1.2, 25), "ss": ("mos_ss", 1.08, 125)}
 FIGURES = ("cr_fall", "cr_rise", "cr_slew_fall", "cr_slew_rise",
@@ -45,19 +46,13 @@ def parse(log):
 def run(deck_path, corner, folder, pdk_root):
     with open(deck_path, encoding="utf-8") as handle:
         deck = handle.read()
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    shutil.copy(os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    spice.prepare(folder, pdk_root)
     with open(os.path.join(folder, "deck.sp"), "w", encoding="utf-8") as handle:
         handle.write(corner_deck(deck, corner))
-    environment = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, encoding="utf-8", errors="replace")
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as handle:
-        handle.write(log)
-    if result.returncode:
-        raise StudyError(f"ngspice exited with {result.returncode}; see {folder}/run.log")
+    try:
+        log = spice.run_deck(folder, pdk_root)
+    except spice.SpiceError as error:
+        raise StudyError(str(error))
     return parse(log)
 
 

@@ -199,3 +199,16 @@ holds it open.
      - benches/fa14_truth.sp enters every vector from each of the other seven (57 vectors), and
        the table gives the worst level of each output.
      - ``make truth`` in CI, at tt and ss.
+   * - F-10
+     - benches/cmp_einvn_2.sp had a ``.tran`` line and a ``run`` in its ``.control`` block, so
+       ``ngspice -b`` ran the transient twice and printed every measure twice.
+     - low
+     - The ``run`` line is removed. The figures are unchanged (creinvn_2 fall 53.0 ps and the kit
+       cell's rise 57.8 ps at tt, ``make study-einvn``), so this does not explain F-2.
+     - ``make study-einvn``; its log now holds one transient.
+   * - F-11
+     - z3 takes a check's rlimit as an unsigned int, so a crgen budget above 4,294,967,295 would
+       have wrapped to a smaller limit without a message.
+     - low
+     - crgen refuses an rlimit outside 1 to 4,294,967,295 with exit status 2.
+     - The ctest unit ``rlimit_beyond_z3s_range_is_refused``, one unit each side of the limit.

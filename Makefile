@@ -1,5 +1,8 @@
 SHELL := /bin/bash
+# PYTHON only creates the virtual environment; every Python step runs the environment's interpreter
 PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
@@ -33,13 +36,15 @@ SETUP := build/setup.done
 
 all: setup gds lef extract views plans
 
-# the pinned packages go into the interpreter that runs the scripts and tests
+# the pinned packages go into a virtual environment under build/, so that an interpreter that
+# refuses system-wide installs (PEP 668) builds the project too
 setup: $(SETUP)
 
 $(SETUP): requirements.txt
 	@mkdir -p $(@D)
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
-	$(PYTHON) -c "import klayout.db, pytest"
+	$(PYTHON) -m venv --clear $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PY) -c "import klayout.db, pytest, z3, ortools"
 	@touch $@
 
 gds: $(GDS)
@@ -54,7 +59,7 @@ crgen: $(CRGEN)
 # a cache copied from another checkout names that checkout's sources, so start afresh
 $(CRGEN): $(CRGEN_SOURCES) | $(SETUP)
 	@grep -qsF "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/gen" build/crgen/CMakeCache.txt || rm -rf build/crgen
-	cmake -S gen -B build/crgen -DZ3_ROOT="$$($(PYTHON) -c 'import os, z3; print(os.path.dirname(z3.__file__))')" >/dev/null
+	cmake -S gen -B build/crgen -DZ3_ROOT="$$($(PY) -c 'import os, z3; print(os.path.dirname(z3.__file__))')" >/dev/null
 	cmake --build build/crgen -j 2
 	@touch $@
 
@@ -72,10 +77,10 @@ build/plan/cases/%.json: tests/cases/%.cdl $(TEMPLATE) $(CRGEN)
 check-plans: plans
 	@start=$$SECONDS; status=0; \
 	for cell in $(PLACED); do \
-	  $(PYTHON) gen/plan_check.py --plan build/plan/$$cell.json --cdl cells/$$cell/$$cell.cdl --time $(CPSAT_TIME) || status=1; \
+	  $(PY) gen/plan_check.py --plan build/plan/$$cell.json --cdl cells/$$cell/$$cell.cdl --time $(CPSAT_TIME) || status=1; \
 	done; \
 	for case in $(PLACED_CASES); do \
-	  $(PYTHON) gen/plan_check.py --plan build/plan/cases/$$case.json --cdl tests/cases/$$case.cdl --time $(CPSAT_TIME) || status=1; \
+	  $(PY) gen/plan_check.py --plan build/plan/cases/$$case.json --cdl tests/cases/$$case.cdl --time $(CPSAT_TIME) || status=1; \
 	done; \
 	echo "stage check-plans: $$((SECONDS - start)) s"; exit $$status
 
@@ -84,12 +89,12 @@ TRUTH_CELLS := crfa14_1 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1
 
 truth: | $(SETUP)
 	@start=$$SECONDS; status=0; \
-	for cell in $(TRUTH_CELLS); do $(PYTHON) study/adder/truth.py --cell $$cell --out build/truth || status=1; done; \
+	for cell in $(TRUTH_CELLS); do $(PY) study/adder/truth.py --cell $$cell --out build/truth || status=1; done; \
 	echo "stage truth: $$((SECONDS - start)) s"; exit $$status
 
 # widths of z3, greedy, CP-SAT and the kit, for doc/solver.md
 solver-table: plans
-	$(PYTHON) study/solver/table.py --time $(CPSAT_TIME) $(PLACED)
+	$(PY) study/solver/table.py --time $(CPSAT_TIME) $(PLACED)
 
 build/gds/%.gds: $$(PLAN_$$*) $(TEMPLATE) gen/draw_cell.py | $(SETUP)
 	@mkdir -p $(@D)
@@ -97,7 +102,7 @@ build/gds/%.gds: $$(PLAN_$$*) $(TEMPLATE) gen/draw_cell.py | $(SETUP)
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.v $(TEMPLATE) gen/write_lef.py | $(SETUP)
 	@mkdir -p $(@D)
-	$(PYTHON) gen/write_lef.py --gds $< --cdl cells/$*/$*.cdl --verilog cells/$*/$*.v --template $(TEMPLATE) -o $@
+	$(PY) gen/write_lef.py --gds $< --cdl cells/$*/$*.cdl --verilog cells/$*/$*.v --template $(TEMPLATE) -o $@
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	$(SIGNOFF) extract $(CONFIG) $*
@@ -105,13 +110,13 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 views: $(LEF)
 	@for cell in $(CELL); do cmp -s build/lef/$$cell.lef cells/$$cell/$$cell.lef || cp -v build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 
-template:
-	$(PYTHON) template/extract_template.py -o $(TEMPLATE)
+template: | $(SETUP)
+	$(PY) template/extract_template.py -o $(TEMPLATE)
 
 unit: $(SETUP) $(CRGEN)
 	@start=$$SECONDS; status=0; \
 	(cd build/crgen && ctest --output-on-failure) || status=1; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	$(PY) -m pytest -q tests || status=1; \
 	echo "stage unit: $$((SECONDS - start)) s"; exit $$status
 
 signoff: gds lef extract plans
@@ -123,8 +128,8 @@ clean:
 	rm -rf build
 
 # creinvn_2 beside the kit's sg13g2_einvn_2, both from signoff extract
-study-einvn: build/extracted/creinvn_2.spice build/extracted/sg13g2_einvn_2.spice
-	$(PYTHON) study/compare/einvn.py --deck benches/cmp_einvn_2.sp --out build/study
+study-einvn: build/extracted/creinvn_2.spice build/extracted/sg13g2_einvn_2.spice | $(SETUP)
+	$(PY) study/compare/einvn.py --deck benches/cmp_einvn_2.sp --out build/study
 
 build/extracted/sg13g2_%.spice:
 	$(SIGNOFF) extract $(CONFIG) sg13g2_$*

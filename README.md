@@ -24,9 +24,11 @@ Every missing cell, view, study and fault is listed in signoff/pending.
     make            # set-up, then every view of every built cell: GDS, LEF, extracted netlist; copies views
     make test       # set-up, unit tests, then signoff run signoff/crimux.toml whole
 
-Both commands first run `make setup`, which installs the pinned packages of requirements.txt into
-the interpreter given by PYTHON (default python3, which must import klayout.db) and records that in
-build/setup.done. Nothing else needs installing beyond the tools below.
+Both commands first run `make setup`, which creates a virtual environment in build/venv from the
+interpreter given by PYTHON (default python3) and installs the pinned packages of requirements.txt
+into it, KLayout's Python module among them. Every Python step of the Makefile, the tests and
+crgen's CMake use build/venv/bin/python, so an operating system's Python that refuses system-wide
+installs (PEP 668) works as well as any other. build/setup.done records the set-up.
 
 `make plans` builds crgen and places every cell with a schematic into build/plan/CELL.json, and
 `make check-plans` checks each plan against its CDL and against OR-Tools CP-SAT's proved optimum
@@ -41,11 +43,11 @@ model drives through bufif0, bufif1, notif0, notif1 or a 'bz assignment is writt
 
 ## Tools
 
-The project needs, on PATH: KLayout with its Python module, Magic, Netgen, ngspice, GNU make,
-g++ with C++17, CMake 3.16 or later, the Boost headers, Python 3.11 with the klayout module
-(pytest, z3-solver and ortools come from requirements.txt), the IHP SG13G2 kit under $PDK_ROOT
-(default /opt/pdk), and `signoff`. .ci/run installs make, g++, cmake and the Boost headers from
-Debian when they are missing.
+The project needs, on PATH: python3 (3.11 or later) with its venv and ensurepip modules, KLayout,
+Magic, Netgen, ngspice, GNU make, g++ with C++17, CMake 3.16 or later, the Boost headers, the
+IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk) and `signoff`. pytest, z3-solver, ortools and
+the klayout module come from requirements.txt. .ci/run installs make, g++, cmake, the Boost headers
+and python3-venv from Debian when they are missing.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI
@@ -70,5 +72,6 @@ template format in doc/template_format.md.
 ## Packages
 
 requirements.txt pins z3-solver 5.4.0.0, whose wheel also carries the z3 C++ headers and libz3
-that crgen is built against, and ortools 9.15.6755 for the CP-SAT cross-check. Both are served
-under the names that the plan gives.
+that crgen is built against, ortools 9.15.6755 for the CP-SAT cross-check, klayout 0.30.12 for the
+scripts that read GDS outside KLayout, and pytest 9.2.0. All are served under the names that the
+plan gives. Scripts run by `klayout -zz` use the KLayout program's own Python instead.

@@ -2,7 +2,7 @@
 
 template/sg13g2_row.json holds the row that every crimux cell is drawn in. It is written by
 template/extract_template.py from the kit's sg13g2_stdcell GDS and LEF, the technology LEF and the
-DRC deck's rule values, and is never edited: rerun `python3 template/extract_template.py` (it reads
+DRC deck's rule values, and is never edited: rerun `make template` or `build/venv/bin/python template/extract_template.py` (it reads
 $PDK_ROOT, or `--pdk-root DIR`). All lengths are integers in nanometres (the GDS database unit),
 with y = 0 on the centre of the VSS rail.
 

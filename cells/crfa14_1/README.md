@@ -64,7 +64,7 @@ Every device has the minimum length of 0.13 um. The cell has 14 pMOS and 6 nMOS 
 
 ## Levels before layout
 
-`python3 study/adder/truth.py` runs benches/fa14_truth.sp on the schematic at both corners. The
+`build/venv/bin/python study/adder/truth.py` runs benches/fa14_truth.sp on the schematic at both corners. The
 inputs are straight 50 ps ramps from ideal sources, each vector lasts 2 ns, and SUM and COUT
 each drive 5 fF. The walk enters every one of the 8 vectors from each of the other seven, because
 the level of a pass node depends on the vector before, and the levels are read at the end of each

@@ -34,7 +34,7 @@ folded.
 
 ## Levels before layout
 
-`python3 study/adder/truth.py --cell crmux2_cmos_1` runs benches/mux2_truth.sp on the schematic at
+`build/venv/bin/python study/adder/truth.py --cell crmux2_cmos_1` runs benches/mux2_truth.sp on the schematic at
 both corners. The inputs are straight 50 ps ramps from ideal sources, each vector lasts 2 ns, and
 Y drives 5 fF. The walk enters every one of the 8 vectors from each of the other seven, and the
 level is read at the end of each vector. The table gives the worst level of Y over all arrivals.

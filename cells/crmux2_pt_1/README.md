@@ -40,7 +40,7 @@ the delay, which a Liberty table made with an ideal ramp cannot show.
 
 ## Levels before layout
 
-`python3 study/adder/truth.py --cell crmux2_pt_1` runs benches/mux2_pt_truth.sp on the schematic
+`build/venv/bin/python study/adder/truth.py --cell crmux2_pt_1` runs benches/mux2_pt_truth.sp on the schematic
 at both corners. The inputs are straight 50 ps ramps from ideal sources, each vector lasts 2 ns,
 and Y drives 5 fF. The walk enters every one of the 8 vectors from each of the other seven, and
 the levels are read at the end of each vector. The table gives the worst level of each node over

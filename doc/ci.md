@@ -24,3 +24,18 @@ crgen in its copy and places every cell again, which takes most of the 34 s of s
 check. Characterisation, the block flow, the other planted faults and the 25 mismatch samples are
 not built yet, so these figures say nothing yet about the 60-minute limit with the whole library.
 The pre-layout truth tables were not in the plan's budget table and are listed apart.
+
+## Set-up with an operating system's Python
+
+`make setup` builds a virtual environment in build/venv from the python3 on PATH and installs
+requirements.txt into it. Two clean-clone runs of .ci/run on commit e47dd82, each with ../shared
+beside the clone, an empty HOME and LC_ALL=C, were green, and `make` then `make test` passed in
+each clone afterwards.
+
+| run | PATH | python3 | install (s) | generator (s) | test (s) | verdict |
+|---|---|---|---|---|---|---|
+| system Python | /usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin, in `env -i` | /usr/bin/python3 3.13.5, externally managed (PEP 668) | 15 | 41 | 77 | SIGNOFF OPEN, 10 passed |
+| default PATH | the machine's own | pyenv's python3 3.11.7 | 17 | 43 | 98 | SIGNOFF OPEN, 10 passed |
+
+Both runs were not pinned. The second ran while `make` and `make test` of the first clone used
+the same two cores, so its times are longer and are not budget figures.

@@ -212,3 +212,14 @@ holds it open.
      - low
      - crgen refuses an rlimit outside 1 to 4,294,967,295 with exit status 2.
      - The ctest unit ``rlimit_beyond_z3s_range_is_refused``, one unit each side of the limit.
+   * - F-12
+     - ``make setup`` ran ``python3 -m pip install`` into the interpreter itself. On a clean clone
+       whose python3 is the operating system's (Debian's 3.13), pip refused with
+       "externally-managed-environment" (PEP 668) and .ci/run stopped in its install stage. The
+       README also asked for a preinstalled klayout module.
+     - medium
+     - ``make setup`` creates build/venv from python3 and installs requirements.txt into it, which
+       now pins klayout 0.30.12. Every Python step, the tests and crgen's CMake use the
+       environment's interpreter. .ci/run installs python3-venv when venv or ensurepip is missing.
+     - tests/test_setup.py (the tests run inside build/venv with the pinned versions) and the two
+       clean-clone runs of doc/ci.md, section "Set-up with an operating system's Python".

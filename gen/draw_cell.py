@@ -58,7 +58,7 @@ def read_plan(path):
     if not isinstance(plan, dict):
         raise PlanError(f"{path}: the plan must be a JSON object")
 
-    only(plan, ("format", "cell", "width", "source", "devices", "shapes", "pins", "notes", "placement"), path)
+    only(plan, ("format", "cell", "width", "source", "devices", "shapes", "pins", "notes", "placement", "routing"), path)
     if need(plan, "format", str, path) != "crimux-plan-1":
         raise PlanError(f"{path}: format '{plan['format']}' is not crimux-plan-1")
     need(plan, "cell", str, path)

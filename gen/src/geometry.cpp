@@ -22,6 +22,11 @@ long rule(const boost::json::object& rules, const char* name, const std::string&
 }
 
 Geometry read_geometry(const std::string& path) {
+    FoldLimits limits;
+    return read_geometry(path, limits.nmos_finger, limits.pmos_finger);
+}
+
+Geometry read_geometry(const std::string& path, long nmos_finger, long pmos_finger) {
     std::ifstream file(path, std::ios::binary);
     if (!file) throw InputError(path, "cannot read the template");
     std::ostringstream text;
@@ -37,6 +42,13 @@ Geometry read_geometry(const std::string& path) {
         !site->as_object().at("width").is_int64())
         throw InputError(path, "template has no rules or no site width");
     const auto& table = rules->as_object();
+    auto integer = [&](const char* group, const char* key) {
+        auto entry = top.if_contains(group);
+        if (!entry || !entry->is_object() || !entry->as_object().if_contains(key) ||
+            !entry->as_object().at(key).is_int64())
+            throw InputError(path, std::string("template has no integer ") + group + "." + key);
+        return long(entry->as_object().at(key).as_int64());
+    };
 
     long gate = rule(table, "Gat.a", path);
     long contact = rule(table, "Cnt.a", path);
@@ -50,11 +62,52 @@ Geometry read_geometry(const std::string& path) {
     geometry.site_width = long(site->as_object().at("width").as_int64());
     geometry.origin_x = (activ_space / 2 + 4) / 5 * 5;
 
+    // rows: the widest fingers keep M1.b between their stripes' Metal1 and the rails
+    geometry.cell_height = integer("site", "height");
+    geometry.rail_half = integer("rails", "width") / 2;
+    geometry.metal1_width = rule(table, "M1.a", path);
+    geometry.metal1_space = rule(table, "M1.b", path);
+    geometry.nmos_top = integer("rails", "VSS_y") + geometry.rail_half + geometry.metal1_space + nmos_finger;
+    geometry.pmos_bottom = integer("rails", "VDD_y") - geometry.rail_half - geometry.metal1_space - pmos_finger;
+
+    // tracks: a Metal1 line over another net's stripe keeps M1.b from the stripe's Metal1
+    long clear = geometry.metal1_space + geometry.metal1_width / 2;
+    geometry.track[0] = geometry.nmos_top + clear;
+    geometry.track[2] = geometry.pmos_bottom - clear;
+    geometry.track[1] = (geometry.track[0] + geometry.track[2]) / 2 / 5 * 5;
+    geometry.contact = contact;
+    geometry.activ_enclosure = enclosure;
+    geometry.metal1_area = rule(table, "M1.d", path);
+    geometry.poly_enclosure = rule(table, "Cnt.d", path);
+    geometry.metal1_endcap = rule(table, "M1.c1", path);
+    geometry.gate_width = gate;
+    geometry.gate_extension = rule(table, "Gat.c", path);
+    geometry.pin_x_pitch = integer("pin_grid", "x_pitch");
+    geometry.pin_y_pitch = integer("pin_grid", "y_pitch");
+    for (const auto& [name, entry] : table) {
+        if (!entry.is_object() || !entry.as_object().if_contains("value") || !entry.as_object().at("value").is_int64())
+            continue;
+        Rule rule;
+        rule.value = long(entry.as_object().at("value").as_int64());
+        if (auto text = entry.as_object().if_contains("text"); text && text->is_string()) rule.text = std::string(text->as_string());
+        geometry.rules[std::string(name)] = rule;
+    }
+
+    // facing gates of two nets each need a poly pad of their own, Gat.b apart
+    long pad = contact + 2 * geometry.poly_enclosure;
+    if (geometry.track[2] - geometry.track[0] - pad < rule(table, "Gat.b", path) ||
+        geometry.track[0] - pad / 2 - geometry.nmos_top < rule(table, "Gat.d", path) ||
+        geometry.track[0] - contact / 2 - geometry.nmos_top < rule(table, "Cnt.e", path))
+        throw InputError(path, "the rows leave no room for two poly contacts between them");
+
     // a break must cost exactly one column, or the model's chain rule does not hold
     long break_width = 2 * geometry.stripe_edge + activ_space;
     if (break_width > geometry.pitch || 2 * geometry.origin_x + 2 * geometry.stripe_edge > geometry.pitch)
         throw InputError(path, "the rules give a diffusion break of " + std::to_string(break_width) +
                                    " nm, more than one column of " + std::to_string(geometry.pitch) + " nm");
+    // stripes and gates alternate on a half-column grid, which the router's nodes use
+    if (geometry.stripe_x(0) * 2 != geometry.pitch)
+        throw InputError(path, "the first stripe is not half a column from the cell edge");
     return geometry;
 }
 

@@ -1,8 +1,14 @@
 #pragma once
 
+#include <map>
 #include <string>
 
 namespace crgen {
+
+struct Rule {
+    long value = 0;
+    std::string text;
+};
 
 // the column model, from the template's rules
 struct Geometry {
@@ -10,15 +16,36 @@ struct Geometry {
     long stripe_edge = 0;  // contact centre to the end of the Activ
     long site_width = 0;
     long origin_x = 0;     // PCell origin of column 0
-    long nmos_top = 1380;  // top of the nMOS Activ
-    long pmos_bottom = 2060;
+    long nmos_top = 0;     // top of the nMOS Activ
+    long pmos_bottom = 0;  // bottom of the pMOS Activ
+    long cell_height = 0;
+    long rail_half = 0;
+
+    // routing between the rows
+    long track[3] = {0, 0, 0};  // Metal1 track centres: nMOS contacts, middle, pMOS contacts
+    long metal1_width = 0;
+    long metal1_space = 0;
+    long contact = 0;
+    long activ_enclosure = 0;  // Activ around a Cont
+    long metal1_area = 0;      // nm2
+    long poly_enclosure = 0;  // GatPoly around a Cont
+    long metal1_endcap = 0;   // Metal1 beyond a Cont at a line end
+    long gate_width = 0;
+    long gate_extension = 0;  // GatPoly beyond the Activ
+    long pin_x_pitch = 0;
+    long pin_y_pitch = 0;
+
+    std::map<std::string, Rule> rules;  // every integer rule of the template, by its name in the kit's manual
 
     long width_nm(int columns) const { return pitch * columns; }
     int sites(int columns) const { return int((width_nm(columns) + site_width - 1) / site_width); }
     int widest_columns(int sites) const { return int(sites * site_width / pitch); }
     long device_x(int column) const { return origin_x + pitch * column; }
+    long stripe_x(int column) const { return device_x(column) + stripe_edge; }
+    long gate_x(int column) const { return stripe_x(column) + pitch / 2; }
 };
 
 Geometry read_geometry(const std::string& template_path);
+Geometry read_geometry(const std::string& template_path, long nmos_finger, long pmos_finger);
 
 }

@@ -1,18 +1,21 @@
 #include "geometry.hpp"
+#include "guard.hpp"
 #include "netlist.hpp"
 #include "placer.hpp"
 #include "plan.hpp"
+#include "router.hpp"
 
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <memory>
 #include <string>
 #include <z3++.h>
 
 namespace {
 
-const char* usage = "usage: crgen --template JSON [--rlimit N] [--seed N] [--source PATH] -o PLAN CDL\n";
+const char* usage = "usage: crgen --template JSON [--rlimit N] [--seed N] [--source PATH] [--place-only] -o PLAN CDL\n";
 
 long number(const std::string& option, const char* text) {
     char* end = nullptr;
@@ -27,6 +30,8 @@ int main(int argc, char** argv) {
     std::string template_path, output, cdl, source;
     long rlimit = 200000000;
     long seed = 1;
+    bool place_only = false;
+    long alternatives = 63;
     try {
         for (int i = 1; i < argc; ++i) {
             std::string word = argv[i];
@@ -39,6 +44,8 @@ int main(int argc, char** argv) {
             else if (word == "--rlimit") rlimit = number(word, value());
             else if (word == "--seed") seed = number(word, value());
             else if (word == "--source") source = value();
+            else if (word == "--place-only") place_only = true;
+            else if (word == "--alternatives") alternatives = number(word, value());
             else if (!word.empty() && word[0] == '-') throw crgen::InputError(word, "unknown option");
             else if (cdl.empty()) cdl = word;
             else throw crgen::InputError(word, "one CDL only");
@@ -52,8 +59,15 @@ int main(int argc, char** argv) {
         auto geometry = crgen::read_geometry(template_path);
         auto netlist = crgen::read_cdl(cdl);
         crgen::fold(netlist);
-        auto solve = crgen::place(netlist, geometry, rlimit, unsigned(seed));
-        auto text = crgen::plan_json(netlist, geometry, solve, source);
+        auto solve = crgen::place(netlist, geometry, rlimit, unsigned(seed), place_only ? 0 : alternatives);
+        std::unique_ptr<crgen::Routing> routing;
+        if (!place_only) {
+            routing = std::make_unique<crgen::Routing>(
+                crgen::route_cell(netlist, geometry, solve.placements, rlimit - solve.rlimit_used, unsigned(seed)));
+            crgen::Guard(geometry.rules)
+                .check(crgen::device_shapes(netlist, geometry, solve.placements[routing->placement], routing->sites, routing->shift), routing->shapes);
+        }
+            auto text = crgen::plan_json(netlist, geometry, solve, routing.get(), source);
 
         std::string partial = output + ".part";
         {
@@ -67,7 +81,11 @@ int main(int argc, char** argv) {
         }
         std::cout << netlist.cell << ": " << solve.best.sites << " sites, " << solve.best.breaks << " breaks (greedy "
                   << solve.greedy.sites << " sites, " << solve.greedy.breaks << " breaks), rlimit used " << solve.rlimit_used
-                  << " of " << solve.rlimit << "\n";
+                  << " of " << solve.rlimit;
+        if (routing)
+            std::cout << "; routed at " << routing->sites << " sites, wire length " << routing->wire_length
+                      << " nm, Metal2 segments " << routing->metal2_segments << ", rlimit used " << routing->rlimit_used;
+        std::cout << "\n";
     } catch (const crgen::InputError& error) {
         std::cerr << "crgen: " << error.what() << "\n";
         return 2;

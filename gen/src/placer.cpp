@@ -86,7 +86,7 @@ int lower_bound_columns(const Netlist& netlist) {
     return std::max(fingers[0], fingers[1]) + 1;
 }
 
-Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed) {
+Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed, int alternatives) {
     // z3 takes the limit as an unsigned int, which would wrap a larger budget silently
     if (rlimit <= 0 || rlimit > long(std::numeric_limits<unsigned>::max()))
         throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " is outside 1 to " +
@@ -254,6 +254,27 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
         best = read(*model);
     }
     result.best = best;
+
+    // further placements at the least width, fewest breaks first, for the router to fall back on
+    result.placements.push_back(best);
+    auto block = [&](const Placement& placement) {
+        z3::expr_vector differs(context);
+        for (int r = 0; r < 2; ++r)
+            for (const auto& slot : placement.rows[r]) {
+                differs.push_back(column[slot.device] != slot.column);
+                differs.push_back(drain_first[slot.device] != context.bool_val(slot.drain_first));
+            }
+        solver.add(z3::mk_or(differs));
+    };
+    if (alternatives > 0) block(best);
+    for (int count = best.breaks; count <= best.breaks + 2 && int(result.placements.size()) <= alternatives; ++count) {
+        while (int(result.placements.size()) <= alternatives) {
+            if (!check(width && breaks == count, "another placement with " + std::to_string(count) + " breaks")) break;
+            Placement next = read(*model);
+            result.placements.push_back(next);
+            block(next);
+        }
+    }
     return result;
 }
 

@@ -24,6 +24,7 @@ struct Placement {
 struct Solve {
     Placement best;
     Placement greedy;
+    std::vector<Placement> placements;  // the optimum first, then others of its width
     int lower_bound_sites = 0;
     long rlimit = 0;
     long rlimit_used = 0;
@@ -35,6 +36,6 @@ std::vector<std::string> stripes(const Device& device, bool drain_first);
 void measure(const Netlist& netlist, const Geometry& geometry, Placement& placement);
 Placement greedy(const Netlist& netlist, const Geometry& geometry);
 int lower_bound_columns(const Netlist& netlist);
-Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed);
+Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed, int alternatives = 0);
 
 }

@@ -136,8 +136,8 @@ BOOST_AUTO_TEST_CASE(same_plan_text_twice) {
     auto netlist = read_cdl(CASES "/chain7.cdl");
     fold(netlist);
     auto g = geometry();
-    auto first = plan_json(netlist, g, place(netlist, g, budget, 1), "chain7.cdl");
-    auto second = plan_json(netlist, g, place(netlist, g, budget, 1), "chain7.cdl");
+    auto first = plan_json(netlist, g, place(netlist, g, budget, 1), nullptr, "chain7.cdl");
+    auto second = plan_json(netlist, g, place(netlist, g, budget, 1), nullptr, "chain7.cdl");
     BOOST_TEST(first == second);
     BOOST_TEST(first.find("\"routed_sites\": null") != std::string::npos);
 }

@@ -1,0 +1,213 @@
+#include "guard.hpp"
+
+#include <boost/polygon/polygon.hpp>
+#include <cmath>
+
+namespace crgen {
+
+namespace {
+
+namespace gtl = boost::polygon;
+using Set = gtl::polygon_90_set_data<int>;
+using Box = gtl::rectangle_data<int>;
+
+Box box(const Rect& rect) { return Box(int(rect.x0), int(rect.y0), int(rect.x1), int(rect.y1)); }
+
+Set merged(const std::vector<Rect>& rects) {
+    Set set;
+    for (const auto& rect : rects) set.insert(box(rect));
+    set.clean();
+    return set;
+}
+
+bool inside(const Set& part, const Set& whole) {
+    using namespace gtl::operators;
+    Set rest = part;
+    rest -= whole;
+    rest.clean();
+    return rest.empty();
+}
+
+std::string at(long x, long y) {
+    char text[64];
+    std::snprintf(text, sizeof text, "(%.3f, %.3f)", x / 1000.0, y / 1000.0);
+    return text;
+}
+
+long separation(long a0, long a1, long b0, long b1) { return std::max(0L, std::max(b0 - a1, a0 - b1)); }
+
+}
+
+Guard::Guard(const std::map<std::string, Rule>& rules) : rules_(rules) {}
+
+long Guard::value(const std::string& name) const {
+    auto found = rules_.find(name);
+    if (found == rules_.end()) throw InputError("shape guard", "template has no rule " + name);
+    return found->second.value;
+}
+
+void Guard::fail(const std::string& name, const std::string& what, long x, long y) const {
+    auto found = rules_.find(name);
+    std::string text = found == rules_.end() ? "" : " (" + found->second.text + ")";
+    throw InputError("shape guard", name + text + ": " + what + " at " + at(x, y));
+}
+
+std::vector<Rect> Guard::on(const std::vector<Shape>& shapes, const std::string& layer) {
+    std::vector<Rect> rects;
+    for (const auto& shape : shapes)
+        if (shape.layer == layer) rects.push_back(shape.rect);
+    return rects;
+}
+
+// features narrower than the rule vanish when shrunk by half of it less one unit; the grid is 5 nm
+void Guard::width(const std::vector<Rect>& rects, const std::string& rule) const {
+    long least = value(rule);
+    Set set = merged(rects);
+    Set opened = set;
+    auto half = (unsigned long)(least / 2 - 1);
+    opened.shrink(half, half, half, half);
+    opened.bloat(half, half, half, half);
+    opened.clean();
+    using namespace gtl::operators;
+    Set narrow = set;
+    narrow -= opened;
+    narrow.clean();
+    if (!narrow.empty()) {
+        std::vector<Box> boxes;
+        narrow.get_rectangles(boxes);
+        const auto& first = boxes.front();
+        fail(rule, "narrower than " + std::to_string(least) + " nm", (gtl::xl(first) + gtl::xh(first)) / 2,
+             (gtl::yl(first) + gtl::yh(first)) / 2);
+    }
+}
+
+// facing edges of the merged layer, in two polygons or a notch of one, closer than the rule; euclidean
+// at corners, as the kit's deck measures
+void Guard::space(const std::vector<Rect>& rects, const std::string& rule) const {
+    long least = value(rule);
+    struct Edge {
+        long x0, y0, x1, y1;
+        int nx, ny;  // outward normal, towards the empty side
+    };
+    std::vector<Edge> edges;
+    auto ring = [&](const std::vector<gtl::point_data<int>>& points, bool hole) {
+        gtl::polygon_90_data<int> polygon;
+        polygon.set(points.begin(), points.end());
+        bool counter = gtl::winding(polygon) == gtl::COUNTERCLOCKWISE;
+        bool right = counter != hole;  // outward normal on the right of the walking direction
+        for (size_t i = 0; i < points.size(); ++i) {
+            const auto& p = points[i];
+            const auto& q = points[(i + 1) % points.size()];
+            int dx = (q.x() > p.x()) - (q.x() < p.x()), dy = (q.y() > p.y()) - (q.y() < p.y());
+            if (!dx && !dy) continue;
+            int nx = right ? dy : -dy, ny = right ? -dx : dx;
+            edges.push_back({std::min<long>(p.x(), q.x()), std::min<long>(p.y(), q.y()), std::max<long>(p.x(), q.x()),
+                             std::max<long>(p.y(), q.y()), nx, ny});
+        }
+    };
+    std::vector<gtl::polygon_90_with_holes_data<int>> pieces;
+    merged(rects).get(pieces);
+    for (const auto& piece : pieces) {
+        ring(std::vector<gtl::point_data<int>>(piece.begin(), piece.end()), false);
+        for (auto hole = piece.begin_holes(); hole != piece.end_holes(); ++hole)
+            ring(std::vector<gtl::point_data<int>>(hole->begin(), hole->end()), true);
+    }
+    for (const auto& a : edges) {
+        for (const auto& b : edges) {
+            long gap, side;
+            if (a.nx == 1 && b.nx == -1 && b.x0 > a.x0) {
+                gap = b.x0 - a.x0;
+                side = separation(a.y0, a.y1, b.y0, b.y1);
+            } else if (a.ny == 1 && b.ny == -1 && b.y0 > a.y0) {
+                gap = b.y0 - a.y0;
+                side = separation(a.x0, a.x1, b.x0, b.x1);
+            } else {
+                continue;
+            }
+            if (gap * gap + side * side >= least * least) continue;
+            long distance = long(std::floor(std::sqrt(double(gap * gap + side * side))));
+            fail(rule, std::to_string(distance) + " nm apart where " + std::to_string(least) + " nm are needed",
+                 (a.x0 + b.x1) / 2, (a.y0 + b.y1) / 2);
+        }
+    }
+}
+
+// shapes of two nets must not touch on one layer
+void Guard::nets(const std::vector<Shape>& shapes, const std::string& layer) const {
+    for (size_t i = 0; i < shapes.size(); ++i) {
+        const auto& a = shapes[i];
+        if (a.layer != layer || a.net.empty()) continue;
+        for (size_t j = i + 1; j < shapes.size(); ++j) {
+            const auto& b = shapes[j];
+            if (b.layer != layer || b.net.empty() || b.net == a.net) continue;
+            if (separation(a.rect.x0, a.rect.x1, b.rect.x0, b.rect.x1) == 0 &&
+                separation(a.rect.y0, a.rect.y1, b.rect.y0, b.rect.y1) == 0)
+                throw InputError("shape guard", layer + ": " + a.net + " touches " + b.net + " at " +
+                                                    at((std::max(a.rect.x0, b.rect.x0) + std::min(a.rect.x1, b.rect.x1)) / 2,
+                                                       (std::max(a.rect.y0, b.rect.y0) + std::min(a.rect.y1, b.rect.y1)) / 2));
+        }
+    }
+}
+
+void Guard::check(const std::vector<Shape>& devices, const std::vector<Shape>& routing) const {
+    std::vector<Shape> all = devices;
+    all.insert(all.end(), routing.begin(), routing.end());
+
+    width(on(all, "Metal1"), "M1.a");
+    width(on(all, "GatPoly"), "Gat.a");
+    space(on(all, "Metal1"), "M1.b");
+    space(on(all, "GatPoly"), "Gat.b");
+    space(on(routing, "Cont"), "Cnt.b");
+    nets(all, "Metal1");
+    nets(all, "GatPoly");
+
+    // contacts on poly: size, enclosures and distance to Activ
+    long size = value("Cnt.a");
+    long poly = value("Cnt.d");
+    long endcap = value("M1.c1");
+    long to_activ = value("Cnt.e");
+    Set metal = merged(on(all, "Metal1"));
+    Set gates = merged(on(all, "GatPoly"));
+    auto activ = on(all, "Activ");
+    for (const auto& cut : on(routing, "Cont")) {
+        long cx = (cut.x0 + cut.x1) / 2, cy = (cut.y0 + cut.y1) / 2;
+        if (cut.x1 - cut.x0 != size || cut.y1 - cut.y0 != size) fail("Cnt.a", "Cont is not " + std::to_string(size) + " nm square", cx, cy);
+        if (!inside(merged({{cut.x0 - poly, cut.y0 - poly, cut.x1 + poly, cut.y1 + poly}}), gates))
+            fail("Cnt.d", "GatPoly encloses the Cont by less than " + std::to_string(poly) + " nm", cx, cy);
+        bool across = inside(merged({{cut.x0 - endcap, cut.y0, cut.x1 + endcap, cut.y1}}), metal);
+        bool along = inside(merged({{cut.x0, cut.y0 - endcap, cut.x1, cut.y1 + endcap}}), metal);
+        if (!across && !along) fail("M1.c1", "Metal1 passes the Cont by less than " + std::to_string(endcap) + " nm on two opposite sides", cx, cy);
+        for (const auto& area : activ) {
+            long dx = separation(cut.x0, cut.x1, area.x0, area.x1), dy = separation(cut.y0, cut.y1, area.y0, area.y1);
+            if (dx * dx + dy * dy < to_activ * to_activ)
+                fail("Cnt.e", "Cont on GatPoly within " + std::to_string(to_activ) + " nm of Activ", cx, cy);
+        }
+    }
+
+    // routed poly never crosses Activ, or it would make a transistor
+    for (const auto& shape : routing) {
+        if (shape.layer != "GatPoly") continue;
+        for (const auto& area : activ) {
+            long overlap_x = std::min(shape.rect.x1, area.x1) - std::max(shape.rect.x0, area.x0);
+            long overlap_y = std::min(shape.rect.y1, area.y1) - std::max(shape.rect.y0, area.y0);
+            if (overlap_x > 0 && overlap_y > 0)
+                fail("Gat.d", "routed GatPoly over Activ", (shape.rect.x0 + shape.rect.x1) / 2, (shape.rect.y0 + shape.rect.y1) / 2);
+        }
+    }
+
+    // every merged Metal1 shape meets the least area
+    long least = value("M1.d");
+    std::vector<gtl::polygon_90_with_holes_data<int>> pieces;
+    metal.get(pieces);
+    for (const auto& piece : pieces) {
+        long area = long(gtl::area(piece));
+        if (area < least) {
+            Box extent;
+            gtl::extents(extent, piece);
+            fail("M1.d", "Metal1 of " + std::to_string(area) + " nm2 under " + std::to_string(least) + " nm2",
+                 (gtl::xl(extent) + gtl::xh(extent)) / 2, (gtl::yl(extent) + gtl::yh(extent)) / 2);
+        }
+    }
+}
+
+}

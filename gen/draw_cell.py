@@ -168,6 +168,10 @@ def draw(plan, template):
         if index is not None:
             top.shapes(index).clear()
 
+    # a routed plan carries the stripes' Metal1, trimmed to the contacts, in place of the PCells' own
+    if "routing" in plan:
+        top.shapes(layer["Metal1"]).clear()
+
     # rails and taps
     rails = template["rails"]
     taps = template["taps"]

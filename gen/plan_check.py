@@ -5,9 +5,21 @@ import sys
 import crosscheck
 
 ORIGIN_X = 105
-NMOS_TOP = 1380
-PMOS_BOTTOM = 2060
+NMOS_TOP = 1140
+PMOS_BOTTOM = 2260
+STRIPE_EDGE = 150
+CONTACT_HALF = 80
+GATE_HALF = 65
+GATE_EXTENSION = 180
+CELL_HEIGHT = 3780
+RAIL_HALF = 220
+PIN_X_PITCH = 480
+PIN_Y_PITCH = 420
+RAILS = ("VDD", "VSS")
 TAP_PCELLS = ("ntap1", "ptap1")
+SHAPE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
+PIN_LAYERS = ("Metal1", "Metal2")
+CUTS = {"Cont": ("GatPoly", "Metal1"), "Via1": ("Metal1", "Metal2")}
 
 
 class PlanError(Exception):
@@ -16,6 +28,10 @@ class PlanError(Exception):
 
 def is_integer(value):
     return type(value) is int
+
+
+def is_boolean(value):
+    return type(value) is bool
 
 
 def is_string(value):
@@ -34,8 +50,27 @@ def is_net_list(value):
     return isinstance(value, list) and all(isinstance(item, str) for item in value)
 
 
+def is_integer_list(value):
+    return isinstance(value, list) and all(is_integer(item) for item in value)
+
+
 def is_integer_or_null(value):
     return value is None or is_integer(value)
+
+
+def is_rect(value):
+    return (
+        isinstance(value, list) and len(value) == 4 and all(is_integer(item) for item in value)
+        and value[0] < value[2] and value[1] < value[3]
+    )
+
+
+def is_rect_list(value):
+    return isinstance(value, list) and len(value) > 0 and all(is_rect(item) for item in value)
+
+
+def is_point(value):
+    return isinstance(value, list) and len(value) == 2 and all(is_integer(item) for item in value)
 
 
 def field(record, key, check, kind, where):
@@ -46,6 +81,36 @@ def field(record, key, check, kind, where):
     if not check(record[key]):
         raise PlanError(f"{where}.{key} is not {kind}")
     return record[key]
+
+
+def read_rows(record, where):
+    rows = field(record, "rows", is_object, "an object", where)
+    read = {}
+    for row in crosscheck.ROWS:
+        entries = field(rows, row, is_list, "a list", f"{where}.rows")
+        read[row] = []
+        for index, entry in enumerate(entries):
+            where_entry = f"{where}.rows.{row}[{index}]"
+            read[row].append({
+                "device": field(entry, "device", is_string, "a string", where_entry),
+                "ng": field(entry, "ng", is_integer, "an integer", where_entry),
+                "column": field(entry, "column", is_integer, "an integer", where_entry),
+                "stripes": field(entry, "stripes", is_net_list, "a list of net names", where_entry),
+            })
+    return read
+
+
+def read_routing(routing, where):
+    read = {
+        "generator": field(routing, "generator", is_string, "a string", where),
+        "layers": field(routing, "layers", is_net_list, "a list of layer names", where),
+        "tracks": field(routing, "tracks", is_integer_list, "a list of integers", where),
+        "shortest_on_grid": field(routing, "shortest_on_grid", is_boolean, "true or false", where),
+    }
+    for key in ("shift", "attempts", "rlimit", "rlimit_used", "wire_length", "metal2_segments", "placement"):
+        read[key] = field(routing, key, is_integer, "an integer", where)
+    read["rows"] = read_rows(routing, where)
+    return read
 
 
 def read_plan(path):
@@ -70,19 +135,11 @@ def read_plan(path):
     for key in ("sites", "breaks", "columns", "greedy_sites", "greedy_breaks", "lower_bound_sites"):
         read[key] = field(placement, key, is_integer, "an integer", where_placement)
     read["routed_sites"] = field(placement, "routed_sites", is_integer_or_null, "an integer or null", where_placement)
-    rows = field(placement, "rows", is_object, "an object", where_placement)
-    read["rows"] = {}
-    for row in crosscheck.ROWS:
-        entries = field(rows, row, is_list, "a list", f"{where_placement}.rows")
-        read["rows"][row] = []
-        for index, entry in enumerate(entries):
-            where_entry = f"{where_placement}.rows.{row}[{index}]"
-            read["rows"][row].append({
-                "device": field(entry, "device", is_string, "a string", where_entry),
-                "ng": field(entry, "ng", is_integer, "an integer", where_entry),
-                "column": field(entry, "column", is_integer, "an integer", where_entry),
-                "stripes": field(entry, "stripes", is_net_list, "a list of net names", where_entry),
-            })
+    read["rows"] = read_rows(placement, where_placement)
+
+    read["routing"] = None
+    if "routing" in plan:
+        read["routing"] = read_routing(field(plan, "routing", is_object, "an object", where), f"{where}: routing")
 
     devices = field(plan, "devices", is_list, "a list", where)
     read["devices"] = []
@@ -97,10 +154,35 @@ def read_plan(path):
             entry[key] = field(device, key, is_integer, "an integer", where_device)
         entry["part"] = device.get("part")
         read["devices"].append(entry)
+
+    # wiring
+    shapes = field(plan, "shapes", is_list, "a list", where)
+    read["shapes"] = []
+    for index, shape in enumerate(shapes):
+        where_shape = f"{where}: shapes[{index}]"
+        layer = field(shape, "layer", is_string, "a string", where_shape)
+        if layer not in SHAPE_LAYERS:
+            raise PlanError(f"{where_shape}.layer {layer} is not one of {', '.join(SHAPE_LAYERS)}")
+        net = shape.get("net") if layer == "Activ" else field(shape, "net", is_string, "a string", where_shape)
+        rect = field(shape, "rect", is_rect, "a rect [x0, y0, x1, y1] of integers with x0 < x1 and y0 < y1", where_shape)
+        read["shapes"].append({"layer": layer, "net": net, "rect": tuple(rect)})
+    pins = field(plan, "pins", is_list, "a list", where)
+    read["pins"] = []
+    for index, pin in enumerate(pins):
+        where_pin = f"{where}: pins[{index}]"
+        layer = field(pin, "layer", is_string, "a string", where_pin)
+        if layer not in PIN_LAYERS:
+            raise PlanError(f"{where_pin}.layer {layer} is not one of {', '.join(PIN_LAYERS)}")
+        read["pins"].append({
+            "name": field(pin, "name", is_string, "a string", where_pin),
+            "layer": layer,
+            "rects": [tuple(rect) for rect in field(pin, "rects", is_rect_list, "a non-empty list of rects", where_pin)],
+            "label": tuple(field(pin, "label", is_point, "a point [x, y] of integers", where_pin)),
+        })
     return read
 
 
-def check_rows(plan, cell, problems):
+def check_rows(rows, cell, problems):
     known = {device.name: device for device in cell.devices}
     placed = {}
     last_column = 0
@@ -108,7 +190,7 @@ def check_rows(plan, cell, problems):
 
     for row in crosscheck.ROWS:
         previous = None
-        for entry in plan["rows"][row]:
+        for entry in rows[row]:
             name = entry["device"]
             device = known.get(name)
 
@@ -187,8 +269,25 @@ def check_figures(plan, last_column, breaks, problems):
         if plan["width"] != routed * crosscheck.SITE_WIDTH:
             problems.append(f"width is {plan['width']}, placement.routed_sites {routed} gives {routed * crosscheck.SITE_WIDTH}")
 
+    # an unrouted plan has no wiring, and wiring is only checked with its routing record
+    if plan["routing"] is not None and routed is None:
+        problems.append("placement.routed_sites is null, a routed plan records its width in sites there")
+    if plan["routing"] is None and (plan["shapes"] or plan["pins"]):
+        problems.append("the plan draws shapes or pins but has no routing object, so its wiring cannot be checked")
 
-def check_devices(plan, cell, placed, problems):
+
+def check_span(plan, last_column, problems):
+    shift = plan["routing"]["shift"]
+    span = shift + crosscheck.COLUMN_PITCH * (last_column + 1)
+    if shift < 0:
+        problems.append(f"routing.shift is {shift}, which moves the devices left of the column model's origin")
+    if span > plan["width"]:
+        problems.append(
+            f"the routed rows need {span} nm with routing.shift {shift} and {last_column + 1} columns, width is {plan['width']}"
+        )
+
+
+def check_devices(plan, cell, placed, shift, problems):
     known = {device.name: device for device in cell.devices}
     listed = set()
     for entry in plan["devices"]:
@@ -215,9 +314,11 @@ def check_devices(plan, cell, placed, problems):
 
         # origin
         if name in placed:
-            x = ORIGIN_X + crosscheck.COLUMN_PITCH * placed[name]["column"]
+            column = placed[name]["column"]
+            x = ORIGIN_X + crosscheck.COLUMN_PITCH * column + shift
             if entry["x"] != x:
-                problems.append(f"{name} has x {entry['x']} in devices, column {placed[name]['column']} puts it at {x}")
+                cause = f"column {column} puts" if plan["routing"] is None else f"column {column} and routing.shift {shift} put"
+                problems.append(f"{name} has x {entry['x']} in devices, {cause} it at {x}")
         y = NMOS_TOP - device.w // device.ng if device.row == "nmos" else PMOS_BOTTOM
         if entry["y"] != y:
             problems.append(f"{name} has y {entry['y']} in devices, a {device.row} device of that finger sits at {y}")
@@ -241,6 +342,182 @@ def check_baseline(plan, cell, problems):
         problems.append(f"placement.lower_bound_sites is {plan['lower_bound_sites']}, the densest row gives {lower}")
 
 
+def device_items(plan, cell):
+    known = {device.name: device for device in cell.devices}
+    shift = plan["routing"]["shift"]
+    items = []
+    for row in crosscheck.ROWS:
+        for entry in plan["routing"]["rows"][row]:
+            device = known.get(entry["device"])
+            if device is None:
+                continue
+            finger = device.w // device.ng
+            bottom = NMOS_TOP - finger if row == "nmos" else PMOS_BOTTOM
+            for s, net in enumerate(entry["stripes"]):
+                x = ORIGIN_X + shift + STRIPE_EDGE + crosscheck.COLUMN_PITCH * (entry["column"] + s)
+                items.append(("Metal1", net, (x - CONTACT_HALF, bottom, x + CONTACT_HALF, bottom + finger)))
+                if s + 1 < len(entry["stripes"]):
+                    g = x + crosscheck.COLUMN_PITCH // 2
+                    top = bottom + finger + GATE_EXTENSION
+                    items.append(("GatPoly", device.gate, (g - GATE_HALF, bottom - GATE_EXTENSION, g + GATE_HALF, top)))
+
+    # rails
+    items.append(("Metal1", "VSS", (0, -RAIL_HALF, plan["width"], RAIL_HALF)))
+    items.append(("Metal1", "VDD", (0, CELL_HEIGHT - RAIL_HALF, plan["width"], CELL_HEIGHT + RAIL_HALF)))
+    return items
+
+
+def touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def check_connectivity(plan, cell, problems):
+    nets = set(cell.ports) | {net for d in cell.devices for net in (d.drain, d.gate, d.source, d.bulk)}
+    for index, shape in enumerate(plan["shapes"]):
+        if shape["layer"] != "Activ" and shape["net"] not in nets:
+            problems.append(
+                f"shapes[{index}] on {shape['layer']} at {list(shape['rect'])} has net {shape['net']}, which is not a net of the CDL"
+            )
+
+    items = device_items(plan, cell)
+    items += [(s["layer"], s["net"], s["rect"]) for s in plan["shapes"] if s["layer"] != "Activ"]
+    by_layer = {}
+    for i, item in enumerate(items):
+        by_layer.setdefault(item[0], []).append(i)
+    for members in by_layer.values():
+        members.sort(key=lambda i: items[i][2][0])
+
+    parent = list(range(len(items)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    # joins, kept with the corner of their common area
+    joins = []
+
+    def join(i, j):
+        a, b = items[i][2], items[j][2]
+        joins.append((i, j, (max(a[0], b[0]), max(a[1], b[1]))))
+        parent[find(i)] = find(j)
+
+    for members in by_layer.values():
+        for k, i in enumerate(members):
+            for j in members[k + 1:]:
+                if items[j][2][0] > items[i][2][2]:
+                    break
+                if touch(items[i][2], items[j][2]):
+                    join(i, j)
+    for cut, layers in CUTS.items():
+        for i in by_layer.get(cut, []):
+            for layer in layers:
+                for j in by_layer.get(layer, []):
+                    if overlap(items[i][2], items[j][2]):
+                        join(i, j)
+
+    # nets that touch
+    links = {}
+    for i, j, point in joins:
+        a, b = sorted((items[i][1], items[j][1]))
+        if a != b:
+            links.setdefault(find(i), {}).setdefault((a, b), point)
+    members = {}
+    for i, (_, net, _) in enumerate(items):
+        members.setdefault(find(i), set()).add(net)
+    for root, found in links.items():
+        joined = sorted(members[root])
+        for k, a in enumerate(joined):
+            for b in joined[k + 1:]:
+                if (a, b) in found:
+                    x, y = found[a, b]
+                    problems.append(f"nets {a} and {b} touch at ({x}, {y})")
+                else:
+                    path = net_path(found, a, b)
+                    problems.append(f"nets {a} and {b} are joined through {' and '.join(path[1:-1])}")
+
+    # nets in pieces
+    parts = {}
+    for i, (_, net, rect) in enumerate(items):
+        parts.setdefault(net, {}).setdefault(find(i), (rect[0], rect[1]))
+    for net in sorted(parts):
+        if len(parts[net]) > 1:
+            corners = ", ".join(f"({x}, {y})" for x, y in parts[net].values())
+            problems.append(f"net {net} is split into {len(parts[net])} parts, at {corners}")
+
+
+def net_path(links, start, goal):
+    neighbours = {}
+    for a, b in links:
+        neighbours.setdefault(a, []).append(b)
+        neighbours.setdefault(b, []).append(a)
+    previous = {start: None}
+    queue = [start]
+    for net in queue:
+        for other in sorted(neighbours.get(net, [])):
+            if other not in previous:
+                previous[other] = net
+                queue.append(other)
+    path = [goal]
+    while previous[path[-1]] is not None:
+        path.append(previous[path[-1]])
+    return path[::-1]
+
+
+def check_records(plan, problems):
+    routing = plan["routing"]
+    length = 0
+    segments = 0
+    for shape in plan["shapes"]:
+        x0, y0, x1, y1 = shape["rect"]
+        if shape["layer"] == "Metal1":
+            length += max(x1 - x0, y1 - y0) - min(x1 - x0, y1 - y0)
+        elif shape["layer"] == "Metal2":
+            segments += 1
+    if routing["wire_length"] != length:
+        problems.append(f"routing.wire_length is {routing['wire_length']}, the Metal1 shapes add up to {length}")
+    if routing["metal2_segments"] != segments:
+        problems.append(f"routing.metal2_segments is {routing['metal2_segments']}, the plan has {segments} Metal2 shapes")
+
+
+def check_pins(plan, cell, problems):
+    drawn = {(shape["layer"], shape["net"], shape["rect"]) for shape in plan["shapes"]}
+    ports = [port for port in cell.ports if port not in RAILS]
+    width = plan["width"]
+    pinned = set()
+    for index, pin in enumerate(plan["pins"]):
+        name = pin["name"]
+        if name not in ports:
+            problems.append(f"pins[{index}] is named {name}, which is not a signal port of the CDL")
+            continue
+        if name in pinned:
+            problems.append(f"port {name} has more than one pin")
+            continue
+        pinned.add(name)
+
+        # label on the grid and on the pin
+        x, y = pin["label"]
+        if x % PIN_X_PITCH != 0 or not 0 < x < width:
+            problems.append(f"pin {name} has its label at x {x}, off the {PIN_X_PITCH} nm pin grid strictly inside width {width}")
+        if y % PIN_Y_PITCH != 0:
+            problems.append(f"pin {name} has its label at y {y}, off the {PIN_Y_PITCH} nm pin grid")
+        if not any(x0 <= x <= x1 and y0 <= y <= y1 for x0, y0, x1, y1 in pin["rects"]):
+            problems.append(f"pin {name} has its label at ({x}, {y}), on none of its rects")
+
+        for rect in pin["rects"]:
+            if (pin["layer"], name, rect) not in drawn:
+                problems.append(f"pin {name} has rect {list(rect)}, which is not a {pin['layer']} shape of net {name}")
+
+    for port in ports:
+        if port not in pinned:
+            problems.append(f"port {port} has no pin")
+
+
 def check(plan_path, cdl_path, time_limit):
     plan = read_plan(plan_path)
     cell = crosscheck.read_cdl(cdl_path)
@@ -248,10 +525,20 @@ def check(plan_path, cdl_path, time_limit):
     if plan["cell"] != cell.name:
         problems.append(f"cell is {plan['cell']}, the CDL holds {cell.name}")
 
-    placed, last_column, breaks = check_rows(plan, cell, problems)
+    placed, last_column, breaks = check_rows(plan["rows"], cell, problems)
     check_figures(plan, last_column, breaks, problems)
-    check_devices(plan, cell, placed, problems)
     check_baseline(plan, cell, problems)
+    if plan["routing"] is None:
+        check_devices(plan, cell, placed, 0, problems)
+    else:
+        found = []
+        routed, routed_last_column, _ = check_rows(plan["routing"]["rows"], cell, found)
+        problems += [f"routing.rows: {problem}" for problem in found]
+        check_span(plan, routed_last_column, problems)
+        check_devices(plan, cell, routed, plan["routing"]["shift"], problems)
+        check_connectivity(plan, cell, problems)
+        check_records(plan, problems)
+        check_pins(plan, cell, problems)
 
     # proved optimum
     proof = None
@@ -264,7 +551,7 @@ def check(plan_path, cdl_path, time_limit):
             f"placement.sites and breaks are {plan['sites']} and {plan['breaks']}, "
             f"CP-SAT proves {proof['sites']} and {proof['breaks']}"
         )
-    return cell.name, problems, proof
+    return plan, cell.name, problems, proof
 
 
 def main(argv=None):
@@ -278,7 +565,7 @@ def main(argv=None):
         return 2
 
     try:
-        name, problems, proof = check(options.plan, options.cdl, options.time)
+        plan, name, problems, proof = check(options.plan, options.cdl, options.time)
     except (PlanError, crosscheck.CrosscheckError) as e:
         print(f"plan check: {e}", file=sys.stderr)
         return 2
@@ -288,8 +575,11 @@ def main(argv=None):
     if problems:
         print(f"plan check {name}: {len(problems)} problem{'s' if len(problems) > 1 else ''}")
         return 1
+    routed = ""
+    if plan["routing"] is not None:
+        routed = f"routed at {plan['routed_sites']} sites, wire length {plan['routing']['wire_length']} nm, "
     print(
-        f"plan check {name}: ok (sites {proof['sites']}, breaks {proof['breaks']}, "
+        f"plan check {name}: ok (sites {proof['sites']}, breaks {proof['breaks']}, {routed}"
         f"CP-SAT {proof['sites']}/{proof['breaks']} in {proof['deterministic_time']:.6f} s deterministic)"
     )
     return 0

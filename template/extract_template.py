@@ -45,7 +45,7 @@ RULES = [
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d", "M2.e",
     "NW.c", "NW.d", "NW.e",
-    "pSD.c", "pSD.d",
+    "pSD.c", "pSD.d", "pSD.i", "pSD.j",
 ]
 
 # the deck checks Metal2 to Metal5 with one shared set of values named Mn_*

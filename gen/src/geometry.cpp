@@ -4,6 +4,7 @@
 
 // header-only Boost.JSON: this is its one translation unit
 #include <boost/json/src.hpp>
+#include <algorithm>
 #include <fstream>
 #include <sstream>
 
@@ -62,19 +63,39 @@ Geometry read_geometry(const std::string& path, long nmos_finger, long pmos_fing
     geometry.site_width = long(site->as_object().at("width").as_int64());
     geometry.origin_x = (activ_space / 2 + 4) / 5 * 5;
 
-    // rows: the widest fingers keep M1.b between their stripes' Metal1 and the rails
+    // rows: the widest fingers keep M1.b from the rails with their stripes' Metal1, pSD.j from the tap's pSD
+    // with an nMOS gate, and pSD.i of the row's pSD around a pMOS gate
     geometry.cell_height = integer("site", "height");
     geometry.rail_half = integer("rails", "width") / 2;
     geometry.metal1_width = rule(table, "M1.a", path);
     geometry.metal1_space = rule(table, "M1.b", path);
-    geometry.nmos_top = integer("rails", "VSS_y") + geometry.rail_half + geometry.metal1_space + nmos_finger;
-    geometry.pmos_bottom = integer("rails", "VDD_y") - geometry.rail_half - geometry.metal1_space - pmos_finger;
+    auto bands = top.if_contains("psd") && top.at("psd").is_object() ? top.at("psd").as_object().if_contains("bands") : nullptr;
+    if (!bands || !bands->is_array() || bands->as_array().size() != 2)
+        throw InputError(path, "template has no two pSD bands");
+    auto band = [&](int index, int end) {
+        const auto& pair = bands->as_array()[index];
+        if (!pair.is_array() || pair.as_array().size() != 2 || !pair.as_array()[end].is_int64())
+            throw InputError(path, "template pSD band is not two integers");
+        return long(pair.as_array()[end].as_int64());
+    };
+    geometry.nmos_top = std::max(integer("rails", "VSS_y") + geometry.rail_half + geometry.metal1_space,
+                                 band(0, 1) + rule(table, "pSD.j", path)) + nmos_finger;
+    geometry.pmos_bottom = std::min(integer("rails", "VDD_y") - geometry.rail_half - geometry.metal1_space,
+                                    band(1, 1) - rule(table, "pSD.i", path)) - pmos_finger;
 
-    // tracks: a Metal1 line over another net's stripe keeps M1.b from the stripe's Metal1
-    long clear = geometry.metal1_space + geometry.metal1_width / 2;
+    // stripe Metal1 covers the contacts with M1.c1, inside the Activ by Cnt.c less M1.c1
+    geometry.stripe_inset = enclosure - rule(table, "M1.c1", path);
+
+    // tracks: a Metal1 line over another net's stripe keeps M1.b from the stripe's Metal1; the middle one
+    // lies on the pin grid row nearest the middle
+    long clear = geometry.metal1_space + geometry.metal1_width / 2 - geometry.stripe_inset;
     geometry.track[0] = geometry.nmos_top + clear;
     geometry.track[2] = geometry.pmos_bottom - clear;
-    geometry.track[1] = (geometry.track[0] + geometry.track[2]) / 2 / 5 * 5;
+    long pitch_y = integer("pin_grid", "y_pitch");
+    long middle = (geometry.track[0] + geometry.track[2]) / 2;
+    geometry.track[1] = (middle + pitch_y / 2) / pitch_y * pitch_y;
+    if (geometry.track[1] <= geometry.track[0] || geometry.track[1] >= geometry.track[2])
+        throw InputError(path, "no pin grid row between the rows' tracks");
     geometry.contact = contact;
     geometry.activ_enclosure = enclosure;
     geometry.metal1_area = rule(table, "M1.d", path);

@@ -19,6 +19,7 @@ struct Geometry {
     long nmos_top = 0;     // top of the nMOS Activ
     long pmos_bottom = 0;  // bottom of the pMOS Activ
     long cell_height = 0;
+    long stripe_inset = 0;  // stripe Metal1 ends inside the Activ
     long rail_half = 0;
 
     // routing between the rows

@@ -31,7 +31,8 @@ int main(int argc, char** argv) {
     long rlimit = 200000000;
     long seed = 1;
     bool place_only = false;
-    long alternatives = 63;
+    long alternatives = 31;
+    long wider = 2;
     try {
         for (int i = 1; i < argc; ++i) {
             std::string word = argv[i];
@@ -46,6 +47,7 @@ int main(int argc, char** argv) {
             else if (word == "--source") source = value();
             else if (word == "--place-only") place_only = true;
             else if (word == "--alternatives") alternatives = number(word, value());
+            else if (word == "--wider") wider = number(word, value());
             else if (!word.empty() && word[0] == '-') throw crgen::InputError(word, "unknown option");
             else if (cdl.empty()) cdl = word;
             else throw crgen::InputError(word, "one CDL only");
@@ -59,7 +61,7 @@ int main(int argc, char** argv) {
         auto geometry = crgen::read_geometry(template_path);
         auto netlist = crgen::read_cdl(cdl);
         crgen::fold(netlist);
-        auto solve = crgen::place(netlist, geometry, rlimit, unsigned(seed), place_only ? 0 : alternatives);
+        auto solve = crgen::place(netlist, geometry, rlimit, unsigned(seed), place_only ? 0 : alternatives, place_only ? 0 : wider);
         std::unique_ptr<crgen::Routing> routing;
         if (!place_only) {
             routing = std::make_unique<crgen::Routing>(

@@ -86,7 +86,7 @@ int lower_bound_columns(const Netlist& netlist) {
     return std::max(fingers[0], fingers[1]) + 1;
 }
 
-Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed, int alternatives) {
+Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed, int alternatives, int wider) {
     // z3 takes the limit as an unsigned int, which would wrap a larger budget silently
     if (rlimit <= 0 || rlimit > long(std::numeric_limits<unsigned>::max()))
         throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " is outside 1 to " +
@@ -267,12 +267,16 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
         solver.add(z3::mk_or(differs));
     };
     if (alternatives > 0) block(best);
-    for (int count = best.breaks; count <= best.breaks + 2 && int(result.placements.size()) <= alternatives; ++count) {
-        while (int(result.placements.size()) <= alternatives) {
-            if (!check(width && breaks == count, "another placement with " + std::to_string(count) + " breaks")) break;
-            Placement next = read(*model);
-            result.placements.push_back(next);
-            block(next);
+    for (int more = 0; more <= wider; ++more) {
+        z3::expr bound = last_column <= geometry.widest_columns(sites + more) - 1;
+        size_t start = result.placements.size() - (more ? 0 : 1);
+        for (int count = best.breaks; count <= best.breaks + 2 + 2 * more; ++count) {
+            while (int(result.placements.size() - start) < alternatives + 1) {
+                if (!check(bound && breaks == count, "another placement with " + std::to_string(count) + " breaks")) break;
+                Placement next = read(*model);
+                result.placements.push_back(next);
+                block(next);
+            }
         }
     }
     return result;

@@ -36,6 +36,7 @@ std::vector<std::string> stripes(const Device& device, bool drain_first);
 void measure(const Netlist& netlist, const Geometry& geometry, Placement& placement);
 Placement greedy(const Netlist& netlist, const Geometry& geometry);
 int lower_bound_columns(const Netlist& netlist);
-Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed, int alternatives = 0);
+Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed, int alternatives = 0,
+            int wider = 0);
 
 }

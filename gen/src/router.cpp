@@ -104,7 +104,9 @@ std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometr
             auto nets = stripes(device, slot.drain_first);
             for (int s = 0; s < int(nets.size()); ++s) {
                 long x = geometry.stripe_x(slot.column + s) + shift;
-                shapes.push_back({"Metal1", nets[s], {x - half, y0, x + half, y0 + finger}});
+                long low = r == 0 ? y0 : y0 + geometry.stripe_inset;
+                long high = r == 0 ? y0 + finger - geometry.stripe_inset : y0 + finger;
+                shapes.push_back({"Metal1", nets[s], {x - half, low, x + half, high}});
                 if (s < device.fingers) {
                     long g = geometry.gate_x(slot.column + s) + shift;
                     shapes.push_back({"GatPoly", device.gate,
@@ -119,11 +121,10 @@ std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometr
     return shapes;
 }
 
-Routing route(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites, long shift,
-              long rlimit, unsigned seed) {
+Routing route(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites, long rlimit,
+              unsigned seed) {
     Routing result;
     result.sites = sites;
-    result.shift = shift;
     result.rlimit = rlimit;
     if (rlimit <= 0) throw InputError(netlist.path, "rlimit spent before routing");
 
@@ -131,18 +132,21 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
     long half = geometry.metal1_width / 2;
     long step = geometry.pitch / 2;
     long edge_margin = half + geometry.metal1_space / 2;
+    // the devices may move right by any shift on a 15 nm step within the slack, which the solver picks with the
+    // wiring; it changes only which nodes fit in the cell and which pin grid points the Metal1 covers
+    long slack = width - geometry.width_nm(placement.columns);
+    if (slack < 0) throw InputError(netlist.path, "placement wider than " + std::to_string(sites) + " sites");
+    std::vector<long> shifts;
+    for (long value = 0; value <= slack; value += 15) shifts.push_back(value);
+
     // nodes k = first .. columns at x = k * step + shift, every stripe and gate column among them
-    int columns = int((width - edge_margin - shift) / step);
-    int first = int(std::max(0L, (edge_margin - shift + step - 1) / step));
+    long shift = 0;
+    int columns = int((width - edge_margin) / step);
+    int first = int(std::max(0L, (edge_margin - slack + step - 1) / step));
     auto node_x = [&](int k) { return step * k + shift; };
 
-    // Metal1 on a poly contact: long enough for M1.c1 on the outer tracks; on the middle one, square and large
-    // enough for M1.d alone, which the neighbours' spacing allows there only
-    auto pad = [&](int k, int t) {
-        long poly = geometry.contact / 2 + geometry.poly_enclosure;
-        if (t == 1) return around(node_x(k), geometry.track[t], poly, poly);
-        return around(node_x(k), geometry.track[t], half + geometry.metal1_endcap, half);
-    };
+    // Metal1 on a poly contact, long enough across for M1.c1
+    auto pad = [&](int k, int t) { return around(node_x(k), geometry.track[t], half + geometry.metal1_endcap, half); };
     auto rows = rows_of(netlist, geometry, placement);
 
     // nets to route: two or more terminals, or a port
@@ -202,6 +206,28 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         }
     }
 
+    std::vector<z3::expr> shifted;
+    {
+        z3::expr_vector one(context);
+        for (size_t i = 0; i < shifts.size(); ++i) {
+            shifted.push_back(context.bool_const(("shift_" + std::to_string(shifts[i])).c_str()));
+            one.push_back(shifted[i]);
+        }
+        solver.add(z3::atmost(one, 1) && z3::atleast(one, 1));
+    }
+    for (int k = first; k <= columns; ++k) {
+        z3::expr_vector fits(context);
+        for (size_t i = 0; i < shifts.size(); ++i) {
+            long x = step * k + shifts[i];
+            if (x >= edge_margin && x <= width - edge_margin) fits.push_back(shifted[i]);
+        }
+        if (fits.size() == shifts.size()) continue;
+        for (int t = 0; t < tracks; ++t) {
+            z3::expr fitting = fits.empty() ? context.bool_val(false) : z3::mk_or(fits);
+            solver.add(z3::implies(occupied[k][t], fitting));
+        }
+    }
+
     // edges need both ends on their net
     for (int k = first; k <= columns; ++k)
         for (int t = 0; t < tracks; ++t)
@@ -211,19 +237,24 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
             }
 
     // neighbours closer than M1.b are joined by their edge, diagonal ones through a corner
+    auto close = [&](long dx, long dy) {
+        long gx = std::max(0L, dx - 2 * half), gy = std::max(0L, dy - 2 * half);
+        return gx * gx + gy * gy < geometry.metal1_space * geometry.metal1_space;
+    };
     for (int k = first; k <= columns; ++k) {
         for (int t = 0; t < tracks; ++t) {
+            long rise = t + 1 < tracks ? geometry.track[t + 1] - geometry.track[t] : 0;
             for (int n = 0; n < count; ++n) {
                 if (k < columns) {
                     solver.add(z3::implies(use[k][t][n] && occupied[k + 1][t], h[k][t][n]));
                     solver.add(z3::implies(use[k + 1][t][n] && occupied[k][t], h[k][t][n]));
                 }
-                if (t + 1 < tracks) {
+                if (t + 1 < tracks && close(0, rise)) {
                     solver.add(z3::implies(use[k][t][n] && occupied[k][t + 1], v[k][t][n]));
                     solver.add(z3::implies(use[k][t + 1][n] && occupied[k][t], v[k][t][n]));
                 }
             }
-            if (k < columns && t + 1 < tracks) {
+            if (k < columns && t + 1 < tracks && close(step, rise)) {
                 solver.add(z3::implies(occupied[k][t] && occupied[k + 1][t + 1], occupied[k + 1][t] || occupied[k][t + 1]));
                 solver.add(z3::implies(occupied[k][t + 1] && occupied[k + 1][t], occupied[k][t] || occupied[k + 1][t + 1]));
             }
@@ -279,7 +310,7 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         if (std::find(nets.begin(), nets.end(), group.net) == nets.end())
             throw InputError(netlist.path, "gate net " + group.net + " has one terminal and is not a port");
 
-    auto devices = device_shapes(netlist, geometry, placement, sites, shift);
+    auto devices = device_shapes(netlist, geometry, placement, sites, 0);
     long gate_space = geometry.rules.at("Gat.b").value;
     long poly_to_activ = geometry.rules.at("Gat.d").value;
     auto distance2 = [](const Rect& a, const Rect& b) {
@@ -298,7 +329,7 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         int k = 2 * group.column + 2;
         long x = node_x(k);
         z3::expr_vector chosen(context);
-        for (int kc = std::max(first, k - 1); kc <= std::min(columns, k + 1); ++kc) {
+        for (int kc = std::max(first, k - 2); kc <= std::min(columns, k + 2); ++kc) {
             for (int t = 0; t < tracks; ++t) {
                 long y = geometry.track[t];
                 long xc = node_x(kc);
@@ -326,28 +357,65 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
                 if (!legal) continue;
                 Option option{g, kc, t, group.net, poly,
                               context.bool_const(name("contact", g, kc, t).c_str())};
+                z3::expr_vector inside(context);
+                for (size_t i = 0; i < shifts.size(); ++i) {
+                    bool fits = true;
+                    for (const auto& rect : poly)
+                        fits = fits && rect.x0 + shifts[i] >= gate_space / 2 && rect.x1 + shifts[i] <= width - gate_space / 2;
+                    if (fits) inside.push_back(shifted[i]);
+                }
+                if (inside.empty()) continue;
+                if (inside.size() < shifts.size()) solver.add(z3::implies(option.chosen, z3::mk_or(inside)));
                 solver.add(z3::implies(option.chosen, use[kc][t][index(group.net)]));
+
+                // the pad reaches past its node, which leaves a notch to a wire along a track closer than M1.b
+                for (int other = 0; other < tracks; ++other) {
+                    long rise = std::abs(geometry.track[other] - y);
+                    if (other == t || !close(geometry.metal1_endcap, rise)) continue;
+                    for (int n = 0; n < count; ++n) {
+                        if (kc > first) solver.add(!(option.chosen && h[kc - 1][other][n]));
+                        if (kc < columns) solver.add(!(option.chosen && h[kc][other][n]));
+                    }
+                }
                 chosen.push_back(option.chosen);
                 options.push_back(option);
             }
         }
-        if (chosen.empty()) throw InputError(netlist.path, "no legal poly contact for the gate of " + group.net);
-        // a straight gate may take a second contact on another track, so that its poly joins Metal1 across the rows
-        solver.add(z3::atmost(chosen, group.nmos && group.pmos ? 2 : 1) && z3::atleast(chosen, 1));
+        // two contacts on other tracks let the gate's poly join Metal1 across the rows
+        solver.add(z3::atmost(chosen, 2));
     }
-
-    // links through the poly of one gate between its two contacts
-    struct Link {
-        int a, b;  // options
-        z3::expr both;
-    };
-    std::vector<Link> links;
-    for (int a = 0; a < int(options.size()); ++a)
-        for (int b = a + 1; b < int(options.size()); ++b) {
+    // two contacts of one gate: other tracks, and no notch under Gat.b between their poly
+    for (size_t a = 0; a < options.size(); ++a)
+        for (size_t b = a + 1; b < options.size(); ++b) {
             if (options[a].group != options[b].group) continue;
-            z3::expr both = options[a].chosen && options[b].chosen;
-            if (options[a].t == options[b].t) solver.add(!both);
-            else links.push_back({a, b, both});
+            bool notch = options[a].t == options[b].t;
+            for (const auto& one : options[a].poly)
+                for (const auto& other : options[b].poly) {
+                    long apart = distance2(one, other);
+                    if (apart > 0 && apart < gate_space * gate_space) notch = true;
+                }
+            if (notch) solver.add(!(options[a].chosen && options[b].chosen));
+        }
+
+    // poly bars join gates of one net in neighbouring gate columns of a row, Gat.d clear of the Activ
+    struct Bar {
+        int a, b;  // groups
+        Rect rect;
+        z3::expr used;
+    };
+    std::vector<Bar> bars;
+    for (int a = 0; a < int(groups.size()); ++a)
+        for (int b = 0; b < int(groups.size()); ++b) {
+            const auto& left = groups[a];
+            const auto& right = groups[b];
+            if (right.column != left.column + 1 || right.net != left.net) continue;
+            for (int r = 0; r < 2; ++r) {
+                if (!(r == 0 ? left.nmos && right.nmos : left.pmos && right.pmos)) continue;
+                long x0 = node_x(2 * left.column + 2) - gate_half, x1 = node_x(2 * right.column + 2) + gate_half;
+                long y = r == 0 ? geometry.nmos_top + poly_to_activ : geometry.pmos_bottom - poly_to_activ - geometry.gate_width;
+                bars.push_back({a, b, {x0, y, x1, y + geometry.gate_width},
+                                context.bool_const(name("bar", a, b, r).c_str())});
+            }
         }
 
     // poly of two gates keeps Gat.b
@@ -360,30 +428,39 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
                     if (distance2(one, other) < gate_space * gate_space) close = true;
             if (close) solver.add(!(options[a].chosen && options[b].chosen));
         }
-
-    std::map<std::string, std::vector<int>> first_gate;  // net without a stripe -> options of its first gate
-    for (int o = 0; o < int(options.size()); ++o) {
-        const auto& net = options[o].net;
-        if (first_node.count(net)) continue;
-        auto& lead = first_gate[net];
-        if (lead.empty() || options[lead.front()].group == options[o].group) lead.push_back(o);
+    for (const auto& bar : bars) {
+        for (const auto& option : options) {
+            if (option.group == bar.a || option.group == bar.b) continue;
+            for (const auto& rect : option.poly)
+                if (distance2(rect, bar.rect) < gate_space * gate_space) {
+                    solver.add(!(bar.used && option.chosen));
+                    break;
+                }
+        }
+        for (const auto& other : bars)
+            if (&other != &bar && groups[other.a].net != groups[bar.a].net &&
+                distance2(other.rect, bar.rect) < gate_space * gate_space)
+                solver.add(!(bar.used && other.used));
     }
 
-    // each net is one tree grown from its root: its first stripe, or its first gate's contact
-    int nodes = (columns - first + 1) * tracks;
+    // each net is one tree over its Metal1 nodes and its gates, grown from its first stripe or its first gate;
+    // a chosen contact joins a gate to a node, a bar joins two gates
+    int nodes = (columns - first + 1) * tracks + int(groups.size());
+    std::vector<z3::expr> group_depth;
+    for (int g = 0; g < int(groups.size()); ++g) {
+        group_depth.push_back(context.int_const(("group_depth_" + std::to_string(g)).c_str()));
+        solver.add(group_depth[g] >= 0 && group_depth[g] <= nodes);
+    }
     for (int n = 0; n < count; ++n) {
         const auto& net = nets[n];
+        int root_group = -1;
         if (first_node.count(net)) {
             auto [k, t] = first_node[net];
             root[k][t][n] = context.bool_val(true);
-        } else if (first_gate.count(net)) {
-            z3::expr earlier = context.bool_val(false);
-            for (int o : first_gate[net]) {
-                root[options[o].k][options[o].t][n] = options[o].chosen && !earlier;
-                earlier = earlier || options[o].chosen;
-            }
         } else {
-            throw InputError(netlist.path, "net " + net + " has no terminal");
+            for (int g = 0; g < int(groups.size()) && root_group < 0; ++g)
+                if (groups[g].net == net) root_group = g;
+            if (root_group < 0) throw InputError(netlist.path, "net " + net + " has no terminal");
         }
         z3::expr_vector used_nodes(context), used_edges(context);
         for (int k = first; k <= columns; ++k) {
@@ -397,18 +474,29 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
                 if (k < columns) parents.push_back(h[k][t][n] && depth[k + 1][t][n] < depth[k][t][n]);
                 if (t > 0) parents.push_back(v[k][t - 1][n] && depth[k][t - 1][n] < depth[k][t][n]);
                 if (t + 1 < tracks) parents.push_back(v[k][t][n] && depth[k][t + 1][n] < depth[k][t][n]);
-                for (const auto& link : links) {
-                    const auto& one = options[link.a];
-                    const auto& other = options[link.b];
-                    if (one.net != net) continue;
-                    if (one.k == k && one.t == t) parents.push_back(link.both && depth[other.k][other.t][n] < depth[k][t][n]);
-                    if (other.k == k && other.t == t) parents.push_back(link.both && depth[one.k][one.t][n] < depth[k][t][n]);
-                }
+                for (const auto& option : options)
+                    if (option.net == net && option.k == k && option.t == t)
+                        parents.push_back(option.chosen && group_depth[option.group] < depth[k][t][n]);
                 solver.add(z3::implies(use[k][t][n] && !root[k][t][n], z3::mk_or(parents)));
             }
         }
-        for (const auto& link : links)
-            if (options[link.a].net == net) used_edges.push_back(z3::ite(link.both, context.int_val(1), context.int_val(0)));
+        for (int g = 0; g < int(groups.size()); ++g) {
+            if (groups[g].net != net) continue;
+            used_nodes.push_back(context.int_val(1));
+            if (g == root_group) continue;
+            z3::expr_vector parents(context);
+            for (const auto& option : options)
+                if (option.group == g) parents.push_back(option.chosen && depth[option.k][option.t][n] < group_depth[g]);
+            for (const auto& bar : bars) {
+                if (bar.a == g) parents.push_back(bar.used && group_depth[bar.b] < group_depth[g]);
+                if (bar.b == g) parents.push_back(bar.used && group_depth[bar.a] < group_depth[g]);
+            }
+            solver.add(parents.empty() ? context.bool_val(false) : z3::mk_or(parents));
+        }
+        for (const auto& option : options)
+            if (option.net == net) used_edges.push_back(z3::ite(option.chosen, context.int_val(1), context.int_val(0)));
+        for (const auto& bar : bars)
+            if (groups[bar.a].net == net) used_edges.push_back(z3::ite(bar.used, context.int_val(1), context.int_val(0)));
         solver.add(z3::sum(used_edges) + 1 == z3::sum(used_nodes));
     }
 
@@ -429,11 +517,7 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
                                             context.int_val(0)));
             }
         length.push_back(parts.empty() ? context.int_val(0) : z3::sum(parts));
-        if (striped.count(nets[n])) continue;
-        z3::expr_vector square(context);
-        for (const auto& option : options)
-            if (option.net == nets[n] && option.t == 1) square.push_back(option.chosen);
-        solver.add(length[n] >= int(least) || (square.empty() ? context.bool_val(false) : z3::mk_or(square)));
+        if (!striped.count(nets[n])) solver.add(length[n] >= int(least));
     }
     z3::expr total = context.int_val(0);
     for (auto& part : length) total = total + part;
@@ -443,18 +527,23 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         if (std::find(netlist.ports.begin(), netlist.ports.end(), nets[n]) == netlist.ports.end()) continue;
         z3::expr_vector cover(context);
         long x, y;
-        for (int k = first; k <= columns; ++k)
-            for (int t = 0; t < tracks; ++t) {
-                long tx = node_x(k), ty = geometry.track[t];
-                if (grid_point(around(tx, ty, half, half), geometry, width, x, y)) cover.push_back(use[k][t][n]);
-                if (k < columns && grid_point({tx - half, ty - half, node_x(k + 1) + half, ty + half}, geometry, width, x, y))
-                    cover.push_back(h[k][t][n]);
-                if (t + 1 < tracks && grid_point({tx - half, ty - half, tx + half, geometry.track[t + 1] + half}, geometry, width, x, y))
-                    cover.push_back(v[k][t][n]);
-            }
-        for (const auto& option : options)
-            if (option.net == nets[n] && grid_point(pad(option.k, option.t), geometry, width, x, y))
-                cover.push_back(option.chosen);
+        for (size_t i = 0; i < shifts.size(); ++i) {
+            shift = shifts[i];
+            for (int k = first; k <= columns; ++k)
+                for (int t = 0; t < tracks; ++t) {
+                    long tx = node_x(k), ty = geometry.track[t];
+                    if (grid_point(around(tx, ty, half, half), geometry, width, x, y)) cover.push_back(use[k][t][n] && shifted[i]);
+                    if (k < columns && grid_point({tx - half, ty - half, node_x(k + 1) + half, ty + half}, geometry, width, x, y))
+                        cover.push_back(h[k][t][n] && shifted[i]);
+                    if (t + 1 < tracks &&
+                        grid_point({tx - half, ty - half, tx + half, geometry.track[t + 1] + half}, geometry, width, x, y))
+                        cover.push_back(v[k][t][n] && shifted[i]);
+                }
+            for (const auto& option : options)
+                if (option.net == nets[n] && grid_point(pad(option.k, option.t), geometry, width, x, y))
+                    cover.push_back(option.chosen && shifted[i]);
+        }
+        shift = 0;
         if (cover.empty()) throw InputError(netlist.path, "port " + nets[n] + " can reach no pin grid point");
         solver.add(z3::mk_or(cover));
     }
@@ -489,22 +578,41 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
     }
     if (!model) throw Unroutable(netlist.path, "does not route on Metal1 at " + std::to_string(sites) + " sites", result.rlimit_used);
     result.proved = true;
+    for (size_t i = 0; i < shifts.size(); ++i)
+        if (model->eval(shifted[i], true).is_true()) shift = shifts[i];
+    result.shift = shift;
+    auto moved = [&](Rect rect) {
+        rect.x0 += shift;
+        rect.x1 += shift;
+        return rect;
+    };
 
     // shapes of the routed nets
     auto& shapes = result.shapes;
     auto is = [&](const z3::expr& e) { return model->eval(e, true).is_true(); };
 
+    // stripe Metal1, run to the rail on VDD and VSS; the PCells' own is not drawn
+    long inset = geometry.stripe_inset;
     for (int r = 0; r < 2; ++r)
         for (const auto& [column, net] : rows[r].stripes) {
-            if (!is_rail(net)) continue;
             long x = geometry.stripe_x(column) + shift;
-            if (r == 0) shapes.push_back({"Metal1", net, {x - half, 0, x + half, rows[r].bottom[column] + half}});
-            else shapes.push_back({"Metal1", net, {x - half, rows[r].top[column] - half, x + half, geometry.cell_height}});
+            // trimmed on the side of the tracks only; a stripe alone is widened to M1.d
+            long low = r == 0 ? rows[r].bottom[column] : rows[r].bottom[column] + inset;
+            long high = r == 0 ? rows[r].top[column] - inset : rows[r].top[column];
+            if (is_rail(net) && r == 0) low = 0;
+            if (is_rail(net) && r == 1) high = geometry.cell_height;
+            long side = half;
+            bool alone = !is_rail(net) && std::find(nets.begin(), nets.end(), net) == nets.end();
+            if (alone && (high - low) * 2 * side < geometry.metal1_area)
+                side = ((geometry.metal1_area + 2 * (high - low) - 1) / (2 * (high - low)) + 4) / 5 * 5;
+            shapes.push_back({"Metal1", net, {x - side, low, x + side, high}});
         }
     for (const auto& stub : stubs) {
         long x = node_x(stub.k);
-        if (stub.row == 0) shapes.push_back({"Metal1", stub.net, {x - half, geometry.nmos_top - half, x + half, geometry.track[0] + half}});
-        else shapes.push_back({"Metal1", stub.net, {x - half, geometry.track[tracks - 1] - half, x + half, geometry.pmos_bottom + half}});
+        if (stub.row == 0)
+            shapes.push_back({"Metal1", stub.net, {x - half, geometry.nmos_top - inset - half, x + half, geometry.track[0] + half}});
+        else
+            shapes.push_back({"Metal1", stub.net, {x - half, geometry.track[tracks - 1] - half, x + half, geometry.pmos_bottom + inset + half}});
     }
     for (int k = first; k <= columns; ++k)
         for (int t = 0; t < tracks; ++t)
@@ -520,8 +628,10 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         long x = node_x(option.k), y = geometry.track[option.t];
         shapes.push_back({"Metal1", option.net, pad(option.k, option.t)});
         shapes.push_back({"Cont", option.net, around(x, y, geometry.contact / 2, geometry.contact / 2)});
-        for (const auto& rect : option.poly) shapes.push_back({"GatPoly", option.net, rect});
+        for (const auto& rect : option.poly) shapes.push_back({"GatPoly", option.net, moved(rect)});
     }
+    for (const auto& bar : bars)
+        if (is(bar.used)) shapes.push_back({"GatPoly", groups[bar.a].net, moved(bar.rect)});
     result.wire_length = wire_length(shapes);
 
     // pins: every Metal1 shape of the port's net between the rows, labelled at a grid point
@@ -551,26 +661,23 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
     long used = 0;
     int attempts = 0;
     for (int p = 0; p < int(placements.size()); ++p) {
-        const auto& placement = placements[p];
-        long slack = placement.sites * geometry.site_width - geometry.width_nm(placement.columns);
-        for (long shift = 0; shift <= slack; shift += 15) {
-            ++attempts;
-            try {
-                auto routing = route(netlist, geometry, placement, placement.sites, shift, rlimit - used, seed);
-                routing.rlimit_used += used;
-                routing.rlimit = rlimit;
-                routing.attempts = attempts;
-                routing.placement = p;
-                return routing;
-            } catch (const Unroutable& failed) {
-                used += failed.used;
-                if (used >= rlimit) throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " spent on routing");
-            }
+        ++attempts;
+        try {
+            auto routing = route(netlist, geometry, placements[p], placements[p].sites, rlimit - used, seed);
+            routing.rlimit_used += used;
+            routing.rlimit = rlimit;
+            routing.attempts = attempts;
+            routing.placement = p;
+            return routing;
+        } catch (const Unroutable& failed) {
+            used += failed.used;
+            if (used >= rlimit) throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " spent on routing");
         }
     }
-    throw InputError(netlist.path, "does not route on Metal1 in " + std::to_string(placements.size()) + " placements of " +
-                                       std::to_string(placements.front().sites) + " sites, " + std::to_string(attempts) +
-                                       " attempts (rlimit used " + std::to_string(used) + ")");
+    throw InputError(netlist.path, "does not route on Metal1 in " + std::to_string(attempts) + " placements of " +
+                                       std::to_string(placements.front().sites) + " to " +
+                                       std::to_string(placements.back().sites) + " sites (rlimit used " +
+                                       std::to_string(used) + ")");
 }
 
 }

@@ -54,10 +54,10 @@ long wire_length(const std::vector<Shape>& shapes);
 std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites,
                                  long shift);
 
-Routing route(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites, long shift,
-              long rlimit, unsigned seed);
+Routing route(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites, long rlimit,
+              unsigned seed);
 
-// the cell's routing: each shift of the devices to the right, on a 15 nm step within the slack, until one routes
+// the cell's routing: each placement in turn until one routes, all within one rlimit
 Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::vector<Placement>& placements, long rlimit,
                    unsigned seed);
 

@@ -1,17 +1,23 @@
+separate_arguments(OPTIONS)
 file(REMOVE ${OUT} ${OUT}.second ${OUT}.full)
 
 if(RLIMIT STREQUAL "JUST_SHORT")
-  execute_process(COMMAND ${CRGEN} --template ${TEMPLATE} -o ${OUT}.full ${CDL} RESULT_VARIABLE status)
+  execute_process(COMMAND ${CRGEN} --template ${TEMPLATE} ${OPTIONS} -o ${OUT}.full ${CDL} RESULT_VARIABLE status)
   if(NOT status EQUAL 0)
     message(FATAL_ERROR "the full budget failed with status ${status}")
   endif()
+  # the cell's budget covers placement and routing, whose uses the plan records apart
   file(READ ${OUT}.full plan)
-  string(REGEX MATCH "\"rlimit_used\": ([0-9]+)" found "${plan}")
-  math(EXPR short "${CMAKE_MATCH_1} - 1")
+  string(REGEX MATCHALL "\"rlimit_used\": [0-9]+" uses "${plan}")
+  set(short -1)
+  foreach(use ${uses})
+    string(REGEX REPLACE ".*: " "" units "${use}")
+    math(EXPR short "${short} + ${units}")
+  endforeach()
   set(extra --rlimit ${short})
 endif()
 
-execute_process(COMMAND ${CRGEN} --template ${TEMPLATE} ${extra} -o ${OUT} ${CDL}
+execute_process(COMMAND ${CRGEN} --template ${TEMPLATE} ${OPTIONS} ${extra} -o ${OUT} ${CDL}
   RESULT_VARIABLE status ERROR_VARIABLE errors)
 message("${errors}")
 if(NOT status EQUAL STATUS)
@@ -27,7 +33,7 @@ if(NOT STATUS EQUAL 0)
 endif()
 
 if(TWICE)
-  execute_process(COMMAND ${CRGEN} --template ${TEMPLATE} -o ${OUT}.second ${CDL} RESULT_VARIABLE status)
+  execute_process(COMMAND ${CRGEN} --template ${TEMPLATE} ${OPTIONS} -o ${OUT}.second ${CDL} RESULT_VARIABLE status)
   file(SHA256 ${OUT} first)
   file(SHA256 ${OUT}.second second)
   if(NOT first STREQUAL second)

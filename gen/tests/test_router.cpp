@@ -1,0 +1,137 @@
+#include "geometry.hpp"
+#include "guard.hpp"
+#include "netlist.hpp"
+#include "placer.hpp"
+#include "router.hpp"
+
+#include <boost/test/unit_test.hpp>
+#include <functional>
+
+using namespace crgen;
+
+namespace {
+
+const long budget = 50000000;
+
+Netlist read(const std::string& name) {
+    auto netlist = read_cdl(std::string(CASES) + "/" + name);
+    fold(netlist);
+    return netlist;
+}
+
+Guard guard() { return Guard(read_geometry(TEMPLATE).rules); }
+
+std::vector<Rect> two(Rect a, Rect b) { return {a, b}; }
+
+bool refused(const std::function<void()>& work, const std::string& words) {
+    try {
+        work();
+    } catch (const InputError& error) {
+        return std::string(error.what()).find(words) != std::string::npos;
+    }
+    return false;
+}
+
+}
+
+BOOST_AUTO_TEST_CASE(tracks_from_the_template) {
+    auto g = read_geometry(TEMPLATE);
+    // nMOS: pSD band top 180 + pSD.j 300 + 740 finger; pMOS: pSD band top 3600 - pSD.i 300 - 1120 finger
+    BOOST_TEST(g.nmos_top == 1220);
+    BOOST_TEST(g.pmos_bottom == 2180);
+    // stripe Metal1 ends 20 nm inside the Activ, a line over it keeps M1.b, so 1200 + 180 + 80
+    BOOST_TEST(g.track[0] == 1460);
+    BOOST_TEST(g.track[2] == 1900 + 40);
+    BOOST_TEST(g.track[1] == 1680);
+}
+
+// the inverter's Metal1, counted shape by shape: fixed parts plus the shortest wiring on the grid
+BOOST_AUTO_TEST_CASE(inverter_wire_length_by_hand) {
+    auto netlist = read("inverter.cdl");
+    auto g = read_geometry(TEMPLATE);
+    auto solve = place(netlist, g, budget, 1);
+    auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
+
+    // stripes, length less width: VSS 0 to 1200, Y 620 to 1200, VDD 2200 to 3780, Y 2200 to 3120
+    long stripes = (1200 - 160) + (580 - 160) + (1580 - 160) + (920 - 160);
+    // Y's two stubs from 80 inside their stripe to 80 past their track: 1120 to 1540 and 1860 to 2280
+    long stubs = 2 * (420 - 160);
+    // A's one contact pad, 260 by 160
+    long pad = 100;
+    // Y joins its stubs across the three tracks (220 + 260); A needs 403 nm of line for M1.d, at least
+    // one rise of 220 and one step of 255
+    long wiring = (220 + 260) + (220 + 255);
+    BOOST_TEST(routing.wire_length == stripes + stubs + pad + wiring);
+    BOOST_TEST(routing.sites == 3);
+    BOOST_TEST(routing.metal2_segments == 0);
+    BOOST_TEST(routing.proved);
+    BOOST_TEST(routing.wire_length == wire_length(routing.shapes));
+}
+
+BOOST_AUTO_TEST_CASE(pass_pair_does_not_route) {
+    auto netlist = read("pass_pair.cdl");
+    auto g = read_geometry(TEMPLATE);
+    auto solve = place(netlist, g, budget, 1, 8);
+    BOOST_TEST(refused([&] { route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1); }, "does not route"));
+}
+
+BOOST_AUTO_TEST_CASE(garbled_placement_is_refused) {
+    auto netlist = read("inverter.cdl");
+    auto g = read_geometry(TEMPLATE);
+    auto solve = place(netlist, g, budget, 1);
+
+    // both devices on one row puts VSS and VDD on one stripe
+    auto mixed = solve.best;
+    mixed.rows[0].push_back(mixed.rows[1].front());
+    mixed.rows[1].clear();
+    BOOST_TEST(refused([&] { route(netlist, g, mixed, mixed.sites, budget, 1); }, "carries"));
+
+    // a placement wider than the cell
+    BOOST_TEST(refused([&] { route(netlist, g, solve.best, 1, budget, 1); }, "wider than"));
+
+    // no budget left
+    BOOST_TEST(refused([&] { route(netlist, g, solve.best, solve.best.sites, 0, 1); }, "rlimit"));
+}
+
+BOOST_AUTO_TEST_CASE(guard_width_at_and_under_the_limit) {
+    auto check = guard();
+    check.width({{0, 0, 160, 1000}}, "M1.a");
+    BOOST_TEST(refused([&] { check.width({{0, 0, 155, 1000}}, "M1.a"); }, "M1.a"));
+    check.width({{0, 0, 130, 1000}}, "Gat.a");
+    BOOST_TEST(refused([&] { check.width({{0, 0, 125, 1000}}, "Gat.a"); }, "Gat.a"));
+}
+
+BOOST_AUTO_TEST_CASE(guard_space_at_and_under_the_limit) {
+    auto check = guard();
+    check.space(two({0, 0, 160, 1000}, {340, 0, 500, 1000}), "M1.b");
+    BOOST_TEST(refused([&] { check.space(two({0, 0, 160, 1000}, {335, 0, 495, 1000}), "M1.b"); }, "M1.b"));
+    check.space(two({0, 0, 130, 1000}, {310, 0, 440, 1000}), "Gat.b");
+    BOOST_TEST(refused([&] { check.space(two({0, 0, 130, 1000}, {305, 0, 435, 1000}), "Gat.b"); }, "Gat.b"));
+
+    // corners measure straight across: 108 and 144 is 180, 105 and 140 is 175
+    check.space(two({0, 0, 160, 160}, {268, 304, 428, 464}), "M1.b");
+    BOOST_TEST(refused([&] { check.space(two({0, 0, 160, 160}, {265, 300, 425, 460}), "M1.b"); }, "M1.b"));
+
+    // a notch of one shape counts as a space, an inner corner does not
+    BOOST_TEST(refused([&] { check.space({{0, 0, 600, 160}, {0, 0, 160, 600}, {335, 0, 495, 600}}, "M1.b"); }, "M1.b"));
+    check.space({{0, 0, 600, 160}, {0, 0, 160, 600}}, "M1.b");
+}
+
+BOOST_AUTO_TEST_CASE(guard_nets_touching) {
+    auto check = guard();
+    std::vector<Shape> shapes = {{"Metal1", "A", {0, 0, 160, 1000}}, {"Metal1", "Y", {160, 0, 320, 1000}}};
+    BOOST_TEST(refused([&] { check.nets(shapes, "Metal1"); }, "A touches Y"));
+    shapes[1].net = "A";
+    check.nets(shapes, "Metal1");
+}
+
+BOOST_AUTO_TEST_CASE(guard_needs_its_rules) {
+    auto rules = read_geometry(TEMPLATE).rules;
+    rules.erase("M1.b");
+    Guard check(rules);
+    BOOST_TEST(refused([&] { check.space({{0, 0, 160, 160}}, "M1.b"); }, "template has no rule M1.b"));
+}
+
+BOOST_AUTO_TEST_CASE(template_missing_a_rule_is_refused) {
+    BOOST_TEST(refused([] { read_geometry(std::string(CASES) + "/template_without_psd_j.json"); }, "pSD.j"));
+}

@@ -11,9 +11,10 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := creinvn_2
 CELL ?= $(CELLS)
 
-# cells that crgen places; drawing from crgen's plans comes with routing
+# cells that crgen places; none routes on Metal1 yet (route-attempts records why)
 PLACED := creinvn_2 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1 crfa14_1
 PLACED_CASES := no_sharing
+ROUTED_CASES := inverter buffer mirror_ab
 RLIMIT := 200000000
 CPSAT_TIME := 20
 CRGEN := build/crgen/crgen
@@ -30,7 +31,7 @@ EXTRACTED := $(foreach cell,$(CELL),build/extracted/$(cell).spice)
 
 SETUP := build/setup.done
 
-.PHONY: all setup crgen plans check-plans solver-table truth gds lef extract views template unit signoff test clean study-einvn
+.PHONY: all setup crgen plans route-attempts check-plans solver-table truth gds lef extract views template unit signoff test clean study-einvn
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -63,25 +64,42 @@ $(CRGEN): $(CRGEN_SOURCES) | $(SETUP)
 	cmake --build build/crgen -j 2
 	@touch $@
 
-plans: $(foreach cell,$(PLACED),build/plan/$(cell).json) $(foreach case,$(PLACED_CASES),build/plan/cases/$(case).json)
+plans: $(foreach cell,$(PLACED),build/plan/$(cell).json) $(foreach case,$(PLACED_CASES),build/plan/cases/$(case).json) \
+       $(foreach case,$(ROUTED_CASES),build/plan/routed/$(case).json)
 
 build/plan/%.json: cells/$$*/$$*.cdl $(TEMPLATE) $(CRGEN)
 	@mkdir -p $(@D)
-	$(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o $@ $<
+	$(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) --place-only -o $@ $<
 
 build/plan/cases/%.json: tests/cases/%.cdl $(TEMPLATE) $(CRGEN)
 	@mkdir -p $(@D)
+	$(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) --place-only -o $@ $<
+
+build/plan/routed/%.json: tests/cases/%.cdl $(TEMPLATE) $(CRGEN)
+	@mkdir -p $(@D)
 	$(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o $@ $<
 
-# every plan against its CDL and CP-SAT's proved optimum
-check-plans: plans
-	@start=$$SECONDS; status=0; \
+# routing of every placed cell: exit 2 (no route within the budget) is recorded, anything else fails
+route-attempts: $(CRGEN)
+	@mkdir -p build/route; start=$$SECONDS; status=0; : > build/route/attempts.txt; \
 	for cell in $(PLACED); do \
-	  $(PY) gen/plan_check.py --plan build/plan/$$cell.json --cdl cells/$$cell/$$cell.cdl --time $(CPSAT_TIME) || status=1; \
-	done; \
-	for case in $(PLACED_CASES); do \
-	  $(PY) gen/plan_check.py --plan build/plan/cases/$$case.json --cdl tests/cases/$$case.cdl --time $(CPSAT_TIME) || status=1; \
-	done; \
+	  begin=$$SECONDS; $(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o build/route/$$cell.json cells/$$cell/$$cell.cdl \
+	    > build/route/$$cell.log 2>&1; code=$$?; \
+	  echo "$$cell exit $$code in $$((SECONDS - begin)) s: $$(head -n 1 build/route/$$cell.log)" >> build/route/attempts.txt; \
+	  case $$code in 0|2) ;; *) status=1 ;; esac; \
+	done; cat build/route/attempts.txt; echo "stage route-attempts: $$((SECONDS - start)) s"; exit $$status
+
+# every plan against its CDL and CP-SAT's proved optimum
+# every plan against its CDL and CP-SAT's proved optimum; a plan that crgen refused to write fails the stage,
+# and the others are still checked, so that a placement fault shows in their messages too
+check-plans: $(CRGEN) | $(SETUP)
+	@start=$$SECONDS; status=0; \
+	$(MAKE) -k plans || status=1; \
+	check() { if [ -f $$1 ]; then $(PY) gen/plan_check.py --plan $$1 --cdl $$2 --time $(CPSAT_TIME) || status=1; \
+	          else echo "plan check: no plan $$1"; status=1; fi; }; \
+	for cell in $(PLACED); do check build/plan/$$cell.json cells/$$cell/$$cell.cdl; done; \
+	for case in $(PLACED_CASES); do check build/plan/cases/$$case.json tests/cases/$$case.cdl; done; \
+	for case in $(ROUTED_CASES); do check build/plan/routed/$$case.json tests/cases/$$case.cdl; done; \
 	echo "stage check-plans: $$((SECONDS - start)) s"; exit $$status
 
 # pre-layout truth tables at tt and ss, every output within 10 % of its rail

@@ -5,10 +5,11 @@ import sys
 import crosscheck
 
 ORIGIN_X = 105
-NMOS_TOP = 1140
-PMOS_BOTTOM = 2260
-STRIPE_EDGE = 150
+NMOS_TOP = 1220
+STRIPE_INSET = 20
 CONTACT_HALF = 80
+PMOS_BOTTOM = 2180
+STRIPE_EDGE = 150
 GATE_HALF = 65
 GATE_EXTENSION = 180
 CELL_HEIGHT = 3780
@@ -342,10 +343,9 @@ def check_baseline(plan, cell, problems):
         problems.append(f"placement.lower_bound_sites is {plan['lower_bound_sites']}, the densest row gives {lower}")
 
 
-def device_items(plan, cell):
+def routed_stripes(plan, cell):
     known = {device.name: device for device in cell.devices}
     shift = plan["routing"]["shift"]
-    items = []
     for row in crosscheck.ROWS:
         for entry in plan["routing"]["rows"][row]:
             device = known.get(entry["device"])
@@ -355,11 +355,16 @@ def device_items(plan, cell):
             bottom = NMOS_TOP - finger if row == "nmos" else PMOS_BOTTOM
             for s, net in enumerate(entry["stripes"]):
                 x = ORIGIN_X + shift + STRIPE_EDGE + crosscheck.COLUMN_PITCH * (entry["column"] + s)
-                items.append(("Metal1", net, (x - CONTACT_HALF, bottom, x + CONTACT_HALF, bottom + finger)))
-                if s + 1 < len(entry["stripes"]):
-                    g = x + crosscheck.COLUMN_PITCH // 2
-                    top = bottom + finger + GATE_EXTENSION
-                    items.append(("GatPoly", device.gate, (g - GATE_HALF, bottom - GATE_EXTENSION, g + GATE_HALF, top)))
+                yield device, s, net, x, (bottom, bottom + finger), s + 1 < len(entry["stripes"])
+
+
+def device_items(plan, cell):
+    # a routed plan carries the stripes' Metal1 in its shapes, the PCells draw none
+    items = []
+    for device, _, _, x, (bottom, top), gate in routed_stripes(plan, cell):
+        if gate:
+            g = x + crosscheck.COLUMN_PITCH // 2
+            items.append(("GatPoly", device.gate, (g - GATE_HALF, bottom - GATE_EXTENSION, g + GATE_HALF, top + GATE_EXTENSION)))
 
     # rails
     items.append(("Metal1", "VSS", (0, -RAIL_HALF, plan["width"], RAIL_HALF)))
@@ -451,6 +456,16 @@ def check_connectivity(plan, cell, problems):
             problems.append(f"net {net} is split into {len(parts[net])} parts, at {corners}")
 
 
+def check_stripes(plan, cell, problems):
+    metal1 = [(shape["net"], shape["rect"]) for shape in plan["shapes"] if shape["layer"] == "Metal1"]
+    # one shape covers the stripe's contacts: its whole Activ but the trim on the side of the tracks
+    for device, s, net, x, (bottom, top), _ in routed_stripes(plan, cell):
+        low, high = (bottom, top - STRIPE_INSET) if device.row == "nmos" else (bottom + STRIPE_INSET, top)
+        if not any(name == net and x0 <= x - CONTACT_HALF and x + CONTACT_HALF <= x1 and y0 <= low and high <= y1
+                   for name, (x0, y0, x1, y1) in metal1):
+            problems.append(f"stripe {s} of {device.name} (net {net}) has no Metal1 over its contacts")
+
+
 def net_path(links, start, goal):
     neighbours = {}
     for a, b in links:
@@ -537,6 +552,7 @@ def check(plan_path, cdl_path, time_limit):
         check_span(plan, routed_last_column, problems)
         check_devices(plan, cell, routed, plan["routing"]["shift"], problems)
         check_connectivity(plan, cell, problems)
+        check_stripes(plan, cell, problems)
         check_records(plan, problems)
         check_pins(plan, cell, problems)
 

@@ -119,12 +119,12 @@ def wrong_x(plan):
 
 
 def wrong_y(plan):
-    device(plan, "MN0")["y"] = 780
+    device(plan, "MN0")["y"] = 620
 
 
 def wrong_w(plan):
     device(plan, "MN0")["w"] = 740
-    device(plan, "MN0")["y"] = 640
+    device(plan, "MN0")["y"] = 480
 
 
 def wrong_pcell(plan):
@@ -136,7 +136,7 @@ def split_into_parts(plan):
 
 
 def unknown_device(plan):
-    plan["devices"].append({"name": "MX9", "pcell": "nmos", "model": "sg13_lv_nmos", "w": 640, "l": 130, "ng": 1, "x": 105, "y": 740})
+    plan["devices"].append({"name": "MX9", "pcell": "nmos", "model": "sg13_lv_nmos", "w": 640, "l": 130, "ng": 1, "x": 105, "y": 580})
 
 
 def greedy_sites_wrong(plan):
@@ -175,7 +175,7 @@ def wrong_cell(plan):
     (stripes_not_alternating, "do not alternate between its drain Y and source VDD"),
     (first_not_at_zero, "MP0 is first in row pmos at column 1, not at column 0"),
     (wrong_x, "MN1 has x 600 in devices, column 1 puts it at 615"),
-    (wrong_y, "MN0 has y 780 in devices, a nmos device of that finger sits at 740"),
+    (wrong_y, "MN0 has y 620 in devices, a nmos device of that finger sits at 580"),
     (wrong_w, "MN0 has w 740 in devices, the folded CDL device has 640"),
     (wrong_pcell, "MP0 has pcell nmos in devices, a pmos device needs pmos"),
     (split_into_parts, "MP0 is split into parts"),
@@ -318,3 +318,243 @@ def test_missing_cdl(capsys, tmp_path):
     err = capsys.readouterr().err
     assert code == 2
     assert "cannot read CDL" in err
+
+
+def test_row_heights_follow_the_template():
+    with open(ROOT / "template" / "sg13g2_row.json", encoding="utf-8") as f:
+        template = json.load(f)
+    rails = template["rails"]
+    bands = template["psd"]["bands"]
+    rules = {name: rule["value"] for name, rule in template["rules"].items()}
+    limits = plan_check.crosscheck.FINGER_LIMITS
+    nmos_top = max(rails["VSS_y"] + rails["width"] // 2 + rules["M1.b"], bands[0][1] + rules["pSD.j"]) + limits["nmos"]
+    pmos_bottom = min(rails["VDD_y"] - rails["width"] // 2 - rules["M1.b"], bands[1][1] - rules["pSD.i"]) - limits["pmos"]
+    assert (plan_check.NMOS_TOP, plan_check.PMOS_BOTTOM) == (nmos_top, pmos_bottom)
+
+
+# routed plans
+
+def routed_check(capsys, tmp_path, edit):
+    plan = load("inverter.routed.json")
+    edit(plan)
+    return check(capsys, tmp_path, plan, cdl="inverter.cdl")
+
+
+def only(found):
+    found = list(found)
+    assert len(found) == 1, found
+    return found[0]
+
+
+def on_tracks(plan, layer, net, *indices):
+    # the one shape of the net whose y range reaches exactly these tracks
+    tracks = plan["routing"]["tracks"]
+    wanted = [tracks[i] for i in indices]
+    return only(
+        s for s in plan["shapes"]
+        if s["layer"] == layer and s["net"] == net and [t for t in tracks if s["rect"][1] <= t <= s["rect"][3]] == wanted
+    )
+
+
+def right_of_a(plan):
+    # right edge of the Metal1 of A on the middle track
+    track = plan["routing"]["tracks"][1]
+    return max(s["rect"][2] for s in plan["shapes"] if s["layer"] == "Metal1" and s["net"] == "A" and s["rect"][1] <= track <= s["rect"][3])
+
+
+def y_run_left(plan, x):
+    # a Metal1 of Y along the middle track from the pad of Y left to x
+    pad = on_tracks(plan, "Metal1", "Y", 1)["rect"]
+    rect = [x, pad[1], pad[2], pad[3]]
+    plan["shapes"].append({"layer": "Metal1", "net": "Y", "rect": rect})
+    return rect
+
+
+def vss_stripe(plan):
+    # the stripe Metal1 of VSS, run down to the rail
+    return only(s for s in plan["shapes"] if s["layer"] == "Metal1" and s["net"] == "VSS" and s["rect"][1] <= 0)
+
+
+def pin(plan, name):
+    return next(p for p in plan["pins"] if p["name"] == name)
+
+
+def columns(plan):
+    rows = plan["routing"]["rows"].values()
+    return max(e["column"] + e["ng"] for row in rows for e in row) + 1
+
+
+# edits of the crgen inverter that break one rule each, returning the words of the problem
+
+def y_link_deleted(plan):
+    plan["shapes"].remove(on_tracks(plan, "Metal1", "Y", 0, 1))
+    return "net Y is split into 2 parts"
+
+
+def a_poly_moved(plan):
+    # the poly bar between the gates ends 10 nm above the gate of MN0
+    bar = only(
+        s for s in plan["shapes"]
+        if s["layer"] == "GatPoly" and s["net"] == "A" and s["rect"][1] <= plan_check.NMOS_TOP and s["rect"][3] >= plan_check.PMOS_BOTTOM
+    )
+    bar["rect"][1] = plan_check.NMOS_TOP + plan_check.GATE_EXTENSION + 10
+    return "net A is split into 2 parts"
+
+
+def y_onto_a(plan):
+    rect = y_run_left(plan, right_of_a(plan) - 80)
+    return f"nets A and Y touch at ({rect[0]}, {rect[1]})"
+
+
+def y_abuts_a(plan):
+    rect = y_run_left(plan, right_of_a(plan))
+    return f"nets A and Y touch at ({rect[0]}, {rect[1]})"
+
+
+def wire_length_high(plan):
+    length = plan["routing"]["wire_length"]
+    plan["routing"]["wire_length"] += 1
+    return f"routing.wire_length is {length + 1}, the Metal1 shapes add up to {length}"
+
+
+def wire_length_low(plan):
+    length = plan["routing"]["wire_length"]
+    plan["routing"]["wire_length"] -= 1
+    return f"routing.wire_length is {length - 1}, the Metal1 shapes add up to {length}"
+
+
+def metal2_wrong(plan):
+    segments = sum(s["layer"] == "Metal2" for s in plan["shapes"])
+    plan["routing"]["metal2_segments"] = segments + 1
+    return f"routing.metal2_segments is {segments + 1}, the plan has {segments} Metal2 shapes"
+
+
+def label_off_x(plan):
+    label = pin(plan, "Y")["label"]
+    label[0] += 5
+    return f"pin Y has its label at x {label[0]}, off the 480 nm pin grid"
+
+
+def label_off_y(plan):
+    label = pin(plan, "Y")["label"]
+    label[1] += 5
+    return f"pin Y has its label at y {label[1]}, off the 420 nm pin grid"
+
+
+def pin_missing(plan):
+    plan["pins"].remove(pin(plan, "A"))
+    return "port A has no pin"
+
+
+def routed_sites_wrong(plan):
+    plan["placement"]["routed_sites"] += 1
+    sites = plan["placement"]["routed_sites"]
+    return f"width is {plan['width']}, placement.routed_sites {sites} gives {sites * 480}"
+
+
+def routed_sites_null(plan):
+    plan["placement"]["routed_sites"] = None
+    return "placement.routed_sites is null, a routed plan records"
+
+
+def routed_rows_share(plan):
+    rows = plan["routing"]["rows"]
+    rows["nmos"].append(dict(rows["pmos"].pop(), column=1))
+    return "routing.rows: MN0 and MP0 in row nmos share a diffusion between Y and VDD"
+
+
+def shift_wrong(plan):
+    plan["routing"]["shift"] = 90
+    x = device(plan, "MN0")["x"]
+    return f"MN0 has x {x} in devices, column 0 and routing.shift 90 put it at {plan_check.ORIGIN_X + 90}"
+
+
+def shift_past_width(plan):
+    shift = plan["width"] - 510 * columns(plan) + 1
+    plan["routing"]["shift"] = shift
+    return f"the routed rows need {plan['width'] + 1} nm with routing.shift {shift} and {columns(plan)} columns, width is {plan['width']}"
+
+
+def shape_of_unknown_net(plan):
+    on_tracks(plan, "Metal1", "Y", 1)["net"] = "Z"
+    return "has net Z, which is not a net of the CDL"
+
+
+def stripe_deleted(plan):
+    plan["shapes"].remove(vss_stripe(plan))
+    return "stripe 0 of MN0 (net VSS) has no Metal1"
+
+
+def stripe_narrow(plan):
+    # 5 nm short of the contact column on the right
+    vss_stripe(plan)["rect"][2] -= 5
+    return "stripe 0 of MN0 (net VSS) has no Metal1"
+
+
+def stripe_short(plan):
+    # 5 nm short of the trim on the side of the tracks
+    vss_stripe(plan)["rect"][3] -= 5
+    return "stripe 0 of MN0 (net VSS) has no Metal1"
+
+
+@pytest.mark.parametrize("edit", [
+    y_link_deleted, a_poly_moved, y_onto_a, y_abuts_a, wire_length_high, wire_length_low, metal2_wrong,
+    label_off_x, label_off_y, pin_missing, routed_sites_wrong, routed_sites_null, routed_rows_share,
+    shift_wrong, shift_past_width, shape_of_unknown_net, stripe_deleted, stripe_narrow, stripe_short,
+])
+def test_broken_routing(capsys, tmp_path, edit):
+    plan = load("inverter.routed.json")
+    words = edit(plan)
+    code, out, err = check(capsys, tmp_path, plan, cdl="inverter.cdl")
+    assert code == 1, err
+    assert words in out, out
+
+
+def test_routed_plan_from_crgen_passes(capsys, tmp_path):
+    code, out, err = routed_check(capsys, tmp_path, lambda plan: None)
+    assert code == 0, out + err
+    assert out.startswith("plan check inverter: ok (sites 3, breaks 0, routed at 3 sites, wire length 5215 nm, ")
+
+
+def test_limits_just_inside(capsys, tmp_path):
+    def edit(plan):
+        # 5 nm clear of A; the stripe Metal1 exactly over its contact column, up to the trim
+        y_run_left(plan, right_of_a(plan) + 5)
+        rect = vss_stripe(plan)["rect"]
+        assert rect[2] - rect[0] == 160
+        assert rect[3] == device(plan, "MN0")["y"] + 600 - 20
+        plan["routing"]["wire_length"] = sum(
+            max(x1 - x0, y1 - y0) - min(x1 - x0, y1 - y0) for x0, y0, x1, y1 in (s["rect"] for s in plan["shapes"] if s["layer"] == "Metal1")
+        )
+    code, out, err = routed_check(capsys, tmp_path, edit)
+    assert code == 0, out + err
+
+
+def test_widest_shift(capsys, tmp_path):
+    def edit(plan):
+        plan["routing"]["shift"] = plan["width"] - 510 * columns(plan)
+    code, out, err = routed_check(capsys, tmp_path, edit)
+    assert code == 1
+    assert "the routed rows need" not in out
+
+
+def test_wiring_without_routing_fails(capsys, tmp_path):
+    plan = load("nand2.plan.json")
+    plan["shapes"].append({"layer": "Metal1", "net": "Y", "rect": [0, 1600, 160, 1800]})
+    code, out, err = check(capsys, tmp_path, plan)
+    assert code == 1
+    assert "the plan draws shapes or pins but has no routing object" in out
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda plan: plan["routing"].pop("wire_length"), "routing lacks wire_length"),
+    (lambda plan: plan["routing"].update(shift="75"), "routing.shift is not an integer"),
+    (lambda plan: plan["routing"]["rows"].pop("pmos"), "routing.rows lacks pmos"),
+    (lambda plan: plan["shapes"][0].pop("net"), "shapes[0] lacks net"),
+    (lambda plan: plan["shapes"][0].update(rect=[410, 0, 250, 620]), "shapes[0].rect is not a rect"),
+    (lambda plan: plan["pins"][0].update(label=[480]), "pins[0].label is not a point"),
+])
+def test_unreadable_routing(capsys, tmp_path, edit, words):
+    code, out, err = routed_check(capsys, tmp_path, edit)
+    assert code == 2
+    assert words in err

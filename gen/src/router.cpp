@@ -674,9 +674,13 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
             if (used >= rlimit) throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " spent on routing");
         }
     }
+    int least = placements.front().sites, most = least;
+    for (const auto& placement : placements) {
+        least = std::min(least, placement.sites);
+        most = std::max(most, placement.sites);
+    }
     throw InputError(netlist.path, "does not route on Metal1 in " + std::to_string(attempts) + " placements of " +
-                                       std::to_string(placements.front().sites) + " to " +
-                                       std::to_string(placements.back().sites) + " sites (rlimit used " +
+                                       std::to_string(least) + " to " + std::to_string(most) + " sites (rlimit used " +
                                        std::to_string(used) + ")");
 }
 

@@ -1,0 +1,56 @@
+"""Cells that crgen routes, drawn and run through the kit's KLayout DRC decks, main and maximal."""
+import os
+import shutil
+import subprocess
+
+import klayout.rdb as rdb
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CRGEN = os.path.join(ROOT, "build", "crgen", "crgen")
+TEMPLATE = os.path.join(ROOT, "template", "sg13g2_row.json")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KLAYOUT_TECH = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
+DECKS = {
+    "main": (os.path.join(KLAYOUT_TECH, "tech", "drc", "ihp-sg13g2.drc"), ["-rd", "run_mode=flat"]),
+    "maximal": (os.path.join(KLAYOUT_TECH, "tech", "drc", "rule_decks", "sg13g2_maximal.drc"), ["-rd", "run_mode=flat"]),
+}
+
+
+def run(command, cwd, env=None):
+    result = subprocess.run(command, cwd=cwd, env=env, capture_output=True, encoding="utf-8")
+    assert result.returncode == 0, f"{command[0]} failed: {result.stderr[-2000:]}"
+
+
+def violations(report):
+    assert os.path.exists(report), f"no report {report}"
+    database = rdb.ReportDatabase("")
+    database.load(report)
+    assert any(True for _ in database.each_category()), f"{report} has no rule categories; the deck did not run"
+    found = []
+    for item in database.each_item():
+        found.append(database.category_by_id(item.category_id()).name())
+    return found
+
+
+# inverter and buffer have gates that face no gate, mirror_ab two nMOS gates beside one pMOS gate
+@pytest.mark.parametrize("case", ["inverter", "buffer", "mirror_ab"])
+def test_routed_case_is_drc_clean(case, tmp_path):
+    assert os.path.exists(CRGEN), "crgen is not built (make crgen)"
+    assert shutil.which("klayout"), "klayout is not on PATH"
+    plan = tmp_path / f"{case}.json"
+    run([CRGEN, "--template", TEMPLATE, "-o", str(plan), os.path.join(ROOT, "tests", "cases", f"{case}.cdl")], ROOT)
+
+    gds = tmp_path / f"{case}.gds"
+    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_TECH)
+    run(["klayout", "-zz", "-r", os.path.join(ROOT, "gen", "draw_cell.py"), "-rd", f"plan={plan}",
+         "-rd", f"template={TEMPLATE}", "-rd", f"out={gds}"], ROOT, environment)
+
+    found = {}
+    for name, (deck, options) in DECKS.items():
+        report = tmp_path / f"{name}.lyrdb"
+        run(["klayout", "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"topcell={case}",
+             "-rd", f"top_cell={case}", "-rd", "thr=1", "-rd", "threads=1", "-rd", "log=/dev/null",
+             "-rd", "no_recommended=false", *options], str(tmp_path))
+        found[name] = violations(str(report))
+    assert found == {"main": [], "maximal": []}

@@ -14,7 +14,7 @@ CELL ?= $(CELLS)
 # cells that crgen places; none routes on Metal1 yet (route-attempts records why)
 PLACED := creinvn_2 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1 crfa14_1
 PLACED_CASES := no_sharing
-ROUTED_CASES := inverter buffer mirror_ab
+ROUTED_CASES := inverter buffer mirror_ab facing
 RLIMIT := 200000000
 CPSAT_TIME := 20
 CRGEN := build/crgen/crgen

@@ -125,9 +125,55 @@ holds it open.
      - When routing is unsat, exclude that placement and try the next, then the next width;
        compare z3 with CP-SAT on the unrouted optimum and record the routed width apart, against
        the area goal.
-     - The plan records the placement optimum (``placement.sites``) apart from ``routed_sites``,
-       which stays null until routing, and the plan check compares only the former with CP-SAT.
-       The fallback itself is not built yet (step 3). Pending: ``crimux-brief:crgen:route_fallback``.
+     - crgen routes the optimum first, then the other placements of its width and up to two sites
+       wider, fewest breaks first, all within the cell's rlimit. The plan keeps ``placement.rows``
+       (the optimum, compared with CP-SAT) beside ``routing.rows`` and records ``routed_sites``.
+       The ctest ``routes_same_bytes_twice`` routes tests/cases/buffer.cdl, whose 4-site optimum
+       does not route and whose 5-site placement does. Still open: no central cell routes on
+       Metal1 (F-15). Pending: ``crimux-brief:crgen:route_fallback``.
+   * - DR-15
+     - In the first column model (nMOS Activ top at 1.38 um, pMOS bottom at 2.06 um) a column
+       with gates of two nets facing each other could contact neither gate, because their poly
+       pads would be 0.13 um apart where Gat.b needs 0.18.
+     - high
+     - The rows stand 0.96 um apart (nMOS Activ top at 1.22, pMOS bottom at 2.18), derived from
+       the template by crgen (F-13 gives why not 0.92). Facing contacts sit on the nMOS and pMOS
+       tracks, 0.48 um apart, their pads Gat.b apart.
+     - tests/cases/facing.cdl, whose two gate columns each hold an nMOS gate of A facing a pMOS
+       gate of B, is routed by crgen (A and B each joined by a poly bar, contacted on their own
+       tracks) and passes both of the kit's DRC decks in tests/test_routed_drc.py, with the
+       inverter, buffer and mirror_ab cases; the ctest ``tracks_from_the_template``. The central
+       cells do not route yet (F-15).
+   * - DR-16
+     - Pin access counted a Via1 point next to the cell's own Metal2.
+     - medium
+     - An access point counts only where Via1 fits clear of the cell's other shapes.
+     - Not built: Metal2 and pin access come with the next step of routing. Pending:
+       ``crimux-brief:crgen:pin_access``.
+   * - DR-17
+     - A route fallback could hide the diffusion-sharing fault behind a legal wider plan.
+     - high
+     - The plan keeps the optimum's rows beside the routed rows, and the plan check checks
+       sharing on both and compares the optimum with CP-SAT. ``make check-plans`` builds the
+       plans with ``make -k``, so a plan that crgen refuses fails the stage while every other
+       plan is still checked and reported.
+     - The shared_diffusion_dropped fault, run on a copy with the routed cases in
+       ``check-plans``: crgen refuses buffer and mirror_ab ("stripe 1 carries XB and VSS") and
+       the plan check still prints "share a diffusion between" for the placed cells and
+       no_sharing. tests/test_plan_check.py checks sharing in ``routing.rows``.
+   * - DR-18
+     - Fallbacks and fault copies had no routing budget.
+     - medium
+     - One rlimit a cell covers placement, the enumeration of other placements and every
+       routing attempt; the plan records what each stage used, and a cell that spends it exits 2.
+     - The ctest ``routing_refuses_rlimit_spent`` (one unit short of placement and routing
+       together). doc/ci.md gives the stage times.
+   * - DR-19
+     - The routing step was three issues of work in one.
+     - low
+     - Split into Metal1 routing with crmux2_pt_1; Metal2, pin access, fallback and creinvn_2;
+       then crmux2_tg_1 and crmux2_cmos_1.
+     - The order of the issues.
    * - F-1
      - The kit's nmos and pmos PCells draw Metal1.pin boxes on every diffusion stripe and a name
        text on layer 63; left in a flattened cell they read as unlabelled pins.
@@ -223,3 +269,46 @@ holds it open.
        environment's interpreter. .ci/run installs python3-venv when venv or ensurepip is missing.
      - tests/test_setup.py (the tests run inside build/venv with the pinned versions) and the two
        clean-clone runs of doc/ci.md, section "Set-up with an operating system's Python".
+   * - F-13
+     - The rows of DR-15 (0.92 um apart, nMOS Activ from 0.50 to 1.24 um) counted poly only. The
+       kit's PCells draw each stripe's Metal1 over its whole Activ, so a poly contact's Metal1
+       beside a stripe of another net came within 0.15 um of it, and a 1.12 um pMOS with its top
+       above 3.30 um put the PCell's pSD over the VDD tap (pSD.e) while a 0.74 um nMOS starting
+       below 0.48 um broke pSD.j; on the first routed buffer the kit's main DRC deck flagged
+       Cnt.g1 and the maximal deck pSD.e and pSD.j.
+     - high
+     - The rows follow from the template: nMOS top = max(rail + M1.b, pSD band + pSD.j) + 740,
+       pMOS bottom = min(rail - M1.b, pSD band - pSD.i) - 1120, giving 1.22 and 2.18 um. The
+       template extractor now reads pSD.i and pSD.j. crgen draws the stripes' Metal1 20 nm short
+       of the Activ on the side of the tracks, and the tracks keep M1.b from it.
+     - tests/test_routed_drc.py (three routed cases, both decks, no item); the ctest
+       ``template_missing_a_rule_is_refused`` (a template without pSD.j).
+   * - F-14
+     - The kit's nmos PCell draws a 0.15 um finger as a dog bone, 0.87 um long with its contacts
+       0.57 um apart, not on the 0.51 um column pitch that the placement model assumes.
+       crfa14_1's MN0 and MN2 are 0.15 um, so its placement (20 sites) is not what would be drawn.
+     - medium
+     - crgen refuses to route a finger under Cnt.a + 2 Cnt.c (0.30 um) and names it. The placement
+       model needs the dog bone's width before crfa14_1 can be drawn.
+     - ``make route-attempts`` ("MN0: finger of 150 nm is under 300 nm"). Pending:
+       ``crimux-brief:cell:crfa14_1``.
+   * - F-15
+     - On the Metal1 grid of doc/plan_format.md no central cell routes: crmux2_pt_1,
+       crmux2_tg_1, crmux2_cmos_1 and creinvn_2 fail in every placement tried, up to two sites
+       wider than the optimum. A contact on a gate column blocks Metal1 on both neighbouring
+       stripe columns on its track and diagonally (0.17 um where M1.b needs 0.18), the three
+       tracks are closer than a Metal1 pitch, and every port must reach the one pin grid row
+       between the rows. The kit's cells route in the same rows with contact-free internal
+       stripes and free-form pads.
+     - high
+     - None yet. Metal2 with Via1 (the next step) gives the crossings that Metal1 cannot; bare
+       series stripes and larger pads would free Metal1.
+     - ``make route-attempts`` (exit 2 for each cell, with the placements tried and the rlimit
+       used; doc/solver.md). The ctest ``refuses_unroutable`` keeps tests/cases/pass_pair.cdl,
+       crmux2_pt_1's pass devices alone, as a failing case. Pending rows for each cell.
+   * - F-16
+     - The shape guard's first spacing check compared rectangles pairwise and flagged the inner
+       corner of an L-shaped wire of one net as a 169 nm space, which the kit's deck does not.
+     - low
+     - The guard measures facing edges of the merged polygons only, euclidean at corners.
+     - The ctest ``guard_space_at_and_under_the_limit`` (an inner corner passes, a notch fails).

@@ -33,8 +33,8 @@ def violations(report):
     return found
 
 
-# inverter and buffer have gates that face no gate, mirror_ab two nMOS gates beside one pMOS gate
-@pytest.mark.parametrize("case", ["inverter", "buffer", "mirror_ab"])
+# facing has two columns where an nMOS gate of A faces a pMOS gate of B, each contacted on its own track
+@pytest.mark.parametrize("case", ["inverter", "buffer", "mirror_ab", "facing"])
 def test_routed_case_is_drc_clean(case, tmp_path):
     assert os.path.exists(CRGEN), "crgen is not built (make crgen)"
     assert shutil.which("klayout"), "klayout is not on PATH"

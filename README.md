@@ -10,13 +10,14 @@ row (0.48 x 3.78 um) and abut the kit's sg13g2_stdcell cells.
 | cell | function | area (um2) | kit counterpart (um2) | state |
 |---|---|---|---|---|
 | creinvn_2 | Z = !A, high impedance when TE_B = 1 | 12.701 | sg13g2_einvn_2 (16.330) | drawn, DRC, LVS and logic clean |
-| crmux2_cmos_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement |
-| crmux2_tg_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement |
-| crmux2_pt_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement |
-| crfa14_1 | SUM = A ^ B ^ CIN, COUT = A.B + CIN.(A ^ B) | | 2 x sg13g2_xor2_1 + sg13g2_mux2_1 (47.174) | schematic and placement |
+| crmux2_cmos_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; does not route on Metal1 yet |
+| crmux2_tg_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; does not route on Metal1 yet |
+| crmux2_pt_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; does not route on Metal1 yet |
+| crfa14_1 | SUM = A ^ B ^ CIN, COUT = A.B + CIN.(A ^ B) | | 2 x sg13g2_xor2_1 + sg13g2_mux2_1 (47.174) | schematic and placement; not routed (0.15 um fingers) |
 
 The area is signoff's figure from the run of 2026-12-22. A cell with a schematic and a placement
-has its CDL and sizes in cells/CELL/ and a plan placed by crgen, but no wiring or layout yet.
+has its CDL and sizes in cells/CELL/ and a plan placed by crgen, but no wiring or layout yet:
+crgen's routing on Metal1 finds no route for it (doc/solver.md, "Routing").
 Every missing cell, view, study and fault is listed in signoff/pending.
 
 ## Build and test
@@ -30,9 +31,13 @@ into it, KLayout's Python module among them. Every Python step of the Makefile, 
 crgen's CMake use build/venv/bin/python, so an operating system's Python that refuses system-wide
 installs (PEP 668) works as well as any other. build/setup.done records the set-up.
 
-`make plans` builds crgen and places every cell with a schematic into build/plan/CELL.json, and
-`make check-plans` checks each plan against its CDL and against OR-Tools CP-SAT's proved optimum
-(gen/plan_check.py, gen/crosscheck.py). `make solver-table` prints the widths of doc/solver.md.
+`make plans` builds crgen, places every cell with a schematic into build/plan/CELL.json and routes
+the test cases of tests/cases (inverter, buffer, mirror_ab, facing) into build/plan/routed/, and
+`make check-plans` checks each plan against its CDL and against OR-Tools CP-SAT's proved optimum,
+and recounts a routed plan's connectivity, wire length and pins (gen/plan_check.py,
+gen/crosscheck.py). `make route-attempts` tries to route every placed cell and records each
+outcome in build/route/attempts.txt; exit status 2 (no route within the budget) is recorded, any
+other status fails. `make solver-table` prints the widths of doc/solver.md.
 `make CELL=creinvn_2 gds` rebuilds one cell. `make views` copies the built LEF over the committed
 one in cells/CELL/, and signoff's rebuilt check compares the two on every run.
 `make study-einvn` runs creinvn_2 beside sg13g2_einvn_2 in benches/cmp_einvn_2.sp at tt and ss.

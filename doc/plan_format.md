@@ -18,6 +18,7 @@ coordinates: x = 0 on the left edge of the outline and y = 0 on the centre of th
 | source | string | optional: the CDL the plan was made from |
 | notes | string | optional: free text |
 | placement | object | optional: the placement stage's record, below |
+| routing | object | optional: the routing stage's record, below |
 | devices | list | PCell instances, below |
 | shapes | list | drawn rectangles, below |
 | pins | list | signal pins, below |
@@ -69,7 +70,8 @@ gen/draw_cell.py runs in KLayout with the kit's technology:
       klayout -zz -r gen/draw_cell.py -rd plan=PLAN -rd template=template/sg13g2_row.json -rd out=build/gds/CELL.gds
 
 It places the PCells, flattens them, removes the annotation they carry (Metal1 and GatPoly pin
-boxes on every diffusion stripe and the device name texts), draws the row from the template, the
+boxes on every diffusion stripe and the device name texts), removes the PCells' own Metal1 when the
+plan has a `routing` object (crgen then draws every stripe's Metal1 itself), draws the row from the template, the
 plan's shapes and pins, and the VDD and VSS pins and labels on the rails, merges each drawn layer
 and writes the flat cell. A plan that cannot be read, lacks a field, has an unknown key or PCell,
 or breaks one of the limits above stops the script with exit status 2 and a message naming the
@@ -113,9 +115,15 @@ c_k + ng_k + 1 after a break, and the first device starts at column 0.
 
 With E the last column used in either row, the Activ of both rows fits in 510 (E + 1) nm, half an
 Act.b being left at each cell side for the neighbour, so the width is
-ceil(510 (E + 1) / 480) sites. Device origins are x = 105 + 510 c. nMOS devices sit with the top
-of their Activ at y = 1380 and pMOS devices with the bottom of theirs at y = 2060, which leaves
-one row of poly contacts between the rows (Cnt.e from each Activ).
+ceil(510 (E + 1) / 480) sites. Device origins are x = 105 + 510 c, moved right by the routing's
+shift in a routed plan.
+
+The rows are set by the widest fingers and the kit's implant rules. nMOS devices sit with the top of
+their Activ at y = 1220: a 740 nm finger then starts 300 nm (pSD.j) above the tap's pSD band, which
+ends at 180, and its stripe Metal1 keeps M1.b from the VSS rail. pMOS devices sit with the bottom of
+their Activ at y = 2180, so that a 1120 nm finger ends 300 nm (pSD.i) inside the row's pSD band,
+which ends at 3600. crgen derives both from the template. The rows are 960 nm apart, enough for a
+poly contact on each of two facing gates of different nets, one above the other.
 
 A device wider than its row takes more fingers (folding): nMOS fingers are at most 740 nm and
 pMOS fingers at most 1120 nm, the widest single fingers of sg13g2_mux2_1. ng is raised from the
@@ -129,3 +137,57 @@ The greedy baseline takes each row's devices in CDL order. The first starts with
 stripe. Each next device shares with the one before it when its source or its drain (tried in
 that order) is the net of the last stripe so far, and is otherwise placed after a break, starting
 with its source.
+
+## Routing
+
+The routing stage wires every net on GatPoly, Cont and Metal1 between the rows and records how in a
+`routing` object. A net is routed when it has two or more terminals (stripes in different columns,
+gates in different columns) or is a port. VDD and VSS stripes run straight to their rail.
+
+| key | type | meaning |
+|---|---|---|
+| generator | string | "crgen" |
+| layers | list | the layers that the wiring uses |
+| tracks | list | y of the three Metal1 tracks: nMOS contacts, middle, pMOS contacts |
+| shift | integer | how far right of the column model's origin the devices were moved, a multiple of 15 nm |
+| attempts | integer | placements tried before one routed |
+| rlimit | integer | what was left of the cell's budget after placement |
+| rlimit_used | integer | the resource units that routing took, every attempt included |
+| wire_length | integer | the sum over the plan's Metal1 shapes of their length less their width, in nm |
+| metal2_segments | integer | the number of Metal2 shapes, zero until Metal2 is routed |
+| shortest_on_grid | boolean | true when no shorter wiring exists on the routing grid |
+| placement | integer | index of the routed placement among those crgen tried, 0 being the optimum |
+| rows | object | the routed rows, in the form of `placement.rows` |
+
+`placement.rows` keeps the placement optimum, which the plan check compares with CP-SAT, and
+`routing.rows` the placement that was routed, which the devices follow. Diffusion sharing is
+checked on both. `placement.routed_sites` is the width of the routed placement, and `width` equals
+it.
+
+### Routing grid
+
+Nodes lie on the half-column grid, x = 255 k + shift, at three track heights. The nMOS track is
+M1.b plus half a line above the nMOS stripes' Metal1, which ends 20 nm inside the Activ (Cnt.c less
+M1.c1), and the pMOS track likewise below the pMOS stripes, so a line along a track passes over
+any stripe. The middle track lies on the pin grid row between them. Metal1 lines are 160 nm wide.
+Two nodes closer than M1.b must carry one net and be joined by their edge, diagonal neighbours
+through a corner node, so every shape on the grid is legal by construction. Each net is one tree.
+
+Each gate, or an nMOS and a pMOS gate of one net in one column, takes a poly contact on a track,
+over its own column or jogged in poly up to two half-columns aside, and may take a second one on
+another track. Poly bars join gates of one net in neighbouring gate columns of a row, Gat.d above
+the nMOS Activ or below the pMOS Activ. Poly keeps Gat.b from every other gate's poly and Gat.d
+from the Activ, and half of Gat.b from the cell's sides. A contact's Metal1 pad is 260 by 160 nm,
+M1.c1 beyond the contact across the line.
+
+Every port covers a pin grid point with its Metal1. Its pin lists all its Metal1 shapes and is
+labelled at such a point. A net with no stripe carries at least 403 nm of line, so that its
+Metal1 meets M1.d.
+
+z3 chooses the shift with the wiring and minimises the line length between nodes. A placement that
+does not route is followed by the next one of the same width, fewest breaks first, and then by
+placements up to two sites wider, within one rlimit for the cell. A cell whose placements all fail
+stops crgen with exit status 2, and no plan is written. `--place-only` writes the placement stage's
+plan alone. The Boost.Polygon shape guard checks the merged shapes of the devices and the wiring
+(M1.a, M1.b, Gat.a, Gat.b, Cnt.a, Cnt.b, Cnt.d, Cnt.e, M1.c1, M1.d, nets touching, poly over
+Activ) before the plan is written.

@@ -40,8 +40,8 @@ On every cell z3's width is no larger than the greedy one and equal to CP-SAT's,
 agree as well. crfa14_1 takes most of the z3 time, about 20 s on one core, because its pMOS row
 holds eight devices, six of them with two fingers.
 
-These are placement widths. Routing (the next step of the order of work) may widen a cell, and the
-routed width is the one that the area goals judge.
+These are placement widths. Routing may widen a cell, and the routed width is the one that the area
+goals judge.
 
 ## creinvn_2
 
@@ -52,3 +52,35 @@ both, and each row needs a break. The written plan reaches 7 sites by splitting 
 into two single-finger parts, one on each side of the data pair, which the model does not do,
 because a multi-finger device is placed as one unit. The written plan stays the drawing backend's
 test case and the drawn creinvn_2 until routing draws crgen's plans.
+
+## Routing
+
+crgen's routing stage (doc/plan_format.md, "Routing") wires a placement on GatPoly, Cont and
+Metal1, trying the optimum first and then other placements of its width and up to two sites wider,
+within the cell's one rlimit. Every figure below comes from the sources of the commit that adds
+this section, on 2026-12-22: the cells from `make route-attempts` (build/route/attempts.txt), the
+test cases from `make plans` (build/plan/routed/). The rlimit is 200,000,000 units a cell and the
+seed 1.
+
+| cell | placement (sites) | routed (sites) | kit counterpart (sites) | placements tried | wire length (nm) | Metal2 segments | rlimit used, placement / routing | outcome |
+|---|---|---|---|---|---|---|---|---|
+| creinvn_2 | 8 | none | 9 | 96, all 8 sites | | | / 18,602,026 | no route on Metal1 |
+| crmux2_cmos_1 | 8 | none | 10 | 80, 8 to 9 sites | | | / 11,026,845 | no route on Metal1 |
+| crmux2_tg_1 | 8 | none | 10 | 72, 8 to 9 sites | | | / 11,060,804 | no route on Metal1 |
+| crmux2_pt_1 | 6 | none | 10 | 96, 6 to 7 sites | | | / 16,358,923 | no route on Metal1 |
+| crfa14_1 | 20 | none | 26 | 0 | | | / 0 | refused: 0.15 um fingers are dog-bone PCells (design review F-14) |
+| inverter (case) | 3 | 3 | | 1 | 5,215 | 0 | 1,332 / 123,337 | routed, shortest on the grid |
+| buffer (case) | 4 | 5 | | 19 | 9,925 | 0 | 108,851 / 2,338,363 | routed, shortest on the grid |
+| mirror_ab (case) | 4 | 4 | | 2 | 6,215 | 0 | 11,227 / 305,332 | routed, shortest on the grid |
+| facing (case) | 4 | 4 | | 1 | 8,115 | 0 | 1,332 / 273,104 | routed, shortest on the grid |
+
+crgen prints no placement figures when routing fails, so the placement column is empty there; the
+placement-only plans of `make plans` give 29,370, 746,760, 1,239,472, 19,533 and 88,344,554 units
+for the five cells, without the enumeration of further placements. The wire length is the sum over
+the plan's Metal1 shapes of length less width, stripes and rail straps included. No routed case
+uses Metal2.
+
+No central cell routes on Metal1 (design review F-15). The four routed cases pass both of the
+kit's DRC decks (tests/test_routed_drc.py) and the plan check's recounts. The buffer's optimum of
+4 sites does not route and its nineteenth placement, at 5 sites, does, which is the fallback at
+work.

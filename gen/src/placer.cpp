@@ -18,6 +18,8 @@ std::vector<std::vector<int>> rows_of(const Netlist& netlist) {
     return rows;
 }
 
+}
+
 // the context's resource counter; each check's limit is what is left of the cell's budget
 long rlimit_count(z3::solver& solver) {
     auto statistics = solver.statistics();
@@ -25,8 +27,6 @@ long rlimit_count(z3::solver& solver) {
         if (statistics.key(i) == "rlimit count")
             return statistics.is_uint(i) ? long(statistics.uint_value(i)) : long(statistics.double_value(i));
     return 0;
-}
-
 }
 
 std::vector<std::string> stripes(const Device& device, bool drain_first) {

@@ -5,6 +5,7 @@
 
 #include <string>
 #include <vector>
+#include <z3++.h>
 
 namespace crgen {
 
@@ -33,6 +34,7 @@ struct Solve {
 };
 
 std::vector<std::string> stripes(const Device& device, bool drain_first);
+long rlimit_count(z3::solver& solver);
 void measure(const Netlist& netlist, const Geometry& geometry, Placement& placement);
 Placement greedy(const Netlist& netlist, const Geometry& geometry);
 int lower_bound_columns(const Netlist& netlist);

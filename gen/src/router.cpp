@@ -12,14 +12,6 @@ namespace {
 
 constexpr int tracks = 3;
 
-long rlimit_count(z3::solver& solver) {
-    auto statistics = solver.statistics();
-    for (unsigned i = 0; i < statistics.size(); ++i)
-        if (statistics.key(i) == "rlimit count")
-            return statistics.is_uint(i) ? long(statistics.uint_value(i)) : long(statistics.double_value(i));
-    return 0;
-}
-
 Rect around(long x, long y, long half_x, long half_y) { return {x - half_x, y - half_y, x + half_x, y + half_y}; }
 
 

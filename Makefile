@@ -8,19 +8,22 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS := creinvn_2
+CELLS := creinvn_2 crmux2_pt_1
 CELL ?= $(CELLS)
 
-# cells that crgen places; none routes on Metal1 yet (route-attempts records why)
+# cells that crgen places; those it routes are drawn from build/plan/routed, route-attempts records the others
 PLACED := creinvn_2 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1 crfa14_1
+ROUTED := crmux2_pt_1
+UNROUTED := $(filter-out $(ROUTED),$(PLACED))
 PLACED_CASES := no_sharing
-ROUTED_CASES := inverter buffer mirror_ab facing
+ROUTED_CASES := inverter buffer mirror_ab facing pass_pair
 RLIMIT := 200000000
 CPSAT_TIME := 20
 CRGEN := build/crgen/crgen
 
-# plans written directly, until crgen writes them
+# plans written directly, until crgen routes the cell
 PLAN_creinvn_2 := tests/cases/creinvn_2.plan.json
+$(foreach cell,$(ROUTED),$(eval PLAN_$(cell) := build/plan/routed/$(cell).json))
 
 TEMPLATE := template/sg13g2_row.json
 CONFIG := signoff/crimux.toml
@@ -65,7 +68,7 @@ $(CRGEN): $(CRGEN_SOURCES) | $(SETUP)
 	@touch $@
 
 plans: $(foreach cell,$(PLACED),build/plan/$(cell).json) $(foreach case,$(PLACED_CASES),build/plan/cases/$(case).json) \
-       $(foreach case,$(ROUTED_CASES),build/plan/routed/$(case).json)
+       $(foreach name,$(ROUTED) $(ROUTED_CASES),build/plan/routed/$(name).json)
 
 build/plan/%.json: cells/$$*/$$*.cdl $(TEMPLATE) $(CRGEN)
 	@mkdir -p $(@D)
@@ -75,14 +78,14 @@ build/plan/cases/%.json: tests/cases/%.cdl $(TEMPLATE) $(CRGEN)
 	@mkdir -p $(@D)
 	$(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) --place-only -o $@ $<
 
-build/plan/routed/%.json: tests/cases/%.cdl $(TEMPLATE) $(CRGEN)
+build/plan/routed/%.json: $$(firstword $$(wildcard cells/$$*/$$*.cdl tests/cases/$$*.cdl)) $(TEMPLATE) $(CRGEN)
 	@mkdir -p $(@D)
 	$(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o $@ $<
 
 # routing of every placed cell: exit 2 (no route within the budget) is recorded, anything else fails
 route-attempts: $(CRGEN)
 	@mkdir -p build/route; start=$$SECONDS; status=0; : > build/route/attempts.txt; \
-	for cell in $(PLACED); do \
+	for cell in $(UNROUTED); do \
 	  begin=$$SECONDS; $(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o build/route/$$cell.json cells/$$cell/$$cell.cdl \
 	    > build/route/$$cell.log 2>&1; code=$$?; \
 	  echo "$$cell exit $$code in $$((SECONDS - begin)) s: $$(head -n 1 build/route/$$cell.log)" >> build/route/attempts.txt; \
@@ -99,6 +102,7 @@ check-plans: $(CRGEN) | $(SETUP)
 	          else echo "plan check: no plan $$1"; status=1; fi; }; \
 	for cell in $(PLACED); do check build/plan/$$cell.json cells/$$cell/$$cell.cdl; done; \
 	for case in $(PLACED_CASES); do check build/plan/cases/$$case.json tests/cases/$$case.cdl; done; \
+	for cell in $(ROUTED); do check build/plan/routed/$$cell.json cells/$$cell/$$cell.cdl; done; \
 	for case in $(ROUTED_CASES); do check build/plan/routed/$$case.json tests/cases/$$case.cdl; done; \
 	echo "stage check-plans: $$((SECONDS - start)) s"; exit $$status
 

@@ -129,8 +129,9 @@ holds it open.
        wider, fewest breaks first, all within the cell's rlimit. The plan keeps ``placement.rows``
        (the optimum, compared with CP-SAT) beside ``routing.rows`` and records ``routed_sites``.
        The ctest ``routes_same_bytes_twice`` routes tests/cases/buffer.cdl, whose 4-site optimum
-       does not route and whose 5-site placement does. Still open: no central cell routes on
-       Metal1 (F-15). Pending: ``crimux-brief:crgen:route_fallback``.
+       does not route and whose 5-site placement does, and crmux2_pt_1 routes at 7 sites from a
+       6-site optimum (signoff run of 2026-12-22). Still open: three central cells do not route
+       (F-15). Pending: ``crimux-brief:crgen:route_fallback``.
    * - DR-15
      - In the first column model (nMOS Activ top at 1.38 um, pMOS bottom at 2.06 um) a column
        with gates of two nets facing each other could contact neither gate, because their poly
@@ -142,8 +143,8 @@ holds it open.
      - tests/cases/facing.cdl, whose two gate columns each hold an nMOS gate of A facing a pMOS
        gate of B, is routed by crgen (A and B each joined by a poly bar, contacted on their own
        tracks) and passes both of the kit's DRC decks in tests/test_routed_drc.py, with the
-       inverter, buffer and mirror_ab cases; the ctest ``tracks_from_the_template``. The central
-       cells do not route yet (F-15).
+       inverter, buffer, mirror_ab and pass_pair cases; the ctest ``tracks_from_the_template``;
+       signoff's drc check of crmux2_pt_1, whose gate columns are all aligned in one net.
    * - DR-16
      - Pin access counted a Via1 point next to the cell's own Metal2.
      - medium
@@ -293,19 +294,22 @@ holds it open.
      - ``make route-attempts`` ("MN0: finger of 150 nm is under 300 nm"). Pending:
        ``crimux-brief:cell:crfa14_1``.
    * - F-15
-     - On the Metal1 grid of doc/plan_format.md no central cell routes: crmux2_pt_1,
-       crmux2_tg_1, crmux2_cmos_1 and creinvn_2 fail in every placement tried, up to two sites
-       wider than the optimum. A contact on a gate column blocks Metal1 on both neighbouring
-       stripe columns on its track and diagonally (0.17 um where M1.b needs 0.18), the three
-       tracks are closer than a Metal1 pitch, and every port must reach the one pin grid row
-       between the rows. The kit's cells route in the same rows with contact-free internal
-       stripes and free-form pads.
-     - high
-     - None yet. Metal2 with Via1 (the next step) gives the crossings that Metal1 cannot; bare
-       series stripes and larger pads would free Metal1.
-     - ``make route-attempts`` (exit 2 for each cell, with the placements tried and the rlimit
-       used; doc/solver.md). The ctest ``refuses_unroutable`` keeps tests/cases/pass_pair.cdl,
-       crmux2_pt_1's pass devices alone, as a failing case. Pending rows for each cell.
+     - On the Metal1 grid of doc/plan_format.md the optimum placements of the central cells do not
+       route: a contact on a gate column blocks Metal1 on both neighbouring stripe columns on its
+       track and diagonally (0.17 um where M1.b needs 0.18), the three tracks are closer than a
+       Metal1 pitch, and every port must reach a pin grid point. crmux2_pt_1 routes only at its
+       33rd placement (7 sites); creinvn_2 routes in none of 96 placements, crmux2_tg_1 and
+       crmux2_cmos_1 spend their rlimit on the enumeration of aligned placements, and
+       tests/cases/nand2.cdl, which the kit draws in 4 sites, routes in none of 60. The kit's
+       cells route in the same rows with contact-free internal stripes and free-form pads.
+     - medium
+     - Partly: placements with the most gate pairs aligned across the rows are tried first, and a
+       port whose one terminal is a stripe takes its pin on that stripe. Metal2 with Via1 (the
+       next step) gives the crossings that Metal1 cannot; bare series stripes and larger pads
+       would free Metal1.
+     - ``make route-attempts`` (exit 2 for each unrouted cell, with its figures in doc/solver.md).
+       The ctests ``refuses_unroutable`` and ``nand2_does_not_route`` keep nand2 as a failing
+       case. Pending rows for creinvn_2, crmux2_tg_1, crmux2_cmos_1 and crfa14_1.
    * - F-16
      - The shape guard's first spacing check compared rectangles pairwise and flagged the inner
        corner of an L-shaped wire of one net as a 169 nm space, which the kit's deck does not.

@@ -34,7 +34,7 @@ def violations(report):
 
 
 # facing has two columns where an nMOS gate of A faces a pMOS gate of B, each contacted on its own track
-@pytest.mark.parametrize("case", ["inverter", "buffer", "mirror_ab", "facing"])
+@pytest.mark.parametrize("case", ["inverter", "buffer", "mirror_ab", "facing", "pass_pair"])
 def test_routed_case_is_drc_clean(case, tmp_path):
     assert os.path.exists(CRGEN), "crgen is not built (make crgen)"
     assert shutil.which("klayout"), "klayout is not on PATH"

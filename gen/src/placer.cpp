@@ -255,7 +255,9 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
     }
     result.best = best;
 
-    // further placements at the least width, fewest breaks first, for the router to fall back on
+    // further placements for the router to fall back on, at the least width and up to `wider` sites more:
+    // most gates aligned across the rows first (an nMOS and a pMOS gate of one net on one column share a
+    // poly line), then fewest breaks
     result.placements.push_back(best);
     auto block = [&](const Placement& placement) {
         z3::expr_vector differs(context);
@@ -266,16 +268,30 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
             }
         solver.add(z3::mk_or(differs));
     };
+    z3::expr_vector aligned(context);
+    for (int i : rows[0])
+        for (int j : rows[1]) {
+            const auto& n = netlist.devices[i];
+            const auto& p = netlist.devices[j];
+            if (n.gate == p.gate && n.fingers == p.fingers)
+                aligned.push_back(z3::ite(column[i] == column[j], context.int_val(1), context.int_val(0)));
+        }
+    z3::expr alignment = aligned.empty() ? context.int_val(0) : z3::sum(aligned);
+    int most = int(aligned.size());
     if (alternatives > 0) block(best);
     for (int more = 0; more <= wider; ++more) {
         z3::expr bound = last_column <= geometry.widest_columns(sites + more) - 1;
         size_t start = result.placements.size() - (more ? 0 : 1);
-        for (int count = best.breaks; count <= best.breaks + 2 + 2 * more; ++count) {
-            while (int(result.placements.size() - start) < alternatives + 1) {
-                if (!check(bound && breaks == count, "another placement with " + std::to_string(count) + " breaks")) break;
-                Placement next = read(*model);
-                result.placements.push_back(next);
-                block(next);
+        for (int score = most; score >= 0; --score) {
+            for (int count = best.breaks; count <= best.breaks + 2 + 2 * more; ++count) {
+                while (int(result.placements.size() - start) < alternatives + 1) {
+                    if (!check(bound && alignment == score && breaks == count,
+                               "another placement with " + std::to_string(count) + " breaks"))
+                        break;
+                    Placement next = read(*model);
+                    result.placements.push_back(next);
+                    block(next);
+                }
             }
         }
     }

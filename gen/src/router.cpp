@@ -253,20 +253,33 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         }
     }
 
-    // stripes reach their row's track through a stub
+    // stripes reach their row's track through a stub; a port whose one terminal is a stripe may instead
+    // take its pin on the stripe's own Metal1
     struct Stub {
         int row, column, k;
         std::string net;
+        z3::expr used;
     };
     std::vector<Stub> stubs;
     std::map<std::string, std::pair<int, int>> first_node;
+    std::map<std::string, z3::expr> wired;  // nets whose Metal1 between the rows is optional
     for (int r = 0; r < 2; ++r) {
         int t = r == 0 ? 0 : tracks - 1;
         for (const auto& [column, net] : rows[r].stripes) {
             if (std::find(nets.begin(), nets.end(), net) == nets.end()) continue;
             int k = 2 * column + 1;
-            stubs.push_back({r, column, k, net});
-            solver.add(use[k][t][index(net)]);
+            int n = index(net);
+            if (terminals[net] == 1) {
+                z3::expr used = context.bool_const(("stub_" + net).c_str());
+                stubs.push_back({r, column, k, net, used});
+                wired.emplace(net, used);
+                solver.add(use[k][t][n] == used);
+                for (int node = first; node <= columns; ++node)
+                    for (int track = 0; track < tracks; ++track) solver.add(z3::implies(use[node][track][n], used));
+            } else {
+                stubs.push_back({r, column, k, net, context.bool_val(true)});
+                solver.add(use[k][t][n]);
+            }
             if (!first_node.count(net)) first_node[net] = {k, t};
         }
     }
@@ -489,7 +502,8 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
             if (option.net == net) used_edges.push_back(z3::ite(option.chosen, context.int_val(1), context.int_val(0)));
         for (const auto& bar : bars)
             if (groups[bar.a].net == net) used_edges.push_back(z3::ite(bar.used, context.int_val(1), context.int_val(0)));
-        solver.add(z3::sum(used_edges) + 1 == z3::sum(used_nodes));
+        z3::expr any = wired.count(net) ? z3::ite(wired.at(net), context.int_val(1), context.int_val(0)) : context.int_val(1);
+        solver.add(z3::sum(used_edges) + any == z3::sum(used_nodes));
     }
 
     // Metal1 of a net without a stripe must still meet M1.d
@@ -534,6 +548,13 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
             for (const auto& option : options)
                 if (option.net == nets[n] && grid_point(pad(option.k, option.t), geometry, width, x, y))
                     cover.push_back(option.chosen && shifted[i]);
+            for (const auto& stub : stubs) {
+                if (stub.net != nets[n] || !wired.count(stub.net)) continue;
+                long column_x = geometry.stripe_x(stub.column) + shift;
+                long low = stub.row == 0 ? rows[0].bottom[stub.column] : rows[1].bottom[stub.column] + geometry.stripe_inset;
+                long high = stub.row == 0 ? rows[0].top[stub.column] - geometry.stripe_inset : rows[1].top[stub.column];
+                if (grid_point({column_x - half, low, column_x + half, high}, geometry, width, x, y)) cover.push_back(shifted[i]);
+            }
         }
         shift = 0;
         if (cover.empty()) throw InputError(netlist.path, "port " + nets[n] + " can reach no pin grid point");
@@ -600,6 +621,7 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
             shapes.push_back({"Metal1", net, {x - side, low, x + side, high}});
         }
     for (const auto& stub : stubs) {
+        if (!is(stub.used)) continue;
         long x = node_x(stub.k);
         if (stub.row == 0)
             shapes.push_back({"Metal1", stub.net, {x - half, geometry.nmos_top - inset - half, x + half, geometry.track[0] + half}});
@@ -636,7 +658,7 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
             if (shape.layer != "Metal1" || shape.net != port) continue;
             pin.rects.push_back(shape.rect);
             long x, y;
-            if (!labelled && shape.rect.y0 >= geometry.nmos_top - half && grid_point(shape.rect, geometry, width, x, y)) {
+            if (!labelled && grid_point(shape.rect, geometry, width, x, y)) {
                 pin.label_x = x;
                 pin.label_y = y;
                 labelled = true;

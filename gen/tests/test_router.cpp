@@ -68,8 +68,9 @@ BOOST_AUTO_TEST_CASE(inverter_wire_length_by_hand) {
     BOOST_TEST(routing.wire_length == wire_length(routing.shapes));
 }
 
-BOOST_AUTO_TEST_CASE(pass_pair_does_not_route) {
-    auto netlist = read("pass_pair.cdl");
+// a listed miss: the kit draws a nand2 in 4 sites, the Metal1 grid finds no route up to 5
+BOOST_AUTO_TEST_CASE(nand2_does_not_route) {
+    auto netlist = read("nand2.cdl");
     auto g = read_geometry(TEMPLATE);
     auto solve = place(netlist, g, budget, 1, 8);
     BOOST_TEST(refused([&] { route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1); }, "does not route"));

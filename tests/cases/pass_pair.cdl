@@ -1,4 +1,4 @@
-* pass_pair: crmux2_pt_1's pass devices alone; the select gate has no room for a contact on Metal1
+* pass_pair: crmux2_pt_1's pass devices alone; D0 and D1 take their pins on their own stripes
 
 .SUBCKT pass_pair D0 D1 S X VDD VSS
 *.PININFO D0:I D1:I S:I X:O VDD:B VSS:B

@@ -181,12 +181,14 @@ from the Activ, and half of Gat.b from the cell's sides. A contact's Metal1 pad 
 M1.c1 beyond the contact across the line.
 
 Every port covers a pin grid point with its Metal1. Its pin lists all its Metal1 shapes and is
-labelled at such a point. A net with no stripe carries at least 403 nm of line, so that its
+labelled at such a point. A port whose one terminal is a stripe may take its pin on the stripe's
+own Metal1 and then has no wiring between the rows. A net with no stripe carries at least 403 nm of line, so that its
 Metal1 meets M1.d.
 
 z3 chooses the shift with the wiring and minimises the line length between nodes. A placement that
-does not route is followed by the next one of the same width, fewest breaks first, and then by
-placements up to two sites wider, within one rlimit for the cell. A cell whose placements all fail
+does not route is followed by the others of the same width and then by placements up to two sites
+wider, 32 a width at most, those with the most nMOS and pMOS gates of one net on one column first
+and then the fewest breaks, within one rlimit for the cell. A cell whose placements all fail
 stops crgen with exit status 2, and no plan is written. `--place-only` writes the placement stage's
 plan alone. The Boost.Polygon shape guard checks the merged shapes of the devices and the wiring
 (M1.a, M1.b, Gat.a, Gat.b, Cnt.a, Cnt.b, Cnt.d, Cnt.e, M1.c1, M1.d, nets touching, poly over

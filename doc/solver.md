@@ -56,31 +56,32 @@ test case and the drawn creinvn_2 until routing draws crgen's plans.
 ## Routing
 
 crgen's routing stage (doc/plan_format.md, "Routing") wires a placement on GatPoly, Cont and
-Metal1, trying the optimum first and then other placements of its width and up to two sites wider,
-within the cell's one rlimit. Every figure below comes from the sources of the commit that adds
-this section, on 2026-12-22: the cells from `make route-attempts` (build/route/attempts.txt), the
-test cases from `make plans` (build/plan/routed/). The rlimit is 200,000,000 units a cell and the
-seed 1.
+Metal1, trying the optimum first and then further placements of its width and up to two sites
+wider, those with the most gates of one net aligned across the rows first and then the fewest
+breaks, within the cell's one rlimit. The figures below come from the sources of the commit that
+adds this table, on 2026-12-22: crmux2_pt_1 and the test cases from `make plans`
+(build/plan/routed/), the other cells from `make route-attempts` (build/route/attempts.txt). The
+rlimit is 200,000,000 units a cell and the seed 1.
 
-| cell | placement (sites) | routed (sites) | kit counterpart (sites) | placements tried | wire length (nm) | Metal2 segments | rlimit used, placement / routing | outcome |
+| cell | placement (sites) | routed (sites) | kit counterpart (sites) | attempts | wire length (nm) | Metal2 segments | rlimit used, placement / routing | outcome |
 |---|---|---|---|---|---|---|---|---|
-| creinvn_2 | 8 | none | 9 | 96, all 8 sites | | | / 18,602,026 | no route on Metal1 |
-| crmux2_cmos_1 | 8 | none | 10 | 80, 8 to 9 sites | | | / 11,026,845 | no route on Metal1 |
-| crmux2_tg_1 | 8 | none | 10 | 72, 8 to 9 sites | | | / 11,060,804 | no route on Metal1 |
-| crmux2_pt_1 | 6 | none | 10 | 96, 6 to 7 sites | | | / 16,358,923 | no route on Metal1 |
+| crmux2_pt_1 | 6 | 7 | 10 | 33 | 14,160 | 0 | 794,719 / 7,295,624 | routed, shortest on the grid; signoff's drc, lvs, pex and logic pass |
+| creinvn_2 | 8 | none | 9 | 96, 8 to 9 sites | | | / 20,966,770 | no route on Metal1 |
+| crmux2_cmos_1 | 8 | none | 10 | | | | 199,750,368 / 293,208 | rlimit spent: the enumeration of aligned placements took nearly all of it |
+| crmux2_tg_1 | 8 | none | 10 | | | | 200,000,612 / 0 | rlimit spent on the enumeration, before any routing |
 | crfa14_1 | 20 | none | 26 | 0 | | | / 0 | refused: 0.15 um fingers are dog-bone PCells (design review F-14) |
-| inverter (case) | 3 | 3 | | 1 | 5,215 | 0 | 1,332 / 123,337 | routed, shortest on the grid |
-| buffer (case) | 4 | 5 | | 19 | 9,925 | 0 | 108,851 / 2,338,363 | routed, shortest on the grid |
-| mirror_ab (case) | 4 | 4 | | 2 | 6,215 | 0 | 11,227 / 305,332 | routed, shortest on the grid |
-| facing (case) | 4 | 4 | | 1 | 8,115 | 0 | 1,332 / 273,104 | routed, shortest on the grid |
+| inverter (case) | 3 | 3 | | 1 | 5,215 | 0 | 1,902 / 123,337 | routed |
+| buffer (case) | 4 | 5 | | 3 | 9,925 | 0 | 163,404 / 1,232,129 | routed |
+| mirror_ab (case) | 4 | 4 | | 2 | 6,215 | 0 | 14,782 / 305,332 | routed |
+| facing (case) | 4 | 4 | | 1 | 8,115 | 0 | 1,392 / 273,104 | routed |
+| pass_pair (case) | 3 | 3 | | 1 | 4,575 | 0 | 1,902 / 193,226 | routed |
+| nand2 (case) | 4 | none | 4 | 60, 4 to 5 sites | | | / 5,584,952 | no route on Metal1, kept as a failing case |
 
-crgen prints no placement figures when routing fails, so the placement column is empty there; the
-placement-only plans of `make plans` give 29,370, 746,760, 1,239,472, 19,533 and 88,344,554 units
-for the five cells, without the enumeration of further placements. The wire length is the sum over
-the plan's Metal1 shapes of length less width, stripes and rail straps included. No routed case
-uses Metal2.
+crgen prints no placement figure when routing fails, so that column is empty for creinvn_2. The
+wire length is the sum over the plan's Metal1 shapes of length less width, stripes and rail straps
+included. Nothing uses Metal2.
 
-No central cell routes on Metal1 (design review F-15). The four routed cases pass both of the
-kit's DRC decks (tests/test_routed_drc.py) and the plan check's recounts. The buffer's optimum of
-4 sites does not route and its nineteenth placement, at 5 sites, does, which is the fallback at
-work.
+crmux2_pt_1's optimum of 6 sites does not route; its 33rd placement does, at 7 sites, with both
+pass devices, both inverters and every gate pair aligned across the rows. At 7 sites it is 12.701
+um2, as signoff measured, against 18.144 um2 for sg13g2_mux2_1. The routed cases and crmux2_pt_1
+pass both of the kit's DRC decks (tests/test_routed_drc.py for the cases, signoff for the cell).

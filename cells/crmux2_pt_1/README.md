@@ -62,3 +62,19 @@ The corners are tt (1.2 V, 25 C) and ss (1.08 V, 125 C). At ss X stays between 0
 reaches its rails, so every vector passes at both corners. The limit is 10 % of VDD from the
 expected rail. A keeper is allowed only with its reason in the datasheet, and these levels need
 none.
+
+## Layout
+
+The layout is drawn from crgen's routed plan alone (build/plan/routed/crmux2_pt_1.json, `make
+CELL=crmux2_pt_1 gds`). The least width, 6 sites, does not route on Metal1; the placement that
+routes is 7 sites wide (3.36 x 3.78 um, 12.701 um2 against 18.144 um2 for sg13g2_mux2_1), with
+every gate pair on one column:
+
+| row | left to right |
+|---|---|
+| nMOS | D1, S, X, break, VSS, X, XB, break, VSS, XB, Y |
+| pMOS | D0, S, X, break, VDD, X, XB, break, VDD, XB, Y |
+
+D0 and D1 take their pins on their own stripes. No Metal2 is used. In the signoff run of
+2026-12-22 the cell passed drc, lvs, pex (2.456 fF of wiring), lef, original, abutment, logic at
+tt and ss, and rebuilt. Its Liberty, specify block and mismatch bench are not built yet.

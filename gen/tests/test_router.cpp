@@ -92,6 +92,12 @@ BOOST_AUTO_TEST_CASE(garbled_placement_is_refused) {
 
     // no budget left
     BOOST_TEST(refused([&] { route(netlist, g, solve.best, solve.best.sites, 0, 1); }, "rlimit"));
+
+    // a placement with its rows missing leaves the ports unconnected
+    Placement empty = solve.best;
+    empty.rows[0].clear();
+    empty.rows[1].clear();
+    BOOST_TEST(refused([&] { route(netlist, g, empty, empty.sites, budget, 1); }, "reaches no device"));
 }
 
 BOOST_AUTO_TEST_CASE(guard_width_at_and_under_the_limit) {

@@ -85,7 +85,6 @@ std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometr
                                  long shift) {
     std::vector<Shape> shapes;
     long width = sites * geometry.site_width;
-    long half = geometry.contact / 2;
     for (int r = 0; r < 2; ++r) {
         for (const auto& slot : placement.rows[r]) {
             const auto& device = netlist.devices[slot.device];
@@ -93,18 +92,11 @@ std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometr
             long y0 = r == 0 ? geometry.nmos_top - finger : geometry.pmos_bottom;
             long x0 = geometry.device_x(slot.column) + shift;
             shapes.push_back({"Activ", "", {x0, y0, x0 + 2 * geometry.stripe_edge + geometry.pitch * device.fingers, y0 + finger}});
-            auto nets = stripes(device, slot.drain_first);
-            for (int s = 0; s < int(nets.size()); ++s) {
-                long x = geometry.stripe_x(slot.column + s) + shift;
-                long low = r == 0 ? y0 : y0 + geometry.stripe_inset;
-                long high = r == 0 ? y0 + finger - geometry.stripe_inset : y0 + finger;
-                shapes.push_back({"Metal1", nets[s], {x - half, low, x + half, high}});
-                if (s < device.fingers) {
-                    long g = geometry.gate_x(slot.column + s) + shift;
-                    shapes.push_back({"GatPoly", device.gate,
-                                      {g - geometry.gate_width / 2, y0 - geometry.gate_extension, g + geometry.gate_width / 2,
-                                       y0 + finger + geometry.gate_extension}});
-                }
+            for (int s = 0; s < device.fingers; ++s) {
+                long g = geometry.gate_x(slot.column + s) + shift;
+                shapes.push_back({"GatPoly", device.gate,
+                                  {g - geometry.gate_width / 2, y0 - geometry.gate_extension, g + geometry.gate_width / 2,
+                                   y0 + finger + geometry.gate_extension}});
             }
         }
     }

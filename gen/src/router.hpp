@@ -50,7 +50,8 @@ struct Routing {
 // sum over the Metal1 shapes of length less width
 long wire_length(const std::vector<Shape>& shapes);
 
-// the kit PCells' shapes of the placed devices, as the guard sees them
+// the PCells' Activ and gate poly and the rails, beside which the guard checks the routed shapes; the
+// stripes' Metal1 is drawn by the router, so the guard sees it among the routed shapes
 std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites,
                                  long shift);
 

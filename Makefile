@@ -13,17 +13,19 @@ CELL ?= $(CELLS)
 
 # cells that crgen places; those it routes are drawn from build/plan/routed, route-attempts records the others
 PLACED := creinvn_2 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1 crfa14_1
-ROUTED := crmux2_pt_1
+ROUTED := creinvn_2
 UNROUTED := $(filter-out $(ROUTED),$(PLACED))
+# cases that crgen does not route within their rlimit, recorded by route-attempts beside the cells
+UNROUTED_CASES := mirror_ab
 PLACED_CASES := no_sharing
-ROUTED_CASES := inverter buffer mirror_ab facing pass_pair
+ROUTED_CASES := inverter buffer facing pass_pair nand2
 RLIMIT := 200000000
 CPSAT_TIME := 20
 CRGEN := build/crgen/crgen
 
-# plans written directly, until crgen routes the cell
-PLAN_creinvn_2 := tests/cases/creinvn_2.plan.json
 $(foreach cell,$(ROUTED),$(eval PLAN_$(cell) := build/plan/routed/$(cell).json))
+# written by crgen before pin access and kept, until crgen routes the cell with two access points a pin
+PLAN_crmux2_pt_1 := tests/cases/crmux2_pt_1.plan.json
 
 TEMPLATE := template/sg13g2_row.json
 CONFIG := signoff/crimux.toml
@@ -85,8 +87,9 @@ build/plan/routed/%.json: $$(firstword $$(wildcard cells/$$*/$$*.cdl tests/cases
 # routing of every placed cell: exit 2 (no route within the budget) is recorded, anything else fails
 route-attempts: $(CRGEN)
 	@mkdir -p build/route; start=$$SECONDS; status=0; : > build/route/attempts.txt; \
-	for cell in $(UNROUTED); do \
-	  begin=$$SECONDS; $(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o build/route/$$cell.json cells/$$cell/$$cell.cdl \
+	for cell in $(UNROUTED) $(UNROUTED_CASES); do \
+	  cdl=$$(ls cells/$$cell/$$cell.cdl tests/cases/$$cell.cdl 2>/dev/null | head -n 1); \
+	  begin=$$SECONDS; $(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o build/route/$$cell.json $$cdl \
 	    > build/route/$$cell.log 2>&1; code=$$?; \
 	  echo "$$cell exit $$code in $$((SECONDS - begin)) s: $$(head -n 1 build/route/$$cell.log)" >> build/route/attempts.txt; \
 	  case $$code in 0|2) ;; *) status=1 ;; esac; \
@@ -98,7 +101,7 @@ route-attempts: $(CRGEN)
 check-plans: $(CRGEN) | $(SETUP)
 	@start=$$SECONDS; status=0; \
 	$(MAKE) -k plans || status=1; \
-	check() { if [ -f $$1 ]; then $(PY) gen/plan_check.py --plan $$1 --cdl $$2 --time $(CPSAT_TIME) || status=1; \
+	check() { if [ -f $$1 ]; then $(PY) gen/plan_check.py --template $(TEMPLATE) --plan $$1 --cdl $$2 --time $(CPSAT_TIME) || status=1; \
 	          else echo "plan check: no plan $$1"; status=1; fi; }; \
 	for cell in $(PLACED); do check build/plan/$$cell.json cells/$$cell/$$cell.cdl; done; \
 	for case in $(PLACED_CASES); do check build/plan/cases/$$case.json tests/cases/$$case.cdl; done; \

@@ -2,8 +2,9 @@ Design review
 =============
 
 Each finding against the crimux plan is listed with the case that fails, its severity, the fix
-and the test or run that covers it. DR rows come from the first design review of the plan, SR rows
-from the second review's cases, and F rows from work on the design. Where the part concerned is
+and the test or run that covers it. DR rows are the findings of the design review of the plan,
+under the same numbers (DR-12 to DR-14 are the second review's cases), and F rows come from work
+on the design. Where the part concerned is
 not built yet, the row names the step of the order of work that builds it and the pending row that
 holds it open.
 
@@ -100,7 +101,7 @@ holds it open.
      - medium
      - The summariser runs in CI on the sign-off run's samples, with both guards.
      - Not built yet (step 6). Pending: ``crimux-brief:study:mismatch``.
-   * - SR-1
+   * - DR-12
      - The unrestored carry chain of crfa14_1 (four transmission gates, and a fifth pass device in
        the crmux2_pt_1 copy) is never checked for levels as a chain, so the block can pass every
        check and still give a wrong or late carry at ss.
@@ -109,7 +110,7 @@ holds it open.
        every propagate length and both carry values, with the 10 % level check; add restoring
        buffers where it fails.
      - Not built yet (step 5). Pending: ``crimux-brief:block:carry_chain_levels``.
-   * - SR-2
+   * - DR-13
      - The select-path comparison sets output loads but no input drivers, which leaves the
        driver's resistance and charge out of the pass mux's delay and energy, and can rank the
        topologies wrongly.
@@ -117,7 +118,7 @@ holds it open.
      - benches/cmp_mux2.sp drives every data and select pin of every topology from the same kit
        gate, measures delay from that gate's input and counts its supply energy.
      - Not built yet. Pending: ``crimux-brief:study:select_path_drivers``.
-   * - SR-3
+   * - DR-14
      - A least-width placement that cannot be routed makes crgen exit with status 2, although a
        wider placement within the area goal would route, and such a plan would also fail the
        width-equals-CP-SAT check.
@@ -125,13 +126,16 @@ holds it open.
      - When routing is unsat, exclude that placement and try the next, then the next width;
        compare z3 with CP-SAT on the unrouted optimum and record the routed width apart, against
        the area goal.
-     - crgen routes the optimum first, then the other placements of its width and up to two sites
-       wider, fewest breaks first, all within the cell's rlimit. The plan keeps ``placement.rows``
-       (the optimum, compared with CP-SAT) beside ``routing.rows`` and records ``routed_sites``.
-       The ctest ``routes_same_bytes_twice`` routes tests/cases/buffer.cdl, whose 4-site optimum
-       does not route and whose 5-site placement does, and crmux2_pt_1 routes at 7 sites from a
-       6-site optimum (signoff run of 2026-12-22). Still open: three central cells do not route
-       (F-15). Pending: ``crimux-brief:crgen:route_fallback``.
+     - Built. crgen tries each width from the optimum's up to four sites wider: the placements of
+       that width taken in turn with narrower ones widened, and the optimum spread by one or two empty
+       columns, 32 on Metal1 alone and then 4 with Metal2, each attempt within its own limit and all
+       within the cell's rlimit. The plan keeps ``placement.rows`` (the optimum, compared with
+       CP-SAT) beside ``routing.rows`` and records ``routed_sites``. tests/cases/inverter.cdl is the
+       fallback case: its 3-site optimum gives A no two access points, and it routes at 4 sites (the
+       crgen unit test ``inverter_falls_back_one_site`` and the fixture
+       tests/cases/inverter.routed.json). creinvn_2 falls back from 8 to 9 sites. Still open:
+       crmux2_pt_1, crmux2_tg_1, crmux2_cmos_1 and mirror_ab route at no width within their rlimit
+       (F-17).
    * - DR-15
      - In the first column model (nMOS Activ top at 1.38 um, pMOS bottom at 2.06 um) a column
        with gates of two nets facing each other could contact neither gate, because their poly
@@ -148,9 +152,18 @@ holds it open.
    * - DR-16
      - Pin access counted a Via1 point next to the cell's own Metal2.
      - medium
-     - An access point counts only where Via1 fits clear of the cell's other shapes.
-     - Not built: Metal2 and pin access come with the next step of routing. Pending:
-       ``crimux-brief:crgen:pin_access``.
+     - Built. An access point is a pin grid point inside the cell that the net's Metal1 covers and
+       at which one of the technology LEF's single-cut Via1 (read into the template) fits with its
+       Metal1 landing M1.b from other nets' Metal1 and the rails, its cut V1.b from every Via1 of the
+       cell and its Metal2 landing M2.b from other nets' Metal2. crgen routes so that every signal
+       pin has two, records them in the plan, and recounts them from the drawn shapes; the plan check
+       recounts them again and fails on a pin with fewer than two.
+     - tests/test_plan_check.py: a Metal2 line of Y 1 nm inside M2.b of A's access point (the point
+       no longer counts, and the check fails), the same line at exactly M2.b and clear of every
+       landing (the count stands), a pin with one access point, both orders of two pins. The crgen
+       unit tests check two points on every pin of the inverter and nand2. crmux2_pt_1 is still drawn
+       from a plan with one access point on D1 and on S (F-17). Pending:
+       ``crimux-brief:crgen:crmux2_pt_1``.
    * - DR-17
      - A route fallback could hide the diffusion-sharing fault behind a legal wider plan.
      - high
@@ -158,17 +171,20 @@ holds it open.
        sharing on both and compares the optimum with CP-SAT. ``make check-plans`` builds the
        plans with ``make -k``, so a plan that crgen refuses fails the stage while every other
        plan is still checked and reported.
-     - The shared_diffusion_dropped fault, run on a copy with the routed cases in
-       ``check-plans``: crgen refuses buffer and mirror_ab ("stripe 1 carries XB and VSS") and
-       the plan check still prints "share a diffusion between" for the placed cells and
-       no_sharing. tests/test_plan_check.py checks sharing in ``routing.rows``.
+     - The shared_diffusion_dropped fault, run by signoff on a copy with the routed cases in
+       ``check-plans``: the plan check prints "share a diffusion between" for the placed cells and
+       no_sharing. tests/test_plan_check.py checks sharing in ``routing.rows``, and in
+       ``placement.rows`` of the routed inverter, whose routing fell back from 3 to 4 sites
+       (``placement_rows_share``).
    * - DR-18
      - Fallbacks and fault copies had no routing budget.
      - medium
-     - One rlimit a cell covers placement, the enumeration of other placements and every
-       routing attempt; the plan records what each stage used, and a cell that spends it exits 2.
-     - The ctest ``routing_refuses_rlimit_spent`` (one unit short of placement and routing
-       together). doc/ci.md gives the stage times.
+     - One rlimit a cell covers placement, the enumeration of other placements and every routing
+       attempt, each attempt within its own limit (20,000,000 units); the plan records what each
+       stage used and what the excluded attempts spent, and a cell that spends its rlimit exits 2.
+     - The ctest ``routing_refuses_rlimit_spent``: the inverter with a budget of its placement, its
+       excluded attempts and one unit, so it is spent during the fallback (exit 2, no plan).
+       doc/ci.md gives the stage times, with the fault copies' routing under signoff.
    * - DR-19
      - The routing step was three issues of work in one.
      - low
@@ -296,23 +312,66 @@ holds it open.
    * - F-15
      - On the Metal1 grid of doc/plan_format.md the optimum placements of the central cells do not
        route: a contact on a gate column blocks Metal1 on both neighbouring stripe columns on its
-       track and diagonally (0.17 um where M1.b needs 0.18), the three tracks are closer than a
-       Metal1 pitch, and every port must reach a pin grid point. crmux2_pt_1 routes only at its
-       33rd placement (7 sites); creinvn_2 routes in none of 96 placements, crmux2_tg_1 and
-       crmux2_cmos_1 spend their rlimit on the enumeration of aligned placements, and
-       tests/cases/nand2.cdl, which the kit draws in 4 sites, routes in none of 60. The kit's
-       cells route in the same rows with contact-free internal stripes and free-form pads.
+       track and diagonally (0.17 um where M1.b needs 0.18), and the three tracks are closer than a
+       Metal1 pitch. On Metal1 alone creinvn_2 routed in none of 96 placements and
+       tests/cases/nand2.cdl, which the kit draws in 4 sites, in none of 60.
      - medium
-     - Partly: placements with the most gate pairs aligned across the rows are tried first, and a
-       port whose one terminal is a stripe takes its pin on that stripe. Metal2 with Via1 (the
-       next step) gives the crossings that Metal1 cannot; bare series stripes and larger pads
-       would free Metal1.
-     - ``make route-attempts`` (exit 2 for each unrouted cell, with its figures in doc/solver.md).
-       The ctests ``refuses_unroutable`` and ``nand2_does_not_route`` keep nand2 as a failing
-       case. Pending rows for creinvn_2, crmux2_tg_1, crmux2_cmos_1 and crfa14_1.
+     - Partly: Metal2 with Via1 gives the crossings that Metal1 cannot. creinvn_2 routes at 9 sites
+       with four Metal2 lines, nand2 at 6 with three (doc/solver.md). Bare series stripes and
+       larger pads, as the kit draws them, would free Metal1; they are not built.
+     - The crgen unit test ``nand2_routes_with_metal2``; the ctest ``refuses_unroutable`` (nand2 held
+       to 4 and 5 sites and one Metal2 attempt, exit 2); ``make route-attempts`` for the cells that do
+       not route (F-17).
    * - F-16
      - The shape guard's first spacing check compared rectangles pairwise and flagged the inner
        corner of an L-shaped wire of one net as a 169 nm space, which the kit's deck does not.
      - low
      - The guard measures facing edges of the merged polygons only, euclidean at corners.
      - The ctest ``guard_space_at_and_under_the_limit`` (an inner corner passes, a notch fails).
+   * - F-17
+     - Two access points a pin (DR-16) cost width on three tracks. Between the rows only the middle
+       track lies on a pin grid row, so a gate input needs a middle-track line across two grid points
+       480 nm apart, with every other net's Metal1 clear of both landings on all three tracks. The
+       kit's own cells do not meet the rule: sg13g2_inv_1's A covers one grid point. The inverter
+       case now takes 4 sites (3 before), the buffer 7, facing 6, pass_pair 5, and mirror_ab,
+       crmux2_pt_1, crmux2_tg_1 and crmux2_cmos_1 route at no width up to four sites wider within
+       their rlimit. crmux2_pt_1's earlier 7-site plan gives D1 and S one access point each.
+     - high
+     - None yet that keeps the rule. crmux2_pt_1 stays drawn from the plan that crgen wrote before
+       pin access (tests/cases/crmux2_pt_1.plan.json, so its signoff checks still run), and the
+       rule is not eased. Contact-free series stripes and a fourth track would give the gate inputs
+       room.
+     - ``make route-attempts`` (exit 2 with the figures for each, in build/route/attempts.txt and
+       doc/solver.md); tests/test_routed_drc.py keeps mirror_ab as a listed miss. Pending:
+       ``crimux-brief:crgen:crmux2_pt_1``, ``crimux-brief:cell:crmux2_tg_1``,
+       ``crimux-brief:cell:crmux2_cmos_1``.
+   * - F-18
+     - The shape guard flagged a Metal1 line that steps from the middle track down to the nMOS track
+       and runs on in the other direction: the two inner corners of the step are 171 nm apart
+       diagonally, but the line itself fills the space between them. The kit's main and maximal
+       decks report nothing on that routing of creinvn_2.
+     - low
+     - The guard skips a pair of facing edges when the layer fills the whole space between them
+       (shielded, as the kit's deck measures).
+     - Both of the kit's decks on the routed creinvn_2 (signoff's drc) and the routed cases
+       (tests/test_routed_drc.py).
+   * - F-19
+     - With Metal2, a net's Metal1 can fall into pieces joined only through Metal2 or poly, and a
+       piece (a pad and one rise, 76,800 nm2) came under M1.d while the net's total line length met
+       the 403 nm the model required. The guard caught it, so no plan was written.
+     - medium
+     - After each model crgen finds the Metal1 islands of the drawn pieces; one under M1.d adds a
+       clause that those pieces may not be drawn without one more piece touching them, and the
+       search goes on. A Via1 on a stripe is allowed only where the stripe and its landing meet M1.d
+       without a stub. Every routed attempt passes the guard before it is taken.
+     - The plans' ``islands_excluded`` and ``guard_refusals`` figures (doc/solver.md); the guard's
+       M1.d check on every plan.
+   * - F-20
+     - A poly bar between two gates of A and a contact of one of those gates, jogged on the middle
+       track, left a notch of 170 nm (Gat.b is 180) between the bar's top and the jog's bottom; the
+       model checked a bar only against other gates' poly.
+     - medium
+     - A bar may not be chosen with a contact of its own gates whose poly comes within Gat.b of it
+       without touching it.
+     - The shape guard's Gat.b check on every routed attempt; signoff's drc of creinvn_2.
+

@@ -105,7 +105,7 @@ def read_plan(path):
         where = f"{path}: pins[{index}]"
         if not isinstance(pin, dict):
             raise PlanError(f"{where}: must be an object")
-        only(pin, ("name", "layer", "rects", "label"), where)
+        only(pin, ("name", "layer", "rects", "label", "access"), where)
         name = need(pin, "name", str, where)
         if name in names or name in ("VDD", "VSS"):
             raise PlanError(f"{where}: pin {name} is repeated or is a rail")

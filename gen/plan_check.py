@@ -74,6 +74,10 @@ def is_point(value):
     return isinstance(value, list) and len(value) == 2 and all(is_integer(item) for item in value)
 
 
+def is_point_list(value):
+    return isinstance(value, list) and all(is_point(item) for item in value)
+
+
 def field(record, key, check, kind, where):
     if not isinstance(record, dict):
         raise PlanError(f"{where} is not an object")
@@ -179,7 +183,33 @@ def read_plan(path):
             "layer": layer,
             "rects": [tuple(rect) for rect in field(pin, "rects", is_rect_list, "a non-empty list of rects", where_pin)],
             "label": tuple(field(pin, "label", is_point, "a point [x, y] of integers", where_pin)),
+            "access": [tuple(point) for point in field(pin, "access", is_point_list, "a list of points [x, y]", where_pin)],
         })
+    return read
+
+
+def read_template(path):
+    """The rules and Via1 definitions that the access recount needs, from the row template."""
+    try:
+        with open(path, encoding="utf-8") as f:
+            template = json.load(f)
+    except OSError as e:
+        raise PlanError(f"cannot read template {path}: {e.strerror}")
+    except (UnicodeDecodeError, json.JSONDecodeError):
+        raise PlanError(f"template {path} is not UTF-8 JSON")
+    where = f"template {path}"
+    rules = field(template, "rules", is_object, "an object", where)
+    read = {}
+    for name in ("M1.b", "M2.b", "V1.b"):
+        rule = field(rules, name, is_object, "an object", f"{where}: rules")
+        read[name] = field(rule, "value", is_integer, "an integer", f"{where}: rules.{name}")
+    vias = field(template, "via1", is_object, "an object", where)
+    if not vias:
+        raise PlanError(f"{where}: via1 is empty")
+    read["via1"] = {}
+    for name, via in vias.items():
+        read["via1"][name] = {layer: tuple(field(via, layer, is_rect, "a rect", f"{where}: via1.{name}"))
+                              for layer in ("Metal1", "Via1", "Metal2")}
     return read
 
 
@@ -484,20 +514,88 @@ def net_path(links, start, goal):
     return path[::-1]
 
 
+def metal2_lines(shapes):
+    """Straight Metal2 lines: rects of one direction and one cross extent that overlap along it are one line."""
+    rects = [shape["rect"] for shape in shapes if shape["layer"] == "Metal2"]
+    parent = list(range(len(rects)))
+
+    def find(i):
+        while parent[i] != i:
+            i = parent[i]
+        return i
+
+    def along(rect):
+        x0, y0, x1, y1 = rect
+        return "vertical" if y1 - y0 >= x1 - x0 else "horizontal"
+
+    for i, a in enumerate(rects):
+        for j in range(i):
+            b = rects[j]
+            if along(a) != along(b):
+                continue
+            same = (a[0], a[2]) == (b[0], b[2]) if along(a) == "vertical" else (a[1], a[3]) == (b[1], b[3])
+            if same and overlap(a, b):
+                parent[find(i)] = find(j)
+    return len({find(i) for i in range(len(rects))})
+
+
 def check_records(plan, problems):
     routing = plan["routing"]
     length = 0
-    segments = 0
     for shape in plan["shapes"]:
         x0, y0, x1, y1 = shape["rect"]
         if shape["layer"] == "Metal1":
             length += max(x1 - x0, y1 - y0) - min(x1 - x0, y1 - y0)
-        elif shape["layer"] == "Metal2":
-            segments += 1
+    segments = metal2_lines(plan["shapes"])
     if routing["wire_length"] != length:
         problems.append(f"routing.wire_length is {routing['wire_length']}, the Metal1 shapes add up to {length}")
     if routing["metal2_segments"] != segments:
-        problems.append(f"routing.metal2_segments is {routing['metal2_segments']}, the plan has {segments} Metal2 shapes")
+        problems.append(f"routing.metal2_segments is {routing['metal2_segments']}, the plan has {segments} Metal2 lines")
+
+
+def distance2(a, b):
+    dx = max(0, b[0] - a[2], a[0] - b[2])
+    dy = max(0, b[1] - a[3], a[1] - b[3])
+    return dx * dx + dy * dy
+
+
+def moved(rect, x, y):
+    return (rect[0] + x, rect[1] + y, rect[2] + x, rect[3] + y)
+
+
+def access_points(plan, net, template):
+    """Pin grid points inside the cell that the net's Metal1 covers and where one of the technology LEF's Via1
+    fits: its Metal1 landing M1.b from other nets' Metal1 and the rails, its cut V1.b from every Via1 of the
+    cell, its Metal2 landing M2.b from other nets' Metal2."""
+    width = plan["width"]
+    shapes = [(s["layer"], s["net"], s["rect"]) for s in plan["shapes"]]
+    shapes += [("Metal1", "VSS", (0, -RAIL_HALF, width, RAIL_HALF)),
+               ("Metal1", "VDD", (0, CELL_HEIGHT - RAIL_HALF, width, CELL_HEIGHT + RAIL_HALF))]
+    space = {"Metal1": template["M1.b"] ** 2, "Via1": template["V1.b"] ** 2, "Metal2": template["M2.b"] ** 2}
+    points = []
+    for y in range(PIN_Y_PITCH, CELL_HEIGHT, PIN_Y_PITCH):
+        for x in range(PIN_X_PITCH, width, PIN_X_PITCH):
+            if not any(layer == "Metal1" and name == net and r[0] <= x <= r[2] and r[1] <= y <= r[3]
+                       for layer, name, r in shapes):
+                continue
+            for via in template["via1"].values():
+                landing = {layer: moved(via[layer], x, y) for layer in ("Metal1", "Via1", "Metal2")}
+                if all(distance2(r, landing[layer]) >= space[layer] for layer, name, r in shapes
+                       if layer in landing and (layer == "Via1" or name != net)):
+                    points.append((x, y))
+                    break
+    return points
+
+
+def check_access(plan, template, problems):
+    for pin in plan["pins"]:
+        found = access_points(plan, pin["name"], template)
+        if sorted(found) != sorted(pin["access"]):
+            problems.append(f"pin {pin['name']} records access points {[list(p) for p in pin['access']]}, "
+                            f"the shapes give {[list(p) for p in found]}")
+        if len(found) < 2:
+            problems.append(f"pin {pin['name']} has {len(found)} access point{'s' if len(found) != 1 else ''}, "
+                            f"fewer than two")
 
 
 def check_pins(plan, cell, problems):
@@ -533,8 +631,9 @@ def check_pins(plan, cell, problems):
             problems.append(f"port {port} has no pin")
 
 
-def check(plan_path, cdl_path, time_limit):
+def check(plan_path, cdl_path, time_limit, template_path):
     plan = read_plan(plan_path)
+    template = read_template(template_path)
     cell = crosscheck.read_cdl(cdl_path)
     problems = []
     if plan["cell"] != cell.name:
@@ -555,6 +654,7 @@ def check(plan_path, cdl_path, time_limit):
         check_stripes(plan, cell, problems)
         check_records(plan, problems)
         check_pins(plan, cell, problems)
+        check_access(plan, template, problems)
 
     # proved optimum
     proof = None
@@ -574,6 +674,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="plan_check.py")
     parser.add_argument("--plan", required=True)
     parser.add_argument("--cdl", required=True)
+    parser.add_argument("--template", required=True, help="the row template, for the rules and Via1 of the access recount")
     parser.add_argument("--time", type=float, default=10.0, help="CP-SAT deterministic time limit in seconds")
     options = parser.parse_args(argv)
     if not options.time > 0:
@@ -581,7 +682,7 @@ def main(argv=None):
         return 2
 
     try:
-        plan, name, problems, proof = check(options.plan, options.cdl, options.time)
+        plan, name, problems, proof = check(options.plan, options.cdl, options.time, options.template)
     except (PlanError, crosscheck.CrosscheckError) as e:
         print(f"plan check: {e}", file=sys.stderr)
         return 2

@@ -302,6 +302,32 @@ def read_pin_grid(path):
     return grid
 
 
+def read_via1(path):
+    """The technology LEF's single-cut Via1 definitions: the landing on each layer, in nm about the cut's centre."""
+    library = read_lef(path)
+    vias = {}
+    for block in library.children("VIA"):
+        layers = {}
+        layer = None
+        for statement in block.statements:
+            word = statement[0].text.upper()
+            if word == "LAYER" and len(statement) == 2:
+                layer = statement[1].text
+            elif word == "RECT":
+                if layer is None or len(statement) != 5:
+                    raise TemplateError(f"{path}:{statement[0].line}: RECT of VIA {block.name} "
+                                        f"is not 'RECT x0 y0 x1 y1' under a LAYER")
+                layers.setdefault(layer, []).append([to_nm(t, path) for t in statement[1:]])
+        if sorted(layers) != ["Metal1", "Metal2", "Via1"] or len(layers["Via1"]) != 1:
+            continue
+        if len(layers["Metal1"]) != 1 or len(layers["Metal2"]) != 1:
+            raise TemplateError(f"{path}: VIA {block.name} has more than one landing on a metal")
+        vias[block.name] = {name: rects[0] for name, rects in sorted(layers.items())}
+    if not vias:
+        raise TemplateError(f"{path}: no single-cut Via1 between Metal1 and Metal2")
+    return dict(sorted(vias.items()))
+
+
 def row_tracks(height, pin_grid):
     if height % pin_grid["y_pitch"]:
         raise TemplateError(f"row height {height} nm is not a whole number of "
@@ -640,6 +666,7 @@ def extract(pdk_root, cells=CELLS):
         **row,
         "boundary": {"layer": "prBoundary"},
         "pin_grid": pin_grid,
+        "via1": read_via1(pdk_root / TECH_LEF_FILE),
         "rules": dict(sorted(rules.items())),
     }
     return template, dropped

@@ -10,6 +10,7 @@ import plan_check
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+TEMPLATE = str(ROOT / "template" / "sg13g2_row.json")
 SCRIPT = ROOT / "gen" / "plan_check.py"
 
 
@@ -22,7 +23,7 @@ def check(capsys, tmp_path, plan, cdl="nand2.cdl"):
     path = tmp_path / "plan.json"
     with open(path, "w", encoding="utf-8") as f:
         json.dump(plan, f)
-    code = plan_check.main(["--plan", str(path), "--cdl", str(CASES / cdl)])
+    code = plan_check.main(["--template", TEMPLATE, "--plan", str(path), "--cdl", str(CASES / cdl)])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
@@ -196,7 +197,7 @@ def test_broken_rule(capsys, tmp_path, edit, words):
 
 def test_correct_plans_pass(capsys):
     for name in ("nand2", "no_sharing"):
-        code = plan_check.main(["--plan", str(CASES / f"{name}.plan.json"), "--cdl", str(CASES / f"{name}.cdl")])
+        code = plan_check.main(["--template", TEMPLATE, "--plan", str(CASES / f"{name}.plan.json"), "--cdl", str(CASES / f"{name}.cdl")])
         out = capsys.readouterr().out
         assert code == 0, out
         assert out.startswith(f"plan check {name}: ok (sites ")
@@ -204,7 +205,7 @@ def test_correct_plans_pass(capsys):
 
 def test_command_line():
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), "--plan", str(CASES / "nand2.plan.json"), "--cdl", str(CASES / "nand2.cdl")],
+        [sys.executable, str(SCRIPT), "--template", TEMPLATE, "--plan", str(CASES / "nand2.plan.json"), "--cdl", str(CASES / "nand2.cdl")],
         capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stdout + result.stderr
@@ -264,7 +265,7 @@ def test_sites_above_greedy(capsys, tmp_path):
 
 def test_solver_failure_fails_the_check(capsys):
     code = plan_check.main([
-        "--plan", str(CASES / "nand2.plan.json"), "--cdl", str(CASES / "nand2.cdl"), "--time", "1e-7",
+        "--template", TEMPLATE, "--plan", str(CASES / "nand2.plan.json"), "--cdl", str(CASES / "nand2.cdl"), "--time", "1e-7",
     ])
     out = capsys.readouterr().out
     assert code == 1
@@ -274,7 +275,7 @@ def test_solver_failure_fails_the_check(capsys):
 # unreadable inputs
 
 def test_missing_plan(capsys, tmp_path):
-    code = plan_check.main(["--plan", str(tmp_path / "absent.json"), "--cdl", str(CASES / "nand2.cdl")])
+    code = plan_check.main(["--template", TEMPLATE, "--plan", str(tmp_path / "absent.json"), "--cdl", str(CASES / "nand2.cdl")])
     err = capsys.readouterr().err
     assert code == 2
     assert "cannot read plan" in err and "absent.json" in err
@@ -283,7 +284,7 @@ def test_missing_plan(capsys, tmp_path):
 def test_garbled_plan(capsys, tmp_path):
     path = tmp_path / "plan.json"
     path.write_text('{"format": "crimux-plan-1", "cell": "nand2",', encoding="utf-8")
-    code = plan_check.main(["--plan", str(path), "--cdl", str(CASES / "nand2.cdl")])
+    code = plan_check.main(["--template", TEMPLATE, "--plan", str(path), "--cdl", str(CASES / "nand2.cdl")])
     err = capsys.readouterr().err
     assert code == 2
     assert "is not valid JSON" in err
@@ -314,7 +315,7 @@ def test_field_of_wrong_type(capsys, tmp_path):
 
 
 def test_missing_cdl(capsys, tmp_path):
-    code = plan_check.main(["--plan", str(CASES / "nand2.plan.json"), "--cdl", str(tmp_path / "absent.cdl")])
+    code = plan_check.main(["--template", TEMPLATE, "--plan", str(CASES / "nand2.plan.json"), "--cdl", str(tmp_path / "absent.cdl")])
     err = capsys.readouterr().err
     assert code == 2
     assert "cannot read CDL" in err
@@ -356,18 +357,24 @@ def on_tracks(plan, layer, net, *indices):
     )
 
 
-def right_of_a(plan):
-    # right edge of the Metal1 of A on the middle track
+def left_of_a(plan):
+    # left edge of the Metal1 of A on the middle track
     track = plan["routing"]["tracks"][1]
-    return max(s["rect"][2] for s in plan["shapes"] if s["layer"] == "Metal1" and s["net"] == "A" and s["rect"][1] <= track <= s["rect"][3])
+    return min(s["rect"][0] for s in plan["shapes"] if s["layer"] == "Metal1" and s["net"] == "A" and s["rect"][1] <= track <= s["rect"][3])
 
 
-def y_run_left(plan, x):
-    # a Metal1 of Y along the middle track from the pad of Y left to x
+def y_run_right(plan, x):
+    # a Metal1 of Y along the middle track from the pad of Y right to x
     pad = on_tracks(plan, "Metal1", "Y", 1)["rect"]
-    rect = [x, pad[1], pad[2], pad[3]]
+    rect = [pad[0], pad[1], x, pad[3]]
     plan["shapes"].append({"layer": "Metal1", "net": "Y", "rect": rect})
     return rect
+
+
+def metal1_length(plan):
+    return sum(
+        max(x1 - x0, y1 - y0) - min(x1 - x0, y1 - y0) for x0, y0, x1, y1 in (s["rect"] for s in plan["shapes"] if s["layer"] == "Metal1")
+    )
 
 
 def vss_stripe(plan):
@@ -402,13 +409,15 @@ def a_poly_moved(plan):
 
 
 def y_onto_a(plan):
-    rect = y_run_left(plan, right_of_a(plan) - 80)
-    return f"nets A and Y touch at ({rect[0]}, {rect[1]})"
+    left = left_of_a(plan)
+    rect = y_run_right(plan, left + 80)
+    return f"nets A and Y touch at ({left}, {rect[1]})"
 
 
 def y_abuts_a(plan):
-    rect = y_run_left(plan, right_of_a(plan))
-    return f"nets A and Y touch at ({rect[0]}, {rect[1]})"
+    left = left_of_a(plan)
+    rect = y_run_right(plan, left)
+    return f"nets A and Y touch at ({left}, {rect[1]})"
 
 
 def wire_length_high(plan):
@@ -424,9 +433,9 @@ def wire_length_low(plan):
 
 
 def metal2_wrong(plan):
-    segments = sum(s["layer"] == "Metal2" for s in plan["shapes"])
-    plan["routing"]["metal2_segments"] = segments + 1
-    return f"routing.metal2_segments is {segments + 1}, the plan has {segments} Metal2 shapes"
+    lines = plan["routing"]["metal2_segments"]
+    plan["routing"]["metal2_segments"] = lines + 1
+    return f"routing.metal2_segments is {lines + 1}, the plan has {lines} Metal2 lines"
 
 
 def label_off_x(plan):
@@ -460,7 +469,15 @@ def routed_sites_null(plan):
 def routed_rows_share(plan):
     rows = plan["routing"]["rows"]
     rows["nmos"].append(dict(rows["pmos"].pop(), column=1))
-    return "routing.rows: MN0 and MP0 in row nmos share a diffusion between Y and VDD"
+    return "routing.rows: MN0 and MP0 in row nmos share a diffusion between VSS and Y"
+
+
+def placement_rows_share(plan):
+    # the optimum's rows are still checked when routing fell back to wider ones
+    assert plan["placement"]["routed_sites"] > plan["placement"]["sites"]
+    rows = plan["placement"]["rows"]
+    rows["nmos"].append(dict(rows["pmos"].pop(), column=1))
+    return "plan check inverter: MN0 and MP0 in row nmos share a diffusion between Y and VDD"
 
 
 def shift_wrong(plan):
@@ -482,24 +499,24 @@ def shape_of_unknown_net(plan):
 
 def stripe_deleted(plan):
     plan["shapes"].remove(vss_stripe(plan))
-    return "stripe 0 of MN0 (net VSS) has no Metal1"
+    return "stripe 1 of MN0 (net VSS) has no Metal1"
 
 
 def stripe_narrow(plan):
     # 5 nm short of the contact column on the right
     vss_stripe(plan)["rect"][2] -= 5
-    return "stripe 0 of MN0 (net VSS) has no Metal1"
+    return "stripe 1 of MN0 (net VSS) has no Metal1"
 
 
 def stripe_short(plan):
     # 5 nm short of the trim on the side of the tracks
     vss_stripe(plan)["rect"][3] -= 5
-    return "stripe 0 of MN0 (net VSS) has no Metal1"
+    return "stripe 1 of MN0 (net VSS) has no Metal1"
 
 
 @pytest.mark.parametrize("edit", [
     y_link_deleted, a_poly_moved, y_onto_a, y_abuts_a, wire_length_high, wire_length_low, metal2_wrong,
-    label_off_x, label_off_y, pin_missing, routed_sites_wrong, routed_sites_null, routed_rows_share,
+    label_off_x, label_off_y, pin_missing, routed_sites_wrong, routed_sites_null, routed_rows_share, placement_rows_share,
     shift_wrong, shift_past_width, shape_of_unknown_net, stripe_deleted, stripe_narrow, stripe_short,
 ])
 def test_broken_routing(capsys, tmp_path, edit):
@@ -513,21 +530,102 @@ def test_broken_routing(capsys, tmp_path, edit):
 def test_routed_plan_from_crgen_passes(capsys, tmp_path):
     code, out, err = routed_check(capsys, tmp_path, lambda plan: None)
     assert code == 0, out + err
-    assert out.startswith("plan check inverter: ok (sites 3, breaks 0, routed at 3 sites, wire length 5215 nm, ")
+    assert out.startswith("plan check inverter: ok (sites 3, breaks 0, routed at 4 sites, wire length 5250 nm, ")
 
 
 def test_limits_just_inside(capsys, tmp_path):
     def edit(plan):
         # 5 nm clear of A; the stripe Metal1 exactly over its contact column, up to the trim
-        y_run_left(plan, right_of_a(plan) + 5)
+        y_run_right(plan, left_of_a(plan) - 5)
         rect = vss_stripe(plan)["rect"]
         assert rect[2] - rect[0] == 160
         assert rect[3] == device(plan, "MN0")["y"] + 600 - 20
-        plan["routing"]["wire_length"] = sum(
-            max(x1 - x0, y1 - y0) - min(x1 - x0, y1 - y0) for x0, y0, x1, y1 in (s["rect"] for s in plan["shapes"] if s["layer"] == "Metal1")
-        )
+
+        # the run takes A's access point at (960, 1680), so A drops to a second one at (1440, 1260)
+        drop = [1360, 1180, 1520, 1760]
+        plan["shapes"].append({"layer": "Metal1", "net": "A", "rect": drop})
+        pin(plan, "A")["rects"].append(drop)
+        pin(plan, "A")["access"] = [[1440, 1260], [1440, 1680]]
+        plan["routing"]["wire_length"] = metal1_length(plan)
     code, out, err = routed_check(capsys, tmp_path, edit)
     assert code == 0, out + err
+
+
+@pytest.mark.parametrize("place, taken", [("inside", True), ("limit", False), ("clear", False)])
+def test_metal2_beside_access_point(capsys, tmp_path, place, taken):
+    # a vertical Metal2 of Y left of A's access point at (960, 1680). The point counts while one Via1 keeps
+    # its Metal2 landing M2.b away, and at "clear" every landing does, the 720 nm one of Via1_XX_s too.
+    template = plan_check.read_template(TEMPLATE)
+    lefts = [via["Metal2"][0] for via in template["via1"].values()]
+    right = {
+        "inside": 960 + max(lefts) - template["M2.b"] + 1,
+        "limit": 960 + max(lefts) - template["M2.b"],
+        "clear": 960 + min(lefts) - template["M2.b"],
+    }[place]
+
+    def edit(plan):
+        assert right < left_of_a(plan)
+        plan["shapes"].append({"layer": "Metal2", "net": "Y", "rect": [right - 200, 1260, right, 2100]})
+    code, out, err = routed_check(capsys, tmp_path, edit)
+    assert code == 1, err
+    if taken:
+        assert "pin A records access points [[960, 1680], [1440, 1680]], the shapes give [[1440, 1680]]" in out, out
+    else:
+        assert "pin A records access points" not in out, out
+
+
+def test_pin_with_one_access_point(capsys, tmp_path):
+    # A's run on the middle track stops short of x 1440, so it covers the pin grid at (960, 1680) only
+    def edit(plan):
+        a = pin(plan, "A")
+        for shape in [s for s in plan["shapes"] if s["layer"] == "Metal1" and s["net"] == "A" and s["rect"][2] >= 1440]:
+            plan["shapes"].remove(shape)
+            a["rects"].remove(shape["rect"])
+        a["access"] = [[960, 1680]]
+        plan["routing"]["wire_length"] = metal1_length(plan)
+    code, out, err = routed_check(capsys, tmp_path, edit)
+    assert code == 1, err
+    assert out.splitlines() == [
+        "plan check inverter: pin A has 1 access point, fewer than two",
+        "plan check inverter: 1 problem",
+    ]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_access_count_names_its_pin(order):
+    # A covers the pin grid at x 480 and 960 on the middle track, B only at x 1440
+    plan = {
+        "width": 1920,
+        "shapes": [
+            {"layer": "Metal1", "net": "A", "rect": (400, 1600, 1000, 1760)},
+            {"layer": "Metal1", "net": "B", "rect": (1360, 1600, 1520, 1760)},
+        ],
+        "pins": [
+            {"name": "A", "access": [(480, 1680), (960, 1680)]},
+            {"name": "B", "access": [(1440, 1680)]},
+        ][::order],
+    }
+    problems = []
+    plan_check.check_access(plan, plan_check.read_template(TEMPLATE), problems)
+    assert problems == ["pin B has 1 access point, fewer than two"]
+
+
+@pytest.mark.parametrize("rects, lines", [
+    # along y, one x extent
+    ([(0, 0, 200, 1000), (0, 800, 200, 2000)], 1),
+    # along x, one y extent
+    ([(0, 0, 1000, 200), (800, 0, 2000, 200)], 1),
+    # along y, x extents differ
+    ([(0, 0, 200, 1000), (0, 800, 300, 2000)], 2),
+    # a horizontal across a vertical
+    ([(0, 0, 200, 1000), (0, 800, 1000, 1000)], 2),
+    # collinear with a gap
+    ([(0, 0, 200, 1000), (0, 1200, 200, 2000)], 2),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_metal2_lines(rects, lines, order):
+    shapes = [{"layer": "Metal2", "net": "Y", "rect": rect} for rect in rects[::order]]
+    assert plan_check.metal2_lines(shapes) == lines
 
 
 def test_widest_shift(capsys, tmp_path):
@@ -553,8 +651,29 @@ def test_wiring_without_routing_fails(capsys, tmp_path):
     (lambda plan: plan["shapes"][0].pop("net"), "shapes[0] lacks net"),
     (lambda plan: plan["shapes"][0].update(rect=[410, 0, 250, 620]), "shapes[0].rect is not a rect"),
     (lambda plan: plan["pins"][0].update(label=[480]), "pins[0].label is not a point"),
+    (lambda plan: plan["pins"][0].pop("access"), "pins[0] lacks access"),
+    (lambda plan: plan["pins"][0].update(access=[[960]]), "pins[0].access is not a list of points"),
 ])
 def test_unreadable_routing(capsys, tmp_path, edit, words):
     code, out, err = routed_check(capsys, tmp_path, edit)
     assert code == 2
     assert words in err
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda template: template.pop("via1"), "lacks via1"),
+    (lambda template: template["via1"]["Via1_XX"].update(Metal2=[-145, -100, 145]), "via1.Via1_XX.Metal2 is not a rect"),
+    (lambda template: template.update(via1={}), "via1 is empty"),
+])
+def test_template_without_via1(capsys, tmp_path, edit, words):
+    with open(TEMPLATE, encoding="utf-8") as f:
+        template = json.load(f)
+    edit(template)
+    path = tmp_path / "template.json"
+    with open(path, "w", encoding="utf-8") as f:
+        json.dump(template, f)
+    code = plan_check.main(["--template", str(path), "--plan", str(CASES / "inverter.routed.json"), "--cdl", str(CASES / "inverter.cdl")])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert words in captured.err
+    assert captured.out == ""

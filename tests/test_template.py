@@ -94,6 +94,35 @@ def test_pin_grid(kit_root):
     assert et.row_tracks(3780, grid) == 9
 
 
+def test_via1_variants(kit_root):
+    vias = et.read_via1(kit_root / et.TECH_LEF_FILE)
+    # the single cuts only; the double cuts Via1_DC* are left out
+    assert sorted(vias) == ["Via1_XX", "Via1_XX_s", "Via1_XY", "Via1_XY_s", "Via1_YX", "Via1_YX_s",
+                            "Via1_YY", "Via1_YY_s", "Via1_s"]
+    assert vias["Via1_XY"] == {"Metal1": [-145, -105, 145, 105], "Metal2": [-100, -145, 100, 145],
+                               "Via1": [-95, -95, 95, 95]}
+
+
+VIA_HEAD = "VERSION 5.8 ;\n"
+
+
+def test_via1_garbled_rect(tmp_path):
+    lef = tmp_path / "tech.lef"
+    lef.write_text(VIA_HEAD + "VIA Via1_XX DEFAULT\n LAYER Metal1 ;\n RECT -0.145 -0.105 0.145 ;\n"
+                   " LAYER Via1 ;\n RECT -0.095 -0.095 0.095 0.095 ;\nEND Via1_XX\nEND LIBRARY\n", encoding="utf-8")
+    with pytest.raises(et.TemplateError, match="RECT of VIA Via1_XX"):
+        et.read_via1(lef)
+
+
+def test_via1_none(tmp_path):
+    lef = tmp_path / "tech.lef"
+    lef.write_text(VIA_HEAD + "VIA Via2_XX DEFAULT\n LAYER Metal2 ;\n RECT -0.1 -0.1 0.1 0.1 ;\n"
+                   " LAYER Via2 ;\n RECT -0.095 -0.095 0.095 0.095 ;\n LAYER Metal3 ;\n RECT -0.1 -0.1 0.1 0.1 ;\n"
+                   "END Via2_XX\nEND LIBRARY\n", encoding="utf-8")
+    with pytest.raises(et.TemplateError, match="no single-cut Via1"):
+        et.read_via1(lef)
+
+
 # disagreeing cells
 
 def wider_rail(row, width, delta):

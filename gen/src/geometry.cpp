@@ -114,6 +114,43 @@ Geometry read_geometry(const std::string& path, long nmos_finger, long pmos_fing
         geometry.rules[std::string(name)] = rule;
     }
 
+    // Via1 from the technology LEF, by way of the template
+    geometry.metal2_width = rule(table, "M2.a", path);
+    geometry.metal2_space = rule(table, "M2.b", path);
+    geometry.metal2_area = rule(table, "M2.d", path);
+    geometry.via_space = rule(table, "V1.b", path);
+    auto vias = top.if_contains("via1");
+    if (!vias || !vias->is_object() || vias->as_object().empty()) throw InputError(path, "template has no via1 definitions");
+    for (const auto& [name, entry] : vias->as_object()) {
+        Via via;
+        via.name = std::string(name);
+        auto box = [&](const char* layer) {
+            auto rect = entry.is_object() ? entry.as_object().if_contains(layer) : nullptr;
+            if (!rect || !rect->is_array() || rect->as_array().size() != 4)
+                throw InputError(path, "template via1 " + via.name + " has no " + layer + " rectangle");
+            long v[4];
+            for (int i = 0; i < 4; ++i) {
+                if (!rect->as_array()[i].is_int64()) throw InputError(path, "template via1 " + via.name + " is not in whole nm");
+                v[i] = long(rect->as_array()[i].as_int64());
+            }
+            if (v[0] >= v[2] || v[1] >= v[3]) throw InputError(path, "template via1 " + via.name + " has an empty " + layer);
+            return Rect{v[0], v[1], v[2], v[3]};
+        };
+        via.metal1 = box("Metal1");
+        via.cut = box("Via1");
+        via.metal2 = box("Metal2");
+        if (via.cut.x1 - via.cut.x0 != rule(table, "V1.a", path)) throw InputError(path, "template via1 " + via.name + " is not V1.a wide");
+        geometry.vias.push_back(via);
+        if (via.name == "Via1_XY") geometry.track_via = via;
+        if (via.name == "Via1_YY") geometry.stripe_via = via;
+    }
+    if (geometry.track_via.name.empty() || geometry.stripe_via.name.empty())
+        throw InputError(path, "template has no Via1_XY or no Via1_YY");
+    // a stripe's Via1 keeps M2.b on Metal2 from a Via1 on the nearest track
+    long reach = geometry.track_via.metal2.y1 + geometry.stripe_via.metal2.y1 + geometry.metal2_space;
+    geometry.stripe_level[0] = (geometry.track[0] - reach) / 5 * 5;
+    geometry.stripe_level[1] = (geometry.track[2] + reach + 4) / 5 * 5;
+
     // facing gates of two nets each need a poly pad of their own, Gat.b apart
     long pad = contact + 2 * geometry.poly_enclosure;
     if (geometry.track[2] - geometry.track[0] - pad < rule(table, "Gat.b", path) ||

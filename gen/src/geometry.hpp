@@ -2,8 +2,19 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 namespace crgen {
+
+struct Rect {
+    long x0 = 0, y0 = 0, x1 = 0, y1 = 0;
+};
+
+// one of the technology LEF's single-cut Via1 definitions, about the cut's centre
+struct Via {
+    std::string name;
+    Rect metal1, cut, metal2;
+};
 
 struct Rule {
     long value = 0;
@@ -35,6 +46,16 @@ struct Geometry {
     long gate_extension = 0;  // GatPoly beyond the Activ
     long pin_x_pitch = 0;
     long pin_y_pitch = 0;
+
+    // Metal2 and Via1: vertical Metal2 on the half-column grid, with Via1 on the tracks and on the stripes
+    long metal2_width = 0;
+    long metal2_space = 0;
+    long metal2_area = 0;  // nm2
+    long via_space = 0;
+    long stripe_level[2] = {0, 0};  // Via1 on nMOS and pMOS stripes, M2.b from a track's Via1 on Metal2
+    Via track_via;                  // Via1_XY: across a Metal1 track, along a Metal2 line
+    Via stripe_via;                 // Via1_YY: along a stripe and a Metal2 line
+    std::vector<Via> vias;          // every single-cut Via1 of the technology LEF, for pin access
 
     std::map<std::string, Rule> rules;  // every integer rule of the template, by its name in the kit's manual
 

@@ -38,6 +38,8 @@ long separation(long a0, long a1, long b0, long b1) { return std::max(0L, std::m
 
 }
 
+long union_area(const std::vector<Rect>& rects) { return long(gtl::area(merged(rects))); }
+
 Guard::Guard(const std::map<std::string, Rule>& rules) : rules_(rules) {}
 
 long Guard::value(const std::string& name) const {
@@ -105,8 +107,9 @@ void Guard::space(const std::vector<Rect>& rects, const std::string& rule) const
                              std::max<long>(p.y(), q.y()), nx, ny});
         }
     };
+    Set layer = merged(rects);
     std::vector<gtl::polygon_90_with_holes_data<int>> pieces;
-    merged(rects).get(pieces);
+    layer.get(pieces);
     for (const auto& piece : pieces) {
         ring(std::vector<gtl::point_data<int>>(piece.begin(), piece.end()), false);
         for (auto hole = piece.begin_holes(); hole != piece.end_holes(); ++hole)
@@ -125,6 +128,12 @@ void Guard::space(const std::vector<Rect>& rects, const std::string& rule) const
                 continue;
             }
             if (gap * gap + side * side >= least * least) continue;
+            // shielded: the layer itself fills the whole space between the two edges, as in a step of one line
+            Rect between = a.nx == 1 ? Rect{a.x0, std::min(a.y1, b.y1), b.x0, std::max(a.y0, b.y0)}
+                                     : Rect{std::min(a.x1, b.x1), a.y0, std::max(a.x0, b.x0), b.y0};
+            if (between.x0 > between.x1) std::swap(between.x0, between.x1);
+            if (between.y0 > between.y1) std::swap(between.y0, between.y1);
+            if (between.x1 > between.x0 && between.y1 > between.y0 && inside(merged({between}), layer)) continue;
             long distance = long(std::floor(std::sqrt(double(gap * gap + side * side))));
             fail(rule, std::to_string(distance) + " nm apart where " + std::to_string(least) + " nm are needed",
                  (a.x0 + b.x1) / 2, (a.y0 + b.y1) / 2);
@@ -160,6 +169,13 @@ void Guard::check(const std::vector<Shape>& devices, const std::vector<Shape>& r
     space(on(routing, "Cont"), "Cnt.b");
     nets(all, "Metal1");
     nets(all, "GatPoly");
+    auto metal2 = on(all, "Metal2");
+    if (!metal2.empty()) {
+        width(metal2, "M2.a");
+        space(metal2, "M2.b");
+        nets(all, "Metal2");
+    }
+    space(on(routing, "Via1"), "V1.b");
 
     // contacts on poly: size, enclosures and distance to Activ
     long size = value("Cnt.a");
@@ -184,6 +200,22 @@ void Guard::check(const std::vector<Shape>& devices, const std::vector<Shape>& r
         }
     }
 
+    // Via1: size, and its Metal1 and Metal2 landings
+    long via = value("V1.a");
+    long below = value("V1.c"), below_end = value("V1.c1"), above = value("M2.c");
+    Set upper = merged(metal2);
+    for (const auto& cut : on(routing, "Via1")) {
+        long cx = (cut.x0 + cut.x1) / 2, cy = (cut.y0 + cut.y1) / 2;
+        if (cut.x1 - cut.x0 != via || cut.y1 - cut.y0 != via) fail("V1.a", "Via1 is not " + std::to_string(via) + " nm square", cx, cy);
+        if (!inside(merged({{cut.x0 - below, cut.y0 - below, cut.x1 + below, cut.y1 + below}}), metal))
+            fail("V1.c", "Metal1 encloses the Via1 by less than " + std::to_string(below) + " nm", cx, cy);
+        bool across = inside(merged({{cut.x0 - below_end, cut.y0, cut.x1 + below_end, cut.y1}}), metal);
+        bool along = inside(merged({{cut.x0, cut.y0 - below_end, cut.x1, cut.y1 + below_end}}), metal);
+        if (!across && !along) fail("V1.c1", "Metal1 passes the Via1 by less than " + std::to_string(below_end) + " nm on two opposite sides", cx, cy);
+        if (!inside(merged({{cut.x0 - above, cut.y0 - above, cut.x1 + above, cut.y1 + above}}), upper))
+            fail("M2.c", "Metal2 encloses the Via1 by less than " + std::to_string(above) + " nm", cx, cy);
+    }
+
     // routed poly never crosses Activ, or it would make a transistor
     for (const auto& shape : routing) {
         if (shape.layer != "GatPoly") continue;
@@ -195,17 +227,20 @@ void Guard::check(const std::vector<Shape>& devices, const std::vector<Shape>& r
         }
     }
 
-    // every merged Metal1 shape meets the least area
-    long least = value("M1.d");
-    std::vector<gtl::polygon_90_with_holes_data<int>> pieces;
-    metal.get(pieces);
-    for (const auto& piece : pieces) {
-        long area = long(gtl::area(piece));
-        if (area < least) {
-            Box extent;
-            gtl::extents(extent, piece);
-            fail("M1.d", "Metal1 of " + std::to_string(area) + " nm2 under " + std::to_string(least) + " nm2",
-                 (gtl::xl(extent) + gtl::xh(extent)) / 2, (gtl::yl(extent) + gtl::yh(extent)) / 2);
+    // every merged metal shape meets the least area
+    for (const auto& [layer, rule] : {std::pair<const Set*, const char*>{&metal, "M1.d"}, {&upper, "M2.d"}}) {
+        long least = value(rule);
+        std::vector<gtl::polygon_90_with_holes_data<int>> pieces;
+        layer->get(pieces);
+        for (const auto& piece : pieces) {
+            long area = long(gtl::area(piece));
+            if (area < least) {
+                Box extent;
+                gtl::extents(extent, piece);
+                fail(rule, std::string(rule == std::string("M1.d") ? "Metal1" : "Metal2") + " of " + std::to_string(area) +
+                               " nm2 under " + std::to_string(least) + " nm2",
+                     (gtl::xl(extent) + gtl::xh(extent)) / 2, (gtl::yl(extent) + gtl::yh(extent)) / 2);
+            }
         }
     }
 }

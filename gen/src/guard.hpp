@@ -10,6 +10,9 @@
 
 namespace crgen {
 
+// area of the union of the rects
+long union_area(const std::vector<Rect>& rects);
+
 // a quick check of the planned shapes against the template's rules; the kit's deck decides
 class Guard {
 public:

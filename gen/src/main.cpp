@@ -15,7 +15,7 @@
 
 namespace {
 
-const char* usage = "usage: crgen --template JSON [--rlimit N] [--seed N] [--source PATH] [--place-only] -o PLAN CDL\n";
+const char* usage = "usage: crgen --template JSON [--rlimit N] [--seed N] [--source PATH] [--place-only] [--alternatives N] [--wider N] [--attempt-rlimit N] [--metal1-placements N] [--metal2-placements N] -o PLAN CDL\n";
 
 long number(const std::string& option, const char* text) {
     char* end = nullptr;
@@ -32,7 +32,10 @@ int main(int argc, char** argv) {
     long seed = 1;
     bool place_only = false;
     long alternatives = 31;
-    long wider = 2;
+    long wider = 4;
+    long attempt_rlimit = 20000000;
+    long metal1_placements = 32;
+    long metal2_placements = 4;
     try {
         for (int i = 1; i < argc; ++i) {
             std::string word = argv[i];
@@ -48,6 +51,9 @@ int main(int argc, char** argv) {
             else if (word == "--place-only") place_only = true;
             else if (word == "--alternatives") alternatives = number(word, value());
             else if (word == "--wider") wider = number(word, value());
+            else if (word == "--attempt-rlimit") attempt_rlimit = number(word, value());
+            else if (word == "--metal1-placements") metal1_placements = number(word, value());
+            else if (word == "--metal2-placements") metal2_placements = number(word, value());
             else if (!word.empty() && word[0] == '-') throw crgen::InputError(word, "unknown option");
             else if (cdl.empty()) cdl = word;
             else throw crgen::InputError(word, "one CDL only");
@@ -65,9 +71,9 @@ int main(int argc, char** argv) {
         std::unique_ptr<crgen::Routing> routing;
         if (!place_only) {
             routing = std::make_unique<crgen::Routing>(
-                crgen::route_cell(netlist, geometry, solve.placements, rlimit - solve.rlimit_used, unsigned(seed)));
+                crgen::route_cell(netlist, geometry, solve.placements, rlimit - solve.rlimit_used, unsigned(seed), int(wider), attempt_rlimit, int(metal1_placements), int(metal2_placements)));
             crgen::Guard(geometry.rules)
-                .check(crgen::device_shapes(netlist, geometry, solve.placements[routing->placement], routing->sites, routing->shift), routing->shapes);
+                .check(crgen::device_shapes(netlist, geometry, routing->routed, routing->sites, routing->shift), routing->shapes);
         }
             auto text = crgen::plan_json(netlist, geometry, solve, routing.get(), source);
 

@@ -16,10 +16,6 @@ public:
     long used;
 };
 
-struct Rect {
-    long x0 = 0, y0 = 0, x1 = 0, y1 = 0;
-};
-
 struct Shape {
     std::string layer;
     std::string net;
@@ -31,6 +27,7 @@ struct Pin {
     std::vector<Rect> rects;
     long label_x = 0;
     long label_y = 0;
+    std::vector<std::pair<long, long>> access;  // pin grid points where a Via1 of the technology LEF fits
 };
 
 struct Routing {
@@ -42,9 +39,16 @@ struct Routing {
     int metal2_segments = 0;
     long rlimit = 0;
     long rlimit_used = 0;
+    long attempt_rlimit = 0;  // the limit of one placement's attempt, within rlimit
+    int metal1_placements = 0;  // placements of each width tried on Metal1 alone
+    int metal2_placements = 0;  // placements of each width tried with Metal2
+    int islands_excluded = 0;   // models refused for a Metal1 island under M1.d
+    int guard_refusals = 0;     // routed attempts that the shape guard refused
+    long excluded_rlimit_used = 0;  // spent on the attempts whose placement was excluded
     bool proved = false;
     int attempts = 0;
-    int placement = 0;  // index of the routed placement  // no shorter wiring on the grid
+    int placement = 0;  // index of the routed placement among those tried
+    Placement routed;   // the routed placement
 };
 
 // sum over the Metal1 shapes of length less width
@@ -55,13 +59,23 @@ long wire_length(const std::vector<Shape>& shapes);
 std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites,
                                  long shift);
 
+// one placement at a width of `sites`; Metal2 and Via1 only with use_metal2
 Routing route(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites, long rlimit,
-              unsigned seed);
+              unsigned seed, bool use_metal2 = true);
 
-// the cell's routing: each placement in turn until one routes, all within one rlimit
+// the cell's routing, all within one rlimit: each width from the least to `wider` sites more in turn, its placements and the narrower
+// ones widened, first on Metal1 alone, then the first metal2_placements of them with Metal2; an attempt that
+// finds no routing within attempt_rlimit excludes its placement
 Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::vector<Placement>& placements, long rlimit,
-                   unsigned seed);
+                   unsigned seed, int wider = 4, long attempt_rlimit = 20000000, int metal1_placements = 32,
+                   int metal2_placements = 4);
 
 bool is_rail(const std::string& net);
+
+// pin grid points inside the cell that the net's Metal1 covers and where one of the template's Via1 fits with
+// its Metal1 landing M1.b from other nets' Metal1 and the rails, its cut V1.b from every Via1, and its
+// Metal2 landing M2.b from other nets' Metal2
+std::vector<std::pair<long, long>> access_points(const std::vector<Shape>& shapes, const Geometry& geometry, long width,
+                                                 const std::string& net);
 
 }

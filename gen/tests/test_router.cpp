@@ -45,11 +45,13 @@ BOOST_AUTO_TEST_CASE(tracks_from_the_template) {
     BOOST_TEST(g.track[1] == 1680);
 }
 
-// the inverter's Metal1, counted shape by shape: fixed parts plus the shortest wiring on the grid
+// the inverter's Metal1, counted shape by shape: fixed parts plus the shortest wiring on the grid. A needs
+// two access points, which on the one pin grid row between the rows (track 1, y 1680) are 480 nm apart;
+// at 3 sites the only two grid points lie either side of Y's column, so the cell takes 4 sites
 BOOST_AUTO_TEST_CASE(inverter_wire_length_by_hand) {
     auto netlist = read("inverter.cdl");
     auto g = read_geometry(TEMPLATE);
-    auto solve = place(netlist, g, budget, 1);
+    auto solve = place(netlist, g, budget, 1, 31, 4);
     auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
 
     // stripes, length less width: VSS 0 to 1200, Y 620 to 1200, VDD 2200 to 3780, Y 2200 to 3120
@@ -58,22 +60,46 @@ BOOST_AUTO_TEST_CASE(inverter_wire_length_by_hand) {
     long stubs = 2 * (420 - 160);
     // A's one contact pad, 260 by 160
     long pad = 100;
-    // Y joins its stubs across the three tracks (220 + 260); A needs 403 nm of line for M1.d, at least
-    // one rise of 220 and one step of 255
-    long wiring = (220 + 260) + (220 + 255);
+    // Y joins its stubs across the three tracks (220 + 260); A's line covers two grid points 480 nm apart
+    // on track 1, two steps of 255
+    long wiring = (220 + 260) + (255 + 255);
     BOOST_TEST(routing.wire_length == stripes + stubs + pad + wiring);
-    BOOST_TEST(routing.sites == 3);
+    BOOST_TEST(routing.sites == 4);
     BOOST_TEST(routing.metal2_segments == 0);
     BOOST_TEST(routing.proved);
     BOOST_TEST(routing.wire_length == wire_length(routing.shapes));
+    for (const auto& pin : routing.pins) BOOST_TEST(pin.access.size() >= 2u);
 }
 
-// a listed miss: the kit draws a nand2 in 4 sites, the Metal1 grid finds no route up to 5
-BOOST_AUTO_TEST_CASE(nand2_does_not_route) {
+// Metal2 where Metal1 cannot finish: nand2, which the kit draws in 4 sites, routes in 6 with Metal2 lines;
+// every Metal2 shape is a line of one of its nets, and the plan's count is the lines'
+BOOST_AUTO_TEST_CASE(nand2_routes_with_metal2) {
     auto netlist = read("nand2.cdl");
     auto g = read_geometry(TEMPLATE);
-    auto solve = place(netlist, g, budget, 1, 8);
-    BOOST_TEST(refused([&] { route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1); }, "does not route"));
+    auto solve = place(netlist, g, budget, 1, 8, 4);
+    auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
+    BOOST_TEST(routing.sites == 6);
+    BOOST_TEST(routing.metal2_segments > 0);
+    int cuts = 0, lines = 0;
+    for (const auto& shape : routing.shapes) {
+        if (shape.layer == "Via1") ++cuts;
+        if (shape.layer == "Metal2") ++lines;
+    }
+    BOOST_TEST(cuts > 0);
+    BOOST_TEST(lines >= routing.metal2_segments);
+    for (const auto& pin : routing.pins) BOOST_TEST(pin.access.size() >= 2u);
+}
+
+// the fallback: the inverter's optimum of 3 sites does not route with two access points a pin, 4 does
+BOOST_AUTO_TEST_CASE(inverter_falls_back_one_site) {
+    auto netlist = read("inverter.cdl");
+    auto g = read_geometry(TEMPLATE);
+    auto solve = place(netlist, g, budget, 1, 31, 4);
+    auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
+    BOOST_TEST(solve.best.sites == 3);
+    BOOST_TEST(routing.sites == 4);
+    BOOST_TEST(routing.attempts > 1);
+    BOOST_TEST(routing.excluded_rlimit_used > 0);
 }
 
 BOOST_AUTO_TEST_CASE(garbled_placement_is_refused) {

@@ -140,29 +140,35 @@ with its source.
 
 ## Routing
 
-The routing stage wires every net on GatPoly, Cont and Metal1 between the rows and records how in a
-`routing` object. A net is routed when it has two or more terminals (stripes in different columns,
-gates in different columns) or is a port. VDD and VSS stripes run straight to their rail.
+The routing stage wires every net on GatPoly, Cont and Metal1 between the rows, and on Metal2 with
+Via1 where Metal1 cannot finish, and records how in a `routing` object. A net is routed when it has
+two or more terminals (stripes in different columns, gates in different columns) or is a port. VDD
+and VSS stripes run straight to their rail.
 
 | key | type | meaning |
 |---|---|---|
 | generator | string | "crgen" |
-| layers | list | the layers that the wiring uses |
+| layers | list | the layers that the wiring may use |
 | tracks | list | y of the three Metal1 tracks: nMOS contacts, middle, pMOS contacts |
-| shift | integer | how far right of the column model's origin the devices were moved, a multiple of 15 nm |
-| attempts | integer | placements tried before one routed |
+| shift | integer | how far right of the column model's origin the devices were moved, a multiple of 30 nm |
+| attempts | integer | attempts made before one routed, this one included |
 | rlimit | integer | what was left of the cell's budget after placement |
 | rlimit_used | integer | the resource units that routing took, every attempt included |
+| excluded_rlimit_used | integer | the part of rlimit_used spent on attempts whose placement was excluded |
+| attempt_rlimit | integer | the limit of one attempt |
+| metal1_placements, metal2_placements | integer | placements tried at each width on Metal1 alone, and with Metal2 |
+| islands_excluded | integer | routings refused during the search for a Metal1 island under M1.d |
+| guard_refusals | integer | routed attempts that the shape guard refused |
 | wire_length | integer | the sum over the plan's Metal1 shapes of their length less their width, in nm |
-| metal2_segments | integer | the number of Metal2 shapes, zero until Metal2 is routed |
-| shortest_on_grid | boolean | true when no shorter wiring exists on the routing grid |
+| metal2_segments | integer | the Metal2 lines: Metal2 rects of one direction and one cross extent that overlap are one line |
+| shortest_on_grid | boolean | true when no routing with fewer Metal2 lines, or as few and shorter Metal1, exists on the grid |
 | placement | integer | index of the routed placement among those crgen tried, 0 being the optimum |
 | rows | object | the routed rows, in the form of `placement.rows` |
 
 `placement.rows` keeps the placement optimum, which the plan check compares with CP-SAT, and
 `routing.rows` the placement that was routed, which the devices follow. Diffusion sharing is
 checked on both. `placement.routed_sites` is the width of the routed placement, and `width` equals
-it.
+it. Each pin carries `access`, the list of its access points (below).
 
 ### Routing grid
 
@@ -171,25 +177,51 @@ M1.b plus half a line above the nMOS stripes' Metal1, which ends 20 nm inside th
 M1.c1), and the pMOS track likewise below the pMOS stripes, so a line along a track passes over
 any stripe. The middle track lies on the pin grid row between them. Metal1 lines are 160 nm wide.
 Two nodes closer than M1.b must carry one net and be joined by their edge, diagonal neighbours
-through a corner node, so every shape on the grid is legal by construction. Each net is one tree.
+through a corner node, so every shape on the grid is legal by construction. Each net is one tree
+over its Metal1 and Metal2 nodes, its stripes and its gates. An internal net keeps within three
+half-columns of its terminals, a port within six.
 
 Each gate, or an nMOS and a pMOS gate of one net in one column, takes a poly contact on a track,
 over its own column or jogged in poly up to two half-columns aside, and may take a second one on
 another track. Poly bars join gates of one net in neighbouring gate columns of a row, Gat.d above
 the nMOS Activ or below the pMOS Activ. Poly keeps Gat.b from every other gate's poly and Gat.d
-from the Activ, and half of Gat.b from the cell's sides. A contact's Metal1 pad is 260 by 160 nm,
-M1.c1 beyond the contact across the line.
+from the Activ, and half of Gat.b from the cell's sides; a bar leaves no notch under Gat.b beside
+its own gates' contacts. A contact's Metal1 pad is 260 by 160 nm, M1.c1 beyond the contact across
+the line.
 
-Every port covers a pin grid point with its Metal1. Its pin lists all its Metal1 shapes and is
-labelled at such a point. A port whose one terminal is a stripe may take its pin on the stripe's
-own Metal1 and then has no wiring between the rows. A net with no stripe carries at least 403 nm of line, so that its
-Metal1 meets M1.d.
+A stripe reaches its row's track through a Metal1 stub, or Metal2 through a Via1 (the technology
+LEF's Via1_YY, Metal1 landing 210 by 290 nm) on its own Metal1 at y 960 (nMOS) or 2440 (pMOS), M2.b
+plus two landings from the next track. Metal2 runs on the stripe columns only (510 nm apart, so
+lines on neighbouring columns keep M2.b) at five levels: over the nMOS stripes, the three tracks and
+over the pMOS stripes. Lines run vertically, and horizontally over a row for the nets with a stripe
+in that row, 200 nm wide and 145 nm past their last node (the Via1's Metal2 endcap). A Via1 on a
+track (Via1_XY, Metal1 landing 290 by 210 nm) joins a Metal1 node to the Metal2 line above it; its
+landing keeps the diagonal nodes, the stubs beside it and the contacts on the next tracks clear, and
+on the nMOS or pMOS track only a stripe of its own net, with its stub, may lie under it. Pieces of
+two nets keep M2.b; pieces of one net closer than M2.b must be joined by a third that covers the gap.
+A Metal2 line meets M2.d by its length (430 nm between its end nodes), and Via1 cuts keep V1.b.
 
-z3 chooses the shift with the wiring and minimises the line length between nodes. A placement that
-does not route is followed by the others of the same width and then by placements up to two sites
-wider, 32 a width at most, those with the most nMOS and pMOS gates of one net on one column first
-and then the fewest breaks, within one rlimit for the cell. A cell whose placements all fail
-stops crgen with exit status 2, and no plan is written. `--place-only` writes the placement stage's
-plan alone. The Boost.Polygon shape guard checks the merged shapes of the devices and the wiring
-(M1.a, M1.b, Gat.a, Gat.b, Cnt.a, Cnt.b, Cnt.d, Cnt.e, M1.c1, M1.d, nets touching, poly over
-Activ) before the plan is written.
+Every signal port has at least two access points: pin grid points inside the cell that its Metal1
+covers and at which one of the technology LEF's single-cut Via1 (the template's `via1`) fits, its
+Metal1 landing M1.b from the Metal1 of other nets and the rails, its cut V1.b from every Via1 of the
+cell, and its Metal2 landing M2.b from the Metal2 of other nets. The pin lists all the net's Metal1
+shapes and is labelled at its first access point. A port whose one terminal is a stripe may take its
+pin on the stripe's own Metal1. A net with no stripe carries at least 403 nm of line, and a model
+that draws a Metal1 island under M1.d (a net in two Metal1 pieces joined by Metal2 or poly) is
+refused and the search goes on.
+
+z3 chooses the shift with the wiring and minimises first the Metal2 lines, then the line length
+between nodes. An attempt has its own limit (`attempt_rlimit`, 20,000,000 by default): a search that
+finds no routing within it excludes the placement, and an improvement that is undecided within it
+ends with the best routing found (`shortest_on_grid` false). Widths are tried from the optimum's up
+to four sites wider. At each width the placements of that width (whose breaks leave room between the
+devices) are taken in turn with narrower ones widened: 32 of them on Metal1 alone, then 4 with
+Metal2. Besides the placer's placements, the optimum spread by one or two empty columns wherever no
+device spans the gap is tried. All of it runs within the one rlimit of the cell; a cell that spends
+it, or whose attempts all fail, stops crgen with exit status 2, and no plan is written.
+`--place-only` writes the placement stage's plan alone. Each routed attempt, and the plan again
+before it is written, passes the Boost.Polygon shape guard on the merged shapes of the devices and
+the wiring (M1.a, M1.b, Gat.a, Gat.b, Cnt.a, Cnt.b, Cnt.d, Cnt.e, M1.c1, M1.d, M2.a, M2.b, M2.d,
+V1.a, V1.b, V1.c, V1.c1, M2.c, nets touching, poly over Activ); a space filled by the layer itself,
+as in a step of one line, is shielded, as in the kit's deck. An attempt that the guard refuses
+excludes its placement and is counted.

@@ -55,8 +55,13 @@ by a second method (a pending row).
 
 ## Layout
 
-The plan is written directly in tests/cases/creinvn_2.plan.json until crgen draws the cell. It is
-7 sites wide (3.36 um). A and TE_B are Metal1 pins between the rows on the 1.68 um track, at
-x = 1.44 and 0.96 um. Z is the middle column, with the pin grid point x = 1.92 um on its pMOS part.
-TE reaches the two TE gates through a poly strap under the nMOS row, and TE_B reaches the pMOS
-enable gates through a strap over the pMOS row.
+crgen draws the cell from its CDL (build/plan/routed/creinvn_2.json). The placement optimum is
+8 sites with two breaks, as CP-SAT proves; no 8-site placement routes with two access points on
+every pin, and crgen routes at 9 sites (4.32 um, 16.330 um2, the area of sg13g2_einvn_2). It uses
+four Metal2 lines with Via1 where Metal1 cannot finish, which the kit's own cell does not (figures
+and the run in doc/solver.md). A, TE_B and Z each cover at least two pin grid points at which the
+technology LEF's Via1 fits clear of the other nets; the plan lists them under each pin.
+
+The plan written directly before crgen routed, 7 sites wide, stays in
+tests/cases/creinvn_2.plan.json as the drawing backend's test case only. It used poly straps under
+the nMOS row and over the pMOS row, which crgen's grid does not have.

@@ -307,8 +307,9 @@ holds it open.
      - medium
      - crgen refuses to route a finger under Cnt.a + 2 Cnt.c (0.30 um) and names it. The placement
        model needs the dog bone's width before crfa14_1 can be drawn.
-     - ``make route-attempts`` ("MN0: finger of 150 nm is under 300 nm"). Pending:
-       ``crimux-brief:cell:crfa14_1``.
+     - The crgen refusal "MN0: finger of 150 nm is under 300 nm" (run before the routing widths
+       grew to four sites wider); ``make route-attempts`` now ends earlier, with the rlimit spent on
+       the enumeration of placements. Pending: ``crimux-brief:cell:crfa14_1``.
    * - F-15
      - On the Metal1 grid of doc/plan_format.md the optimum placements of the central cells do not
        route: a contact on a gate column blocks Metal1 on both neighbouring stripe columns on its
@@ -333,9 +334,10 @@ holds it open.
        track lies on a pin grid row, so a gate input needs a middle-track line across two grid points
        480 nm apart, with every other net's Metal1 clear of both landings on all three tracks. The
        kit's own cells do not meet the rule: sg13g2_inv_1's A covers one grid point. The inverter
-       case now takes 4 sites (3 before), the buffer 7, facing 6, pass_pair 5, and mirror_ab,
-       crmux2_pt_1, crmux2_tg_1 and crmux2_cmos_1 route at no width up to four sites wider within
-       their rlimit. crmux2_pt_1's earlier 7-site plan gives D1 and S one access point each.
+       case now takes 4 sites (3 before), the buffer 7, facing 6, pass_pair 5, and mirror_ab and
+       crmux2_pt_1 route at no width up to four sites wider within their rlimit (crmux2_tg_1 and
+       crmux2_cmos_1 spend theirs on the enumeration of placements first). crmux2_pt_1's earlier
+       7-site plan gives D1 and S one access point each.
      - high
      - None yet that keeps the rule. crmux2_pt_1 stays drawn from the plan that crgen wrote before
        pin access (tests/cases/crmux2_pt_1.plan.json, so its signoff checks still run), and the

@@ -4,9 +4,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PLAN = ROOT / "tests" / "cases" / "creinvn_2.plan.json"
+# a written plan whose drawing is committed: crmux2_pt_1 is drawn from it, so its LEF must come out the same
+PLAN = ROOT / "tests" / "cases" / "crmux2_pt_1.plan.json"
 TEMPLATE = ROOT / "template" / "sg13g2_row.json"
-CELL = ROOT / "cells" / "creinvn_2"
+CELL = ROOT / "cells" / "crmux2_pt_1"
 
 
 def bare_locale():
@@ -24,8 +25,8 @@ def test_template_carries_non_ascii_text():
 
 
 def test_draw_and_lef_under_c_locale(tmp_path):
-    gds = tmp_path / "creinvn_2.gds"
-    lef = tmp_path / "creinvn_2.lef"
+    gds = tmp_path / "crmux2_pt_1.gds"
+    lef = tmp_path / "crmux2_pt_1.lef"
     environment = bare_locale()
 
     draw = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "gen" / "draw_cell.py"),
@@ -35,8 +36,8 @@ def test_draw_and_lef_under_c_locale(tmp_path):
     assert gds.exists()
 
     write = subprocess.run([sys.executable, str(ROOT / "gen" / "write_lef.py"), "--gds", str(gds),
-                            "--cdl", str(CELL / "creinvn_2.cdl"), "--verilog", str(CELL / "creinvn_2.v"),
+                            "--cdl", str(CELL / "crmux2_pt_1.cdl"), "--verilog", str(CELL / "crmux2_pt_1.v"),
                             "--template", str(TEMPLATE), "-o", str(lef)],
                            capture_output=True, encoding="utf-8", errors="replace", env=environment)
     assert write.returncode == 0, write.stderr
-    assert lef.read_bytes() == (CELL / "creinvn_2.lef").read_bytes()
+    assert lef.read_bytes() == (CELL / "crmux2_pt_1.lef").read_bytes()

@@ -51,37 +51,43 @@ outer stripes (VSS n1 VSS, and VDD n2 VDD), so it can meet the TE inverter or th
 both, and each row needs a break. The written plan reaches 7 sites by splitting each enable device
 into two single-finger parts, one on each side of the data pair, which the model does not do,
 because a multi-finger device is placed as one unit. The written plan stays the drawing backend's
-test case and the drawn creinvn_2 until routing draws crgen's plans.
+test case only; creinvn_2 is drawn from crgen's routed plan (below).
 
 ## Routing
 
 crgen's routing stage (doc/plan_format.md, "Routing") wires a placement on GatPoly, Cont and
-Metal1, trying the optimum first and then further placements of its width and up to two sites
-wider, those with the most gates of one net aligned across the rows first and then the fewest
-breaks, within the cell's one rlimit. The figures below come from the sources of the commit that
-adds this table, on 2026-12-22: crmux2_pt_1 and the test cases from `make plans`
-(build/plan/routed/), the other cells from `make route-attempts` (build/route/attempts.txt). The
-rlimit is 200,000,000 units a cell and the seed 1.
+Metal1, and on Metal2 with Via1 where Metal1 cannot finish, with two access points on every signal
+pin. It tries each width from the optimum's up to four sites wider, 32 placements a width on Metal1
+alone and then 4 with Metal2, each attempt within 20,000,000 units, all within the cell's one
+rlimit of 200,000,000 units, seed 1. The figures below come from the sources of the commit that
+adds this table, on 2026-12-22: creinvn_2 and the test cases from `make plans`
+(build/plan/routed/), the other cells and mirror_ab from `make route-attempts`
+(build/route/attempts.txt).
 
-| cell | placement (sites) | routed (sites) | kit counterpart (sites) | attempts | wire length (nm) | Metal2 segments | rlimit used, placement / routing | outcome |
-|---|---|---|---|---|---|---|---|---|
-| crmux2_pt_1 | 6 | 7 | 10 | 33 | 14,160 | 0 | 794,719 / 7,295,624 | routed, shortest on the grid; signoff's drc, lvs, pex and logic pass |
-| creinvn_2 | 8 | none | 9 | 96, 8 to 9 sites | | | / 20,966,770 | no route on Metal1 |
-| crmux2_cmos_1 | 8 | none | 10 | | | | 199,750,368 / 293,208 | rlimit spent: the enumeration of aligned placements took nearly all of it |
-| crmux2_tg_1 | 8 | none | 10 | | | | 200,000,612 / 0 | rlimit spent on the enumeration, before any routing |
-| crfa14_1 | 20 | none | 26 | 0 | | | / 0 | refused: 0.15 um fingers are dog-bone PCells (design review F-14) |
-| inverter (case) | 3 | 3 | | 1 | 5,215 | 0 | 1,902 / 123,337 | routed |
-| buffer (case) | 4 | 5 | | 3 | 9,925 | 0 | 163,404 / 1,232,129 | routed |
-| mirror_ab (case) | 4 | 4 | | 2 | 6,215 | 0 | 14,782 / 305,332 | routed |
-| facing (case) | 4 | 4 | | 1 | 8,115 | 0 | 1,392 / 273,104 | routed |
-| pass_pair (case) | 3 | 3 | | 1 | 4,575 | 0 | 1,902 / 193,226 | routed |
-| nand2 (case) | 4 | none | 4 | 60, 4 to 5 sites | | | / 5,584,952 | no route on Metal1, kept as a failing case |
+| cell | placement (sites) | routed (sites) | kit counterpart (sites) | attempts | wire length (nm) | Metal2 lines | least access points | rlimit used, placement / routing (excluded attempts) | outcome |
+|---|---|---|---|---|---|---|---|---|---|
+| creinvn_2 | 8 | 9 | 9 | 70 | 17,115 | 4 | 2 | 1,344,466 / 62,564,668 (42,564,668) | routed; the improvement ended undecided at the attempt's limit, so not claimed shortest; 3 models refused for a Metal1 island under M1.d |
+| crmux2_pt_1 | 6 | none | 10 | 180 | | | | / 44,607,801 | no route with two access points a pin at 6 to 10 sites; drawn from its plan of before pin access (7 sites, D1 and S with one access point each) |
+| crmux2_cmos_1 | 8 | none | 10 | | | | | 200,000,304 in all | rlimit spent on the enumeration of placements, before any routing |
+| crmux2_tg_1 | 8 | none | 10 | | | | | 200,000,612 in all | rlimit spent on the enumeration of placements, before any routing |
+| crfa14_1 | 20 | none | 26 | | | | | 200,000,748 in all | rlimit spent on the enumeration of placements; its 0.15 um fingers would be refused next (F-14) |
+| inverter (case) | 3 | 4 | 3 | 12 | 5,250 | 0 | 2 | 3,042 / 736,899 (507,076) | routed, shortest on the grid; the fallback case |
+| buffer (case) | 4 | 7 | | 111 | 10,795 | 4 | 2 | 255,085 / 42,134,179 (22,975,879) | routed, shortest on the grid |
+| facing (case) | 4 | 6 | | 22 | 8,310 | 3 | 2 | 1,888 / 40,193,836 (20,193,836) | routed; improvement undecided at the attempt's limit |
+| pass_pair (case) | 3 | 5 | | 20 | 5,385 | 0 | 2 | 3,042 / 9,866,929 (6,732,118) | routed, shortest on the grid |
+| nand2 (case) | 4 | 6 | 4 | 77 | 6,670 | 3 | 2 | 258,374 / 39,356,316 (19,356,316) | routed; improvement undecided at the attempt's limit |
+| mirror_ab (case) | 4 | none | | 60 | | | | / 126,415,572 | no route at 4 to 8 sites; a listed miss |
 
-crgen prints no placement figure when routing fails, so that column is empty for creinvn_2. The
-wire length is the sum over the plan's Metal1 shapes of length less width, stripes and rail straps
-included. Nothing uses Metal2.
+crgen prints no placement figure when routing fails, so that column is empty for the cells that do
+not route. The wire length is the sum over the plan's Metal1 shapes of length less width, stripes,
+rail straps and Via1 landings included. A Metal2 line is a straight run of Metal2 on one column or
+over one row. The kit's cells use no Metal2 (sg13g2_mux2_1, sg13g2_einvn_2, sg13g2_xor2_1 and
+sg13g2_mux4_1 carry no Via1 or Metal2), so every Metal2 line above is one more than the kit draws.
 
-crmux2_pt_1's optimum of 6 sites does not route; its 33rd placement does, at 7 sites, with both
-pass devices, both inverters and every gate pair aligned across the rows. At 7 sites it is 12.701
-um2, as signoff measured, against 18.144 um2 for sg13g2_mux2_1. The routed cases and crmux2_pt_1
-pass both of the kit's DRC decks (tests/test_routed_drc.py for the cases, signoff for the cell).
+creinvn_2 routes at 9 sites, 16.330 um2 as signoff measured (run of 2026-12-22 on the commit's
+tree), equal to sg13g2_einvn_2 and within its area goal, against 12.70 um2 for the plan written
+directly before crgen, which used poly straps outside the rows. No 8-site placement routes with two
+access points a pin. The requirement of two access points (design review DR-16) is what widens the
+cells: before it, the inverter case routed at 3 sites and crmux2_pt_1 at 7 on Metal1 alone; with it,
+between the rows only the middle track lies on a pin grid row (F-17). The routed cases pass both of
+the kit's DRC decks (tests/test_routed_drc.py) and creinvn_2 passes signoff's drc.

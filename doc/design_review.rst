@@ -134,8 +134,8 @@ holds it open.
        fallback case: its 3-site optimum gives A no two access points, and it routes at 4 sites (the
        crgen unit test ``inverter_falls_back_one_site`` and the fixture
        tests/cases/inverter.routed.json). creinvn_2 falls back from 8 to 9 sites. Still open:
-       crmux2_pt_1, crmux2_tg_1, crmux2_cmos_1 and mirror_ab route at no width within their rlimit
-       (F-17).
+       crmux2_pt_1 and mirror_ab route at no width within their rlimit, and crmux2_tg_1 and
+       crmux2_cmos_1 spend theirs on the enumeration of placements (F-17).
    * - DR-15
      - In the first column model (nMOS Activ top at 1.38 um, pMOS bottom at 2.06 um) a column
        with gates of two nets facing each other could contact neither gate, because their poly
@@ -147,8 +147,9 @@ holds it open.
      - tests/cases/facing.cdl, whose two gate columns each hold an nMOS gate of A facing a pMOS
        gate of B, is routed by crgen (A and B each joined by a poly bar, contacted on their own
        tracks) and passes both of the kit's DRC decks in tests/test_routed_drc.py, with the
-       inverter, buffer, mirror_ab and pass_pair cases; the ctest ``tracks_from_the_template``;
-       signoff's drc check of crmux2_pt_1, whose gate columns are all aligned in one net.
+       inverter, buffer, pass_pair and nand2 cases; the ctest ``tracks_from_the_template``;
+       signoff's drc check of creinvn_2 and of crmux2_pt_1, whose gate columns are all aligned
+       in one net.
    * - DR-16
      - Pin access counted a Via1 point next to the cell's own Metal2.
      - medium

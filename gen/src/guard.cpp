@@ -36,6 +36,17 @@ std::string at(long x, long y) {
 
 long separation(long a0, long a1, long b0, long b1) { return std::max(0L, std::max(b0 - a1, a0 - b1)); }
 
+// the layer covers the cut grown by `by` on every side
+bool encloses(const Set& layer, const Rect& cut, long by) {
+    return inside(merged({{cut.x0 - by, cut.y0 - by, cut.x1 + by, cut.y1 + by}}), layer);
+}
+
+// the layer passes the cut by `by` on two opposite sides
+bool passes(const Set& layer, const Rect& cut, long by) {
+    return inside(merged({{cut.x0 - by, cut.y0, cut.x1 + by, cut.y1}}), layer) ||
+           inside(merged({{cut.x0, cut.y0 - by, cut.x1, cut.y1 + by}}), layer);
+}
+
 }
 
 long union_area(const std::vector<Rect>& rects) { return long(gtl::area(merged(rects))); }
@@ -188,11 +199,9 @@ void Guard::check(const std::vector<Shape>& devices, const std::vector<Shape>& r
     for (const auto& cut : on(routing, "Cont")) {
         long cx = (cut.x0 + cut.x1) / 2, cy = (cut.y0 + cut.y1) / 2;
         if (cut.x1 - cut.x0 != size || cut.y1 - cut.y0 != size) fail("Cnt.a", "Cont is not " + std::to_string(size) + " nm square", cx, cy);
-        if (!inside(merged({{cut.x0 - poly, cut.y0 - poly, cut.x1 + poly, cut.y1 + poly}}), gates))
+        if (!encloses(gates, cut, poly))
             fail("Cnt.d", "GatPoly encloses the Cont by less than " + std::to_string(poly) + " nm", cx, cy);
-        bool across = inside(merged({{cut.x0 - endcap, cut.y0, cut.x1 + endcap, cut.y1}}), metal);
-        bool along = inside(merged({{cut.x0, cut.y0 - endcap, cut.x1, cut.y1 + endcap}}), metal);
-        if (!across && !along) fail("M1.c1", "Metal1 passes the Cont by less than " + std::to_string(endcap) + " nm on two opposite sides", cx, cy);
+        if (!passes(metal, cut, endcap)) fail("M1.c1", "Metal1 passes the Cont by less than " + std::to_string(endcap) + " nm on two opposite sides", cx, cy);
         for (const auto& area : activ) {
             long dx = separation(cut.x0, cut.x1, area.x0, area.x1), dy = separation(cut.y0, cut.y1, area.y0, area.y1);
             if (dx * dx + dy * dy < to_activ * to_activ)
@@ -207,12 +216,10 @@ void Guard::check(const std::vector<Shape>& devices, const std::vector<Shape>& r
     for (const auto& cut : on(routing, "Via1")) {
         long cx = (cut.x0 + cut.x1) / 2, cy = (cut.y0 + cut.y1) / 2;
         if (cut.x1 - cut.x0 != via || cut.y1 - cut.y0 != via) fail("V1.a", "Via1 is not " + std::to_string(via) + " nm square", cx, cy);
-        if (!inside(merged({{cut.x0 - below, cut.y0 - below, cut.x1 + below, cut.y1 + below}}), metal))
+        if (!encloses(metal, cut, below))
             fail("V1.c", "Metal1 encloses the Via1 by less than " + std::to_string(below) + " nm", cx, cy);
-        bool across = inside(merged({{cut.x0 - below_end, cut.y0, cut.x1 + below_end, cut.y1}}), metal);
-        bool along = inside(merged({{cut.x0, cut.y0 - below_end, cut.x1, cut.y1 + below_end}}), metal);
-        if (!across && !along) fail("V1.c1", "Metal1 passes the Via1 by less than " + std::to_string(below_end) + " nm on two opposite sides", cx, cy);
-        if (!inside(merged({{cut.x0 - above, cut.y0 - above, cut.x1 + above, cut.y1 + above}}), upper))
+        if (!passes(metal, cut, below_end)) fail("V1.c1", "Metal1 passes the Via1 by less than " + std::to_string(below_end) + " nm on two opposite sides", cx, cy);
+        if (!encloses(upper, cut, above))
             fail("M2.c", "Metal2 encloses the Via1 by less than " + std::to_string(above) + " nm", cx, cy);
     }
 

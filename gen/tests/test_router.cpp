@@ -148,6 +148,34 @@ BOOST_AUTO_TEST_CASE(guard_space_at_and_under_the_limit) {
     // a notch of one shape counts as a space, an inner corner does not
     BOOST_TEST(refused([&] { check.space({{0, 0, 600, 160}, {0, 0, 160, 600}, {335, 0, 495, 600}}, "M1.b"); }, "M1.b"));
     check.space({{0, 0, 600, 160}, {0, 0, 160, 600}}, "M1.b");
+
+    // a step of one line: its inner corners are 171 nm apart across the line itself, which fills the
+    // space between them (shielded); the same corners with the step cut out are a space
+    check.space({{0, 220, 415, 380}, {255, 0, 415, 380}, {255, 0, 925, 160}}, "M1.b");
+    BOOST_TEST(refused([&] { check.space({{0, 220, 415, 380}, {415, 0, 925, 160}}, "M1.b"); }, "M1.b"));
+
+    check.space(two({0, 0, 200, 1000}, {410, 0, 610, 1000}), "M2.b");
+    BOOST_TEST(refused([&] { check.space(two({0, 0, 200, 1000}, {405, 0, 605, 1000}), "M2.b"); }, "M2.b"));
+    check.space(two({0, 0, 190, 190}, {410, 0, 600, 190}), "V1.b");
+    BOOST_TEST(refused([&] { check.space(two({0, 0, 190, 190}, {405, 0, 595, 190}), "V1.b"); }, "V1.b"));
+}
+
+// a Via1 on a line: its landings at the limits of V1.c, V1.c1 and M2.c pass, 5 nm short fails
+BOOST_AUTO_TEST_CASE(guard_via_landings) {
+    auto check = guard();
+    // m2_side: Metal2 beyond the cut on its left; the line is 200 nm wide whatever it is
+    auto shapes = [](long m1_side, long m1_end, long m2_side) {
+        std::vector<Shape> drawn;
+        drawn.push_back({"Via1", "A", {1000, 1000, 1190, 1190}});
+        drawn.push_back({"Metal1", "A", {1000 - m1_end, 1000 - m1_side, 1190 + m1_end, 1190 + m1_side}});
+        drawn.push_back({"Metal1", "A", {1000 - m1_end, 1000 - m1_side, 1500, 1190 + m1_side}});  // long enough for M1.d
+        drawn.push_back({"Metal2", "A", {1000 - m2_side, 400, 1000 - m2_side + 200, 1190 + 50}});
+        return drawn;
+    };
+    check.check({}, shapes(10, 50, 5));
+    BOOST_TEST(refused([&] { check.check({}, shapes(5, 50, 5)); }, "V1.c"));
+    BOOST_TEST(refused([&] { check.check({}, shapes(10, 45, 5)); }, "V1.c1"));
+    BOOST_TEST(refused([&] { check.check({}, shapes(10, 50, 0)); }, "M2.c"));
 }
 
 BOOST_AUTO_TEST_CASE(guard_nets_touching) {

@@ -24,27 +24,27 @@ rails. Every stack device has two fingers.
 
 ## Sizing
 
-The layout fixes the finger widths. The fingers of the enable pair are placed one on each side of
-the data pair, so Z is a single column in the middle and each stack node (n1, n2) is joined under
-the nMOS row or over the pMOS row on Metal1. Those two wires, kept 0.22 um from the rails (M1.e,
-because they run more than 1 um beside the 0.44 um rail), and the NWell spacing of the nMOS
-(NW.d) leave 0.60 um for an nMOS finger and 0.94 um for a pMOS finger. A narrower gap between the
-rows would leave no room for the Metal1 pins of A and TE_B on the 1.68 um track with the Via1
-enclosure that the router needs. The TE inverter uses the same finger widths so that it shares
-its rail contact column with the stack.
+The finger widths were fixed for the plan written directly before crgen (tests/cases/creinvn_2.plan.json).
+There the fingers of the enable pair were placed one on each side of the data pair, so Z was a
+single column in the middle and each stack node (n1, n2) was joined under the nMOS row or over the
+pMOS row on Metal1. Those two wires, kept 0.22 um from the rails (M1.e, because they run more than
+1 um beside the 0.44 um rail), and the NWell spacing of the nMOS (NW.d) left 0.60 um for an nMOS
+finger and 0.94 um for a pMOS finger. The TE inverter uses the same finger widths. crgen places
+each two-finger device as one unit and keeps these widths. Its rows take fingers up to 0.74 um
+(nMOS) and 1.12 um (pMOS); wider fingers for creinvn_2 are not tried yet.
 
 The stack is therefore about 19 % narrower (nMOS) and 16 % narrower (pMOS) than the kit's
-sg13g2_einvn_2 (1.48 and 2.24 um), in 7 sites instead of 9.
+sg13g2_einvn_2 (1.48 and 2.24 um). crgen routes it in 9 sites, the kit cell's width.
 
 | figure | creinvn_2 | sg13g2_einvn_2 |
 |---|---|---|
-| area (um2) | 12.701 | 16.330 |
+| area (um2) | 16.330 | 16.330 |
 | A to Z fall, tt (ps) | 53.0 | 46.8 |
-| A to Z rise, tt (ps) | 63.7 | 57.8 |
-| A to Z fall, ss (ps) | 79.4 | 68.6 |
-| A to Z rise, ss (ps) | 94.0 | 84.7 |
+| A to Z rise, tt (ps) | 63.6 | 57.8 |
+| A to Z fall, ss (ps) | 79.3 | 68.6 |
+| A to Z rise, ss (ps) | 93.8 | 84.7 |
 
-The area is signoff's figure. The delays are from `make study-einvn` (benches/cmp_einvn_2.sp):
+The area is signoff's figure (run of 2026-12-22 on crgen's 9-site layout). The delays are from `make study-einvn`, run on the same layout (benches/cmp_einvn_2.sp):
 both cells are extracted by `signoff extract`, enabled, loaded with 10 fF and driven by a 60 ps
 straight ramp, with the delay taken at 50 %. These are one bench's figures, before
 characterisation. The same bench, run for the kit's cell at the first point of the kit's own

@@ -174,7 +174,8 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
     std::vector<long> shifts;
     for (long value = 0; value <= slack; value += shift_step) shifts.push_back(value);
 
-    // nodes k = first .. columns at x = k * step + shift, every stripe and gate column among them
+    // nodes k = first .. columns at x = k * step + shift, every stripe and gate column among them; every
+    // shape of the model is built at shift 0, and the solver's shift moves them all
     long shift = 0;
     int columns = int((width - edge_margin) / step);
     int first = int(std::max(0L, (edge_margin - slack + step - 1) / step));
@@ -872,15 +873,12 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
                 if (k < columns) pieces.push_back({"Metal1", nets[n], {x - half, y - half, x + step + half, y + half}, h[k][t][n]});
                 if (t + 1 < tracks) pieces.push_back({"Metal1", nets[n], {x - half, y - half, x + half, geometry.track[t + 1] + half}, v[k][t][n]});
             }
-    long saved_shift = shift;
-    shift = 0;
     for (const auto& option : options) {
         long x = node_x(option.k), y = geometry.track[option.t];
         pieces.push_back({"Metal1", option.net, pad(option.k, option.t), option.chosen});
         pieces.push_back({"Cont", option.net, around(x, y, geometry.contact / 2, geometry.contact / 2), option.chosen});
         for (const auto& rect : option.poly) pieces.push_back({"GatPoly", option.net, rect, option.chosen});
     }
-    shift = saved_shift;
     for (const auto& bar : bars) pieces.push_back({"GatPoly", groups[bar.a].net, bar.rect, bar.used});
     auto landing = [](const Rect& shape, long x, long y) { return Rect{x + shape.x0, y + shape.y0, x + shape.x1, y + shape.y1}; };
     for (int k = first; k <= columns; ++k)

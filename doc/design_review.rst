@@ -334,6 +334,9 @@ holds it open.
      - Two access points a pin (DR-16) cost width on three tracks. Between the rows only the middle
        track lies on a pin grid row, so a gate input needs a middle-track line across two grid points
        480 nm apart, with every other net's Metal1 clear of both landings on all three tracks. The
+       middle track is within M1.b of both others (220 and 260 nm apart, 160 nm lines), so a
+       middle-track line owns every column it crosses: no other net can use the nMOS or pMOS track
+       there. crmux2_pt_1's S, D1 and Y each need such room beside X's and XB's contacts. The
        kit's own cells do not meet the rule: sg13g2_inv_1's A covers one grid point. The inverter
        case now takes 4 sites (3 before), the buffer 7, facing 6, pass_pair 5, and mirror_ab and
        crmux2_pt_1 route at no width up to four sites wider within their rlimit (crmux2_tg_1 and
@@ -345,7 +348,10 @@ holds it open.
        rule is not eased. Contact-free series stripes and a fourth track would give the gate inputs
        room.
      - ``make route-attempts`` (exit 2 with the figures for each, in build/route/attempts.txt and
-       doc/solver.md); tests/test_routed_drc.py keeps mirror_ab as a listed miss. Pending:
+       doc/solver.md); tests/test_routed_drc.py keeps mirror_ab as a listed miss. Two runs by hand
+       on 2026-12-22 with five times the rlimit, 12 Metal2 placements a width and 40,000,000 units
+       an attempt, one of them with no column limit on any net, also found no route for
+       crmux2_pt_1 up to 10 sites (220 attempts each). Pending:
        ``crimux-brief:crgen:crmux2_pt_1``, ``crimux-brief:cell:crmux2_tg_1``,
        ``crimux-brief:cell:crmux2_cmos_1``.
    * - F-18

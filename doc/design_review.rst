@@ -348,8 +348,8 @@ holds it open.
        rule is not eased. Contact-free series stripes and a fourth track would give the gate inputs
        room.
      - ``make route-attempts`` (exit 2 with the figures for each, in build/route/attempts.txt and
-       doc/solver.md); tests/test_routed_drc.py keeps mirror_ab as a listed miss. Two runs by hand
-       on 2026-12-22 with five times the rlimit, 12 Metal2 placements a width and 40,000,000 units
+       doc/solver.md); tests/test_routed_drc.py keeps mirror_ab as a listed miss. Two crgen runs
+       outside make on 2026-12-22 with five times the rlimit, 12 Metal2 placements a width and 40,000,000 units
        an attempt, one of them with no column limit on any net, also found no route for
        crmux2_pt_1 up to 10 sites (220 attempts each). Pending:
        ``crimux-brief:crgen:crmux2_pt_1``, ``crimux-brief:cell:crmux2_tg_1``,

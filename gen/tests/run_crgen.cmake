@@ -1,13 +1,17 @@
 separate_arguments(OPTIONS)
 file(REMOVE ${OUT} ${OUT}.second ${OUT}.full)
 
-if(RLIMIT STREQUAL "JUST_SHORT")
+# both short budgets are measured on a run with the full one
+if(RLIMIT STREQUAL "JUST_SHORT" OR RLIMIT STREQUAL "FALLBACK_SHORT")
   execute_process(COMMAND ${CRGEN} --template ${TEMPLATE} ${OPTIONS} -o ${OUT}.full ${CDL} RESULT_VARIABLE status)
   if(NOT status EQUAL 0)
     message(FATAL_ERROR "the full budget failed with status ${status}")
   endif()
-  # the cell's budget covers placement and routing, whose uses the plan records apart
   file(READ ${OUT}.full plan)
+endif()
+
+if(RLIMIT STREQUAL "JUST_SHORT")
+  # the cell's budget covers placement and routing, whose uses the plan records apart
   string(REGEX MATCHALL "\"rlimit_used\": [0-9]+" uses "${plan}")
   set(short -1)
   foreach(use ${uses})
@@ -18,12 +22,7 @@ if(RLIMIT STREQUAL "JUST_SHORT")
 endif()
 
 if(RLIMIT STREQUAL "FALLBACK_SHORT")
-  execute_process(COMMAND ${CRGEN} --template ${TEMPLATE} ${OPTIONS} -o ${OUT}.full ${CDL} RESULT_VARIABLE status)
-  if(NOT status EQUAL 0)
-    message(FATAL_ERROR "the full budget failed with status ${status}")
-  endif()
   # placement and the excluded attempts, and one unit for the attempt that routed: spent during the fallback
-  file(READ ${OUT}.full plan)
   string(REGEX MATCH "\"rlimit_used\": [0-9]+" placed "${plan}")
   string(REGEX MATCH "\"excluded_rlimit_used\": [0-9]+" excluded "${plan}")
   if(NOT placed OR NOT excluded)

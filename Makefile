@@ -7,6 +7,9 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# the kit's PCell library writes <module>_pre.py in the temporary folder and removes it after loading,
+# so two klayout runs that share that folder race (review F-21): every run gets a folder of its own
+OWN_TMP = mkdir -p build/tmp/$(notdir $@) && TMPDIR=$(CURDIR)/build/tmp/$(notdir $@)
 
 CELLS := creinvn_2 crmux2_pt_1
 CELL ?= $(CELLS)
@@ -123,14 +126,14 @@ solver-table: plans
 
 build/gds/%.gds: $$(PLAN_$$*) $(TEMPLATE) gen/draw_cell.py | $(SETUP)
 	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r gen/draw_cell.py -rd plan=$< -rd template=$(TEMPLATE) -rd out=$@
+	$(OWN_TMP) $(KLAYOUT) -zz -r gen/draw_cell.py -rd plan=$< -rd template=$(TEMPLATE) -rd out=$@
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.v $(TEMPLATE) gen/write_lef.py | $(SETUP)
 	@mkdir -p $(@D)
 	$(PY) gen/write_lef.py --gds $< --cdl cells/$*/$*.cdl --verilog cells/$*/$*.v --template $(TEMPLATE) -o $@
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
-	$(SIGNOFF) extract $(CONFIG) $*
+	$(OWN_TMP) $(SIGNOFF) extract $(CONFIG) $*
 
 views: $(LEF)
 	@for cell in $(CELL); do cmp -s build/lef/$$cell.lef cells/$$cell/$$cell.lef || cp -v build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
@@ -157,4 +160,4 @@ study-einvn: build/extracted/creinvn_2.spice build/extracted/sg13g2_einvn_2.spic
 	$(PY) study/compare/einvn.py --deck benches/cmp_einvn_2.sp --out build/study
 
 build/extracted/sg13g2_%.spice:
-	$(SIGNOFF) extract $(CONFIG) sg13g2_$*
+	$(OWN_TMP) $(SIGNOFF) extract $(CONFIG) sg13g2_$*

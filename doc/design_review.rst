@@ -384,3 +384,15 @@ holds it open.
        without touching it.
      - The shape guard's Gat.b check on every routed attempt; signoff's drc of creinvn_2.
 
+   * - F-21
+     - CI of 208195e failed in the cells stage: two draws ran at once under ``make -j2`` and one
+       stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". The kit's PCell
+       library (sg13g2_pycell_lib, loaded by every ``klayout -zz`` with the kit's KLAYOUT_PATH)
+       writes ``<module>_pre.py`` under a fixed name in the temporary folder and removes it after
+       loading, so two runs that share that folder race. This is in the kit, which the project
+       does not change.
+     - high (CI fails at random)
+     - Each draw and extraction recipe in the Makefile runs with a TMPDIR of its own under
+       build/tmp, and each test that starts klayout gives it the test's own folder.
+     - tests/test_makefile.py reads ``make -n`` for two draws and two extractions and fails on a
+       run without TMPDIR or two runs that share one.

@@ -130,6 +130,8 @@ def run_drawer(tmp_path, plan_path):
     out = tmp_path / "cell.gds"
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = os.path.join(environment.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+    # the kit's PCell library writes a fixed name in the temporary folder (review F-21)
+    environment["TMPDIR"] = str(tmp_path)
     result = subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "gen", "draw_cell.py"),
                              "-rd", f"plan={plan_path}", "-rd", f"template={TEMPLATE}", "-rd", f"out={out}"],
                             capture_output=True, encoding="utf-8", env=environment)

@@ -28,6 +28,8 @@ def test_draw_and_lef_under_c_locale(tmp_path):
     gds = tmp_path / "crmux2_pt_1.gds"
     lef = tmp_path / "crmux2_pt_1.lef"
     environment = bare_locale()
+    # the kit's PCell library writes a fixed name in the temporary folder (review F-21)
+    environment["TMPDIR"] = str(tmp_path)
 
     draw = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "gen" / "draw_cell.py"),
                            "-rd", f"plan={PLAN}", "-rd", f"template={TEMPLATE}", "-rd", f"out={gds}"],

@@ -47,7 +47,8 @@ def test_routed_case_is_drc_clean(case, tmp_path):
     run([CRGEN, "--template", TEMPLATE, "-o", str(plan), os.path.join(ROOT, "tests", "cases", f"{case}.cdl")], ROOT)
 
     gds = tmp_path / f"{case}.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_TECH)
+    # the kit's PCell library writes a fixed name in the temporary folder (review F-21)
+    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_TECH, TMPDIR=str(tmp_path))
     run(["klayout", "-zz", "-r", os.path.join(ROOT, "gen", "draw_cell.py"), "-rd", f"plan={plan}",
          "-rd", f"template={TEMPLATE}", "-rd", f"out={gds}"], ROOT, environment)
 

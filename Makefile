@@ -16,7 +16,7 @@ CELL ?= $(CELLS)
 
 # cells that crgen places; those it routes are drawn from build/plan/routed, route-attempts records the others
 PLACED := creinvn_2 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1 crfa14_1
-ROUTED := creinvn_2
+ROUTED := creinvn_2 crmux2_pt_1
 UNROUTED := $(filter-out $(ROUTED),$(PLACED))
 # cases that crgen does not route within their rlimit, recorded by route-attempts beside the cells
 UNROUTED_CASES := mirror_ab
@@ -27,8 +27,6 @@ CPSAT_TIME := 20
 CRGEN := build/crgen/crgen
 
 $(foreach cell,$(ROUTED),$(eval PLAN_$(cell) := build/plan/routed/$(cell).json))
-# written by crgen before pin access and kept, until crgen routes the cell with two access points a pin
-PLAN_crmux2_pt_1 := tests/cases/crmux2_pt_1.plan.json
 
 TEMPLATE := template/sg13g2_row.json
 CONFIG := signoff/crimux.toml

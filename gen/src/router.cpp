@@ -336,6 +336,7 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
     struct Stripe {
         int row, column, k, n;
         z3::expr stub, via, depth;
+        z3::expr reach;  // a port's stripe Metal1 drawn on to the pin grid row between its row and the tracks
     };
     std::vector<Stripe> stripe_nodes;
     for (int r = 0; r < 2; ++r) {
@@ -344,9 +345,11 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
             int k = 2 * column + 1;
             int n = index(net);
             std::string tag = std::to_string(r) + "_" + std::to_string(column);
+            bool port = std::find(netlist.ports.begin(), netlist.ports.end(), net) != netlist.ports.end();
             stripe_nodes.push_back({r, column, k, n, context.bool_const(("stub_" + tag).c_str()),
                                     context.bool_const(("stripe_via_" + tag).c_str()),
-                                    context.int_const(("stripe_depth_" + tag).c_str())});
+                                    context.int_const(("stripe_depth_" + tag).c_str()),
+                                    port ? context.bool_const(("reach_" + tag).c_str()) : no});
             solver.add(z3::implies(stripe_nodes.back().stub, use[k][r == 0 ? 0 : tracks - 1][n]));
         }
     }
@@ -577,12 +580,21 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         if (!routed(group.net)) throw InputError(netlist.path, "gate net " + group.net + " has one terminal and is not a port");
 
     auto devices = device_shapes(netlist, geometry, placement, sites, 0);
+    // gates of one net facing each other are joined straight across the rows whether or not the pair takes
+    // a contact: a pair reached by a poly bar alone would otherwise leave its other gate open
+    long gate_half = geometry.gate_width / 2;
+    std::vector<Shape> joins;
+    for (const auto& group : groups) {
+        if (!group.nmos || !group.pmos) continue;
+        long x = node_x(2 * group.column + 2);
+        joins.push_back({"GatPoly", group.net, {x - gate_half, geometry.nmos_top, x + gate_half, geometry.pmos_bottom}});
+        devices.push_back(joins.back());
+    }
     long gate_space = geometry.rules.at("Gat.b").value;
     long poly_to_activ = geometry.rules.at("Gat.d").value;
     auto overlaps = [](const Rect& a, const Rect& b) {
         return std::min(a.x1, b.x1) > std::max(a.x0, b.x0) && std::min(a.y1, b.y1) > std::max(a.y0, b.y0);
     };
-    long gate_half = geometry.gate_width / 2;
     long poly_half = geometry.contact / 2 + geometry.poly_enclosure;
 
     std::vector<Option> options;
@@ -607,7 +619,9 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
                     for (size_t i = 0; i < poly.size() && legal; ++i) {
                         bool own = shape.layer == "GatPoly" && shape.rect.x0 == x - gate_half &&
                                    ((group.nmos && shape.rect.y1 > geometry.nmos_top && shape.rect.y0 < geometry.nmos_top) ||
-                                    (group.pmos && shape.rect.y0 < geometry.pmos_bottom && shape.rect.y1 > geometry.pmos_bottom));
+                                    (group.pmos && shape.rect.y0 < geometry.pmos_bottom && shape.rect.y1 > geometry.pmos_bottom) ||
+                                    (group.nmos && group.pmos && shape.rect.y0 == geometry.nmos_top &&
+                                     shape.rect.y1 == geometry.pmos_bottom));
                         if (shape.layer == "GatPoly" && !own && distance2(poly[i], shape.rect) < gate_space * gate_space)
                             legal = false;
                         bool line = i == 0 && high > low;
@@ -702,6 +716,9 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
                 }
             }
         }
+        for (const auto& join : joins)
+            if (join.net != groups[bar.a].net && distance2(join.rect, bar.rect) < gate_space * gate_space)
+                solver.add(!bar.used);
         for (const auto& other : bars)
             if (&other != &bar && groups[other.a].net != groups[bar.a].net &&
                 distance2(other.rect, bar.rect) < gate_space * gate_space)
@@ -833,6 +850,22 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
     // every shape that the routing may draw, at shift 0, with the literal that draws it
     std::vector<Piece> pieces;
     long inset = geometry.stripe_inset;
+
+    // a port's stripe may reach on past its Activ to the pin grid row short of its track, which gives the
+    // pin a second access point above its Activ without taking the track
+    auto reach_rect = [&](const Stripe& stripe, Rect& rect) {
+        long x = step * stripe.k;
+        if (stripe.row == 0) {
+            long end = geometry.nmos_top - inset;
+            long gy = (end / geometry.pin_y_pitch + 1) * geometry.pin_y_pitch;
+            rect = {x - half, end - half, x + half, gy + half};
+            return gy < geometry.track[0];
+        }
+        long end = geometry.pmos_bottom + inset;
+        long gy = (end - 1) / geometry.pin_y_pitch * geometry.pin_y_pitch;
+        rect = {x - half, gy - half, x + half, end + half};
+        return gy > geometry.track[tracks - 1];
+    };
     for (int r = 0; r < 2; ++r)
         for (const auto& [column, net] : rows[r].stripes) {
             long x = geometry.stripe_x(column);
@@ -855,7 +888,12 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
                 long with_via = alone_area + (land.x1 - land.x0) * (land.y1 - land.y0) -
                                 2 * side * std::max(0L, land_high - land_low);
                 if (alone_area >= geometry.metal1_area) continue;
-                solver.add(with_via >= geometry.metal1_area ? stripe.stub || stripe.via : stripe.stub);
+                Rect reach;
+                long with_reach = reach_rect(stripe, reach) && !stripe.reach.is_false()
+                                      ? alone_area + 2 * side * std::max(0L, (reach.y1 - reach.y0) - half)
+                                      : 0;
+                z3::expr enough = with_via >= geometry.metal1_area ? stripe.stub || stripe.via : stripe.stub;
+                solver.add(with_reach >= geometry.metal1_area ? enough || stripe.reach : enough);
             }
         }
     for (const auto& stripe : stripe_nodes) {
@@ -865,6 +903,27 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         else
             pieces.push_back({"Metal1", nets[stripe.n], {x - half, geometry.track[tracks - 1] - half, x + half, geometry.pmos_bottom + inset + half}, stripe.stub});
     }
+    // a reach keeps M1.b from every Metal1 of another net, and from its own net's where the two do not touch
+    size_t before_reaches = pieces.size();
+    for (auto& stripe : stripe_nodes) {
+        if (stripe.reach.is_false()) continue;
+        Rect rect;
+        if (!reach_rect(stripe, rect)) {
+            solver.add(!stripe.reach);
+            continue;
+        }
+        pieces.push_back({"Metal1", nets[stripe.n], rect, stripe.reach});
+        total = total + z3::ite(stripe.reach, context.int_val(int(rect.y1 - rect.y0 - 2 * half)), context.int_val(0));
+    }
+    for (size_t a = before_reaches; a < pieces.size(); ++a)
+        for (size_t b = 0; b < pieces.size(); ++b) {
+            if (a == b || pieces[b].layer != "Metal1" || (b >= before_reaches && b < a)) continue;
+            long apart = distance2(pieces[a].rect, pieces[b].rect);
+            bool other = pieces[a].net != pieces[b].net;
+            if (apart >= geometry.metal1_space * geometry.metal1_space || (!other && apart == 0)) continue;
+            if (pieces[b].used.is_true()) solver.add(!pieces[a].used);
+            else solver.add(!(pieces[a].used && pieces[b].used));
+        }
     for (int k = first; k <= columns; ++k)
         for (int t = 0; t < tracks; ++t)
             for (int n = 0; n < count; ++n) {
@@ -880,6 +939,7 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         for (const auto& rect : option.poly) pieces.push_back({"GatPoly", option.net, rect, option.chosen});
     }
     for (const auto& bar : bars) pieces.push_back({"GatPoly", groups[bar.a].net, bar.rect, bar.used});
+    for (const auto& join : joins) pieces.push_back({"GatPoly", join.net, join.rect, yes});
     auto landing = [](const Rect& shape, long x, long y) { return Rect{x + shape.x0, y + shape.y0, x + shape.x1, y + shape.y1}; };
     for (int k = first; k <= columns; ++k)
         for (int t = 0; t < tracks; ++t)

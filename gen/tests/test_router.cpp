@@ -102,6 +102,49 @@ BOOST_AUTO_TEST_CASE(inverter_falls_back_one_site) {
     BOOST_TEST(routing.excluded_rlimit_used > 0);
 }
 
+// D1 has one stripe, in the nMOS row, whose Metal1 covers one pin grid row (y 840); the stripe reaches on
+// to the next grid row (y 1260) short of the nMOS track, which gives D1 its second access point without
+// a track, and the pair routes at 4 sites
+BOOST_AUTO_TEST_CASE(pass_pair_reaches_past_its_activ) {
+    auto netlist = read("pass_pair.cdl");
+    auto g = read_geometry(TEMPLATE);
+    auto solve = place(netlist, g, budget, 1, 8, 4);
+    auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
+    BOOST_TEST(routing.sites == 4);
+    bool found = false;
+    for (const auto& pin : routing.pins) {
+        BOOST_TEST(pin.access.size() >= 2u);
+        if (pin.name != "D1") continue;
+        for (const auto& [x, y] : pin.access) found = found || (y > g.nmos_top && y < g.track[0]);
+    }
+    BOOST_TEST(found);
+    // the reach ends M1.b short of the nMOS track's Metal1 of every other net
+    for (const auto& shape : routing.shapes)
+        if (shape.layer == "Metal1" && shape.net == "D1") BOOST_TEST(shape.rect.y1 <= g.track[0] - g.metal1_width / 2 - 40);
+}
+
+// each pair of gates of one net facing each other across the rows is drawn joined straight, whether it
+// takes a contact or is reached by a poly bar
+BOOST_AUTO_TEST_CASE(joined_pairs_drawn_straight) {
+    auto netlist = read("inverter_2.cdl");
+    auto g = read_geometry(TEMPLATE);
+    auto solve = place(netlist, g, budget, 1, 8, 4);
+    auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
+    int pairs = 0;
+    for (const auto& slot : routing.routed.rows[0])
+        for (int f = 0; f < netlist.devices[slot.device].fingers; ++f) {
+            long x = g.gate_x(slot.column + f) + routing.shift;
+            bool straight = false;
+            for (const auto& shape : routing.shapes)
+                straight = straight || (shape.layer == "GatPoly" && shape.rect.x0 <= x - g.gate_width / 2 &&
+                                        shape.rect.x1 >= x + g.gate_width / 2 && shape.rect.y0 <= g.nmos_top &&
+                                        shape.rect.y1 >= g.pmos_bottom);
+            BOOST_TEST(straight);
+            ++pairs;
+        }
+    BOOST_TEST(pairs == 2);
+}
+
 BOOST_AUTO_TEST_CASE(garbled_placement_is_refused) {
     auto netlist = read("inverter.cdl");
     auto g = read_geometry(TEMPLATE);

@@ -133,9 +133,9 @@ holds it open.
        CP-SAT) beside ``routing.rows`` and records ``routed_sites``. tests/cases/inverter.cdl is the
        fallback case: its 3-site optimum gives A no two access points, and it routes at 4 sites (the
        crgen unit test ``inverter_falls_back_one_site`` and the fixture
-       tests/cases/inverter.routed.json). creinvn_2 falls back from 8 to 9 sites. Still open:
-       crmux2_pt_1 and mirror_ab route at no width within their rlimit, and crmux2_tg_1 and
-       crmux2_cmos_1 spend theirs on the enumeration of placements (F-17).
+       tests/cases/inverter.routed.json). creinvn_2 falls back from 8 to 9 sites and crmux2_pt_1
+       from 6 to 7. Still open: mirror_ab, crmux2_tg_1 and crmux2_cmos_1 route at no width up to
+       four sites wider (F-17, F-23).
    * - DR-15
      - In the first column model (nMOS Activ top at 1.38 um, pMOS bottom at 2.06 um) a column
        with gates of two nets facing each other could contact neither gate, because their poly
@@ -336,24 +336,21 @@ holds it open.
        480 nm apart, with every other net's Metal1 clear of both landings on all three tracks. The
        middle track is within M1.b of both others (220 and 260 nm apart, 160 nm lines), so a
        middle-track line owns every column it crosses: no other net can use the nMOS or pMOS track
-       there. crmux2_pt_1's S, D1 and Y each need such room beside X's and XB's contacts. The
-       kit's own cells do not meet the rule: sg13g2_inv_1's A covers one grid point. The inverter
-       case now takes 4 sites (3 before), the buffer 7, facing 6, pass_pair 5, and mirror_ab and
-       crmux2_pt_1 route at no width up to four sites wider within their rlimit (crmux2_tg_1 and
-       crmux2_cmos_1 spend theirs on the enumeration of placements first). crmux2_pt_1's earlier
-       7-site plan gives D1 and S one access point each.
+       there. A port whose one terminal is an nMOS stripe (crmux2_pt_1's D1) covered one grid row
+       (y 840) in its Activ, and its second point needed a stub to the nMOS track, where it met S's
+       middle-track line. The kit's own cells do not meet the rule: sg13g2_inv_1's A covers one grid
+       point.
      - high
-     - None yet that keeps the rule. crmux2_pt_1 stays drawn from the plan that crgen wrote before
-       pin access (tests/cases/crmux2_pt_1.plan.json, so its signoff checks still run), and the
-       rule is not eased. Contact-free series stripes and a fourth track would give the gate inputs
-       room.
-     - ``make route-attempts`` (exit 2 with the figures for each, in build/route/attempts.txt and
-       doc/solver.md); tests/test_routed_drc.py keeps mirror_ab as a listed miss. Two crgen runs
-       outside make on 2026-12-22 with five times the rlimit, 12 Metal2 placements a width and 40,000,000 units
-       an attempt, one of them with no column limit on any net, also found no route for
-       crmux2_pt_1 up to 10 sites (220 attempts each). Pending:
-       ``crimux-brief:crgen:crmux2_pt_1``, ``crimux-brief:cell:crmux2_tg_1``,
-       ``crimux-brief:cell:crmux2_cmos_1``.
+     - A port's stripe may reach on past its Activ to the grid row short of its track (y 1260 or
+       2100), keeping M1.b from every other net's Metal1, which gives it a second access point
+       without the track. crmux2_pt_1 now routes with two access points a pin at 7 sites (the width
+       of its plan of before pin access), drawn from crgen's plan alone, and pass_pair at 4 sites
+       (5 before). Gate inputs still need the middle-track line.
+     - The crgen unit test ``pass_pair_reaches_past_its_activ`` (D1's second point lies between the
+       nMOS Activ and track, its Metal1 ends M1.b short of the track's); signoff's drc, lvs and logic
+       of crmux2_pt_1; tests/test_routed_drc.py runs both of the kit's decks on pass_pair.
+       mirror_ab still routes at no width (a listed miss there), and crmux2_tg_1 and crmux2_cmos_1
+       are F-23.
    * - F-18
      - The shape guard flagged a Metal1 line that steps from the middle track down to the nMOS track
        and runs on in the other direction: the two inner corners of the step are 171 nm apart
@@ -396,3 +393,57 @@ holds it open.
        build/tmp, and each test that starts klayout gives it the test's own folder.
      - tests/test_makefile.py reads ``make -n`` for two draws and two extractions and fails on a
        run without TMPDIR or two runs that share one.
+   * - F-22
+     - With the reach of F-17, crgen routed creinvn_2 so that one pair of A's gates facing each
+       other across the rows took no contact and was reached from the other pair by a poly bar over
+       the nMOS row. The model counted the pair as one node, but its straight poly line was drawn
+       only as part of a contact, so the pMOS gate was left open: the plan check printed "net A is
+       split into 2 parts", and signoff's lvs found 4 pMOS devices for 3.
+     - high
+     - Every pair of gates of one net facing each other is drawn joined straight whatever its
+       contact; the line is among the fixed shapes that contacts and poly bars of other nets keep
+       Gat.b from.
+     - The crgen unit test ``joined_pairs_drawn_straight`` (inverter_2: both pairs drawn straight);
+       the plan check's connectivity recount in ``make check-plans`` on every routed plan; signoff's
+       lvs of creinvn_2.
+   * - F-23
+     - crmux2_tg_1 and crmux2_cmos_1 route at no width from 8 to 12 sites, on Metal1 alone or with
+       Metal2, and they do not even when their pins need no access point (a debugging run outside
+       the product, 2026-12-23). In the transmission-gate pair, S and SB, or D0B and D1B, or the
+       inputs D0 and D1 must cross between the rows. Where two gates of different nets face each
+       other, their contacts take the nMOS and the pMOS track of that column and the middle track
+       between them is within M1.b of both, so nothing passes the column on Metal1. Metal2 runs only
+       on stripe columns, and a Via1 on the nMOS or pMOS track only over a stripe of its own net, so
+       a net with no stripe (a gate input) can use Metal2 only from the middle track. A run that
+       also allowed horizontal Metal2 at every level for every net did not route either.
+     - high
+     - None yet. A poly crossing (a gate's poly jogged across a neighbouring column between the
+       rows) or Via1 on gate columns would give these nets a way past; both are model changes still
+       to make. The cells stay pending with their figures.
+     - ``make route-attempts`` (exit 2 with the figures for each); doc/solver.md. Pending:
+       ``crimux-brief:cell:crmux2_tg_1``, ``crimux-brief:cell:crmux2_cmos_1``.
+   * - F-24
+     - The placer's enumeration of further placements proved each exact count of aligned gate
+       pairs from the number of possible pairs down, and each break count: crmux2_cmos_1,
+       crmux2_tg_1 and crfa14_1 spent their whole rlimit of 200,000,000 on it before any routing.
+     - medium
+     - The count of aligned pairs starts from the most that can face each other at once (a
+       matching: for each gate net and finger count, the fewer of its nMOS and pMOS devices), and
+       the enumeration has a budget of its own (50,000,000) inside the cell's rlimit; when that is
+       spent it ends with the placements found, since the optimum is already proved. The plan
+       records the budget, its use and whether it ended early.
+     - The crgen unit tests ``most_aligned_is_a_matching`` (more nMOS than pMOS and the reverse,
+       other finger counts, other gates) and ``enumeration_budget_at_and_under_its_use`` (with
+       exactly the enumeration's use it ends as without a limit; one unit less ends it early and
+       keeps the optimum).
+   * - F-25
+     - crmux2_pt_1 has no inverse of S: its pass pair's select inverse is the device polarity. So
+       select_inverted_crmux2_pt_1, which exchanges S and its inverse at the pass pair by making the
+       device that passes D1 a pMOS and the one that passes D0 an nMOS, gives the same netlist as
+       d0_d1_swapped_crmux2_pt_1 up to device names (both Y = S ? D0 : D1). The two faults guard the
+       same path from the CDL to the drawing for this cell.
+     - low
+     - None: it is what exchanging S and its inverse means for a complementary pass pair. A patch
+       that added an inverter on S and drove the pair from it was also tried; crgen did not route
+       that 8-device cell up to 12 sites (the same crossings as F-23), so it could not be the fault.
+     - signoff's faults check: both faults must fail ``logic:crmux2_pt_1*``.

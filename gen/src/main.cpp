@@ -15,7 +15,7 @@
 
 namespace {
 
-const char* usage = "usage: crgen --template JSON [--rlimit N] [--seed N] [--source PATH] [--place-only] [--alternatives N] [--wider N] [--attempt-rlimit N] [--metal1-placements N] [--metal2-placements N] -o PLAN CDL\n";
+const char* usage = "usage: crgen --template JSON [--rlimit N] [--seed N] [--source PATH] [--place-only] [--alternatives N] [--enumeration-rlimit N] [--wider N] [--attempt-rlimit N] [--metal1-placements N] [--metal2-placements N] -o PLAN CDL\n";
 
 long number(const std::string& option, const char* text) {
     char* end = nullptr;
@@ -33,6 +33,7 @@ int main(int argc, char** argv) {
     bool place_only = false;
     long alternatives = 31;
     long wider = 4;
+    long enumeration_rlimit = 50000000;
     long attempt_rlimit = 20000000;
     long metal1_placements = 32;
     long metal2_placements = 4;
@@ -51,6 +52,7 @@ int main(int argc, char** argv) {
             else if (word == "--place-only") place_only = true;
             else if (word == "--alternatives") alternatives = number(word, value());
             else if (word == "--wider") wider = number(word, value());
+            else if (word == "--enumeration-rlimit") enumeration_rlimit = number(word, value());
             else if (word == "--attempt-rlimit") attempt_rlimit = number(word, value());
             else if (word == "--metal1-placements") metal1_placements = number(word, value());
             else if (word == "--metal2-placements") metal2_placements = number(word, value());
@@ -67,7 +69,7 @@ int main(int argc, char** argv) {
         auto geometry = crgen::read_geometry(template_path);
         auto netlist = crgen::read_cdl(cdl);
         crgen::fold(netlist);
-        auto solve = crgen::place(netlist, geometry, rlimit, unsigned(seed), place_only ? 0 : alternatives, place_only ? 0 : wider);
+        auto solve = crgen::place(netlist, geometry, rlimit, unsigned(seed), place_only ? 0 : alternatives, place_only ? 0 : wider, enumeration_rlimit);
         std::unique_ptr<crgen::Routing> routing;
         if (!place_only) {
             routing = std::make_unique<crgen::Routing>(

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <limits>
+#include <map>
 #include <memory>
 #include <z3++.h>
 
@@ -80,13 +81,25 @@ Placement greedy(const Netlist& netlist, const Geometry& geometry) {
     return placement;
 }
 
+int most_aligned(const Netlist& netlist) {
+    // a device aligns with one device of the other row at most, so the most is a matching: for each gate
+    // net and finger count, the fewer of its nMOS and pMOS devices
+    std::map<std::pair<std::string, int>, int> class_count[2];
+    for (const auto& device : netlist.devices) class_count[row_of(device)][{device.gate, device.fingers}] += 1;
+    int most = 0;
+    for (const auto& [key, count] : class_count[0])
+        if (class_count[1].count(key)) most += std::min(count, class_count[1].at(key));
+    return most;
+}
+
 int lower_bound_columns(const Netlist& netlist) {
     int fingers[2] = {0, 0};
     for (const auto& device : netlist.devices) fingers[row_of(device)] += device.fingers;
     return std::max(fingers[0], fingers[1]) + 1;
 }
 
-Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed, int alternatives, int wider) {
+Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed, int alternatives, int wider,
+            long enumeration_rlimit) {
     // z3 takes the limit as an unsigned int, which would wrap a larger budget silently
     if (rlimit <= 0 || rlimit > long(std::numeric_limits<unsigned>::max()))
         throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " is outside 1 to " +
@@ -257,8 +270,33 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
 
     // further placements for the router to fall back on, at the least width and up to `wider` sites more:
     // most gates aligned across the rows first (an nMOS and a pMOS gate of one net on one column share a
-    // poly line), then fewest breaks
+    // poly line), within a few breaks of the optimum. The enumeration has a budget of its own inside the
+    // cell's rlimit: when it is spent, or a check is undecided within it, the enumeration ends with the
+    // placements it has, since the optimum is already proved
     result.placements.push_back(best);
+    result.enumeration_rlimit = enumeration_rlimit;
+    long enumeration_start = rlimit_count(solver);
+    long enumeration_end = std::min(rlimit, enumeration_start + enumeration_rlimit);
+    long last_after = enumeration_start;  // the counter after the enumeration's last check
+    // sat, unsat, or the enumeration's budget ended
+    auto next = [&](const z3::expr& bound) {
+        long used = rlimit_count(solver);
+        if (used >= enumeration_end) return z3::unknown;
+        z3::params parameters(context);
+        parameters.set("random_seed", seed);
+        parameters.set("rlimit", unsigned(enumeration_end - used));
+        solver.set(parameters);
+        solver.push();
+        solver.add(bound);
+        auto answer = solver.check();
+        long after = rlimit_count(solver);
+        last_after = after;
+        result.rlimit_used = std::max(result.rlimit_used, std::min(after, rlimit));
+        if (after > enumeration_end) answer = z3::unknown;
+        if (answer == z3::sat) model = std::make_unique<z3::model>(solver.get_model());
+        solver.pop();
+        return answer;
+    };
     auto block = [&](const Placement& placement) {
         z3::expr_vector differs(context);
         for (int r = 0; r < 2; ++r)
@@ -277,24 +315,29 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
                 aligned.push_back(z3::ite(column[i] == column[j], context.int_val(1), context.int_val(0)));
         }
     z3::expr alignment = aligned.empty() ? context.int_val(0) : z3::sum(aligned);
-    int most = int(aligned.size());
+    int most = most_aligned(netlist);
     if (alternatives > 0) block(best);
-    for (int more = 0; more <= wider; ++more) {
+    bool ended = alternatives <= 0;
+    for (int more = 0; more <= wider && !ended; ++more) {
         z3::expr bound = last_column <= geometry.widest_columns(sites + more) - 1;
         size_t start = result.placements.size() - (more ? 0 : 1);
-        for (int score = most; score >= 0; --score) {
-            for (int count = best.breaks; count <= best.breaks + 2 + 2 * more; ++count) {
+        for (int score = most; score >= 0 && !ended; --score) {
+            for (int count = best.breaks; count <= best.breaks + 2 + 2 * more && !ended; ++count) {
                 while (int(result.placements.size() - start) < alternatives + 1) {
-                    if (!check(bound && alignment == score && breaks == count,
-                               "another placement with " + std::to_string(count) + " breaks"))
-                        break;
-                    Placement next = read(*model);
-                    result.placements.push_back(next);
-                    block(next);
+                    auto answer = next(bound && alignment == score && breaks == count);
+                    if (answer == z3::unknown) ended = true;
+                    if (answer != z3::sat) break;
+                    Placement found = read(*model);
+                    result.placements.push_back(found);
+                    block(found);
                 }
             }
         }
     }
+    result.enumeration_ended = ended && alternatives > 0;
+    // what its checks used, up to the end of the last (reading and blocking each placement count too, and
+    // are in rlimit_used)
+    result.enumeration_rlimit_used = last_after - enumeration_start;
     return result;
 }
 

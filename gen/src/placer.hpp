@@ -29,6 +29,9 @@ struct Solve {
     int lower_bound_sites = 0;
     long rlimit = 0;
     long rlimit_used = 0;
+    long enumeration_rlimit = 0;       // the enumeration's own budget, within rlimit
+    long enumeration_rlimit_used = 0;  // what it used
+    bool enumeration_ended = false;    // its budget ran out before it had every placement it sought
     unsigned seed = 0;
     std::string solver;
 };
@@ -38,7 +41,9 @@ long rlimit_count(z3::solver& solver);
 void measure(const Netlist& netlist, const Geometry& geometry, Placement& placement);
 Placement greedy(const Netlist& netlist, const Geometry& geometry);
 int lower_bound_columns(const Netlist& netlist);
+// the most pairs of an nMOS and a pMOS device of one gate net and finger count that can share gate columns
+int most_aligned(const Netlist& netlist);
 Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsigned seed, int alternatives = 0,
-            int wider = 0);
+            int wider = 0, long enumeration_rlimit = 50000000);
 
 }

@@ -65,6 +65,10 @@ std::string plan_json(const Netlist& netlist, const Geometry& geometry, const So
     out << "    \"seed\": " << solve.seed << ",\n";
     out << "    \"rlimit\": " << solve.rlimit << ",\n";
     out << "    \"rlimit_used\": " << solve.rlimit_used << ",\n";
+    out << "    \"enumeration_rlimit\": " << solve.enumeration_rlimit << ",\n";
+    out << "    \"enumeration_rlimit_used\": " << solve.enumeration_rlimit_used << ",\n";
+    out << "    \"enumeration_ended\": " << (solve.enumeration_ended ? "true" : "false") << ",\n";
+    out << "    \"placements_found\": " << solve.placements.size() << ",\n";
     out << "    \"lower_bound_sites\": " << solve.lower_bound_sites << ",\n";
     out << "    \"sites\": " << best.sites << ",\n";
     out << "    \"breaks\": " << best.breaks << ",\n";

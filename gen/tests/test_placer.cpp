@@ -141,3 +141,51 @@ BOOST_AUTO_TEST_CASE(same_plan_text_twice) {
     BOOST_TEST(first == second);
     BOOST_TEST(first.find("\"routed_sites\": null") != std::string::npos);
 }
+
+// gates that can face their own net's across the rows: a matching, the fewer of each net's nMOS and pMOS
+// devices with one finger count, in both orders
+BOOST_AUTO_TEST_CASE(most_aligned_is_a_matching) {
+    auto cell = [](const std::string& body) {
+        auto netlist = parse_cdl(".SUBCKT c A B C VDD VSS\n" + body + ".ENDS\n", "case.cdl");
+        fold(netlist);
+        return netlist;
+    };
+    auto more_nmos = cell("MN0 A B VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nMN1 C B VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+                          "MP0 A B VDD VDD sg13_lv_pmos w=0.8u l=0.13u\n");
+    auto more_pmos = cell("MN0 A B VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nMP0 A B VDD VDD sg13_lv_pmos w=0.8u l=0.13u\n"
+                          "MP1 C B VDD VDD sg13_lv_pmos w=0.8u l=0.13u\n");
+    BOOST_TEST(most_aligned(more_nmos) == 1);
+    BOOST_TEST(most_aligned(more_pmos) == 1);
+    // other finger counts never share all their gate columns
+    auto fingers = cell("MN0 A B VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=2\nMP0 A B VDD VDD sg13_lv_pmos w=0.8u l=0.13u\n"
+                        "MP1 C B VDD VDD sg13_lv_pmos w=0.8u l=0.13u\n");
+    BOOST_TEST(most_aligned(fingers) == 0);
+    auto other_gate = cell("MN0 A B VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nMP0 A C VDD VDD sg13_lv_pmos w=0.8u l=0.13u\n");
+    // both orders of the rows' counts for one net give the same matching
+    auto two_each = cell("MN0 A B VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nMN1 C B VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+                         "MP0 A B VDD VDD sg13_lv_pmos w=0.8u l=0.13u\nMP1 C B VDD VDD sg13_lv_pmos w=0.8u l=0.13u\n");
+    BOOST_TEST(most_aligned(two_each) == 2);
+    BOOST_TEST(most_aligned(other_gate) == 0);
+}
+
+// the enumeration of further placements ends when its own budget is spent, keeping the optimum and what
+// it found: with exactly what the whole enumeration used it ends as before, with one unit less it ends early
+BOOST_AUTO_TEST_CASE(enumeration_budget_at_and_under_its_use) {
+    auto netlist = read_cdl(CASES "/chain7.cdl");
+    fold(netlist);
+    auto g = geometry();
+    auto full = place(netlist, g, budget, 1, 31, 2, budget);
+    BOOST_TEST(!full.enumeration_ended);
+    BOOST_TEST(full.placements.size() > 1u);
+    auto exact = place(netlist, g, budget, 1, 31, 2, full.enumeration_rlimit_used);
+    BOOST_TEST(!exact.enumeration_ended);
+    BOOST_TEST(exact.placements.size() == full.placements.size());
+    auto short_one = place(netlist, g, budget, 1, 31, 2, full.enumeration_rlimit_used - 1);
+    BOOST_TEST(short_one.enumeration_ended);
+    BOOST_TEST(short_one.placements.size() < full.placements.size());
+    BOOST_TEST(short_one.best.sites == full.best.sites);
+    BOOST_TEST(short_one.best.breaks == full.best.breaks);
+    auto none = place(netlist, g, budget, 1, 31, 2, 1);
+    BOOST_TEST(none.enumeration_ended);
+    BOOST_TEST(none.placements.size() == 1u);
+}

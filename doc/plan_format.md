@@ -91,6 +91,10 @@ is null. gen/draw_cell.py accepts the key and does not read it.
 | seed | integer | z3's random_seed |
 | rlimit | integer | the resource budget for the whole cell |
 | rlimit_used | integer | the resource units that the proofs took |
+| enumeration_rlimit | integer | the budget of the enumeration of further placements, within rlimit |
+| enumeration_rlimit_used | integer | what the enumeration's checks used, up to the end of the last |
+| enumeration_ended | boolean | true when that budget ran out before the enumeration had every placement it sought |
+| placements_found | integer | the optimum and the further placements, offered to the router |
 | lower_bound_sites | integer | width of the densest row with no break |
 | sites | integer | the least width in sites, proved |
 | breaks | integer | the fewest diffusion breaks at that width, proved |
@@ -206,7 +210,12 @@ covers and at which one of the technology LEF's single-cut Via1 (the template's 
 Metal1 landing M1.b from the Metal1 of other nets and the rails, its cut V1.b from every Via1 of the
 cell, and its Metal2 landing M2.b from the Metal2 of other nets. The pin lists all the net's Metal1
 shapes and is labelled at its first access point. A port whose one terminal is a stripe may take its
-pin on the stripe's own Metal1. A net with no stripe carries at least 403 nm of line, and a model
+pin on the stripe's own Metal1. A port's stripe may also reach on past its Activ to the pin grid row
+short of its track (y 1260 above the nMOS row, 2100 below the pMOS row), ending 80 nm past that row
+and keeping M1.b from every other net's Metal1, so that a stripe that covers one grid row in its
+Activ gains a second access point without taking the track (a `reach`). A pair of gates of one net
+facing each other across the rows is always drawn joined by a straight poly line, whether it takes a
+contact or is reached through a poly bar. A net with no stripe carries at least 403 nm of line, and a model
 that draws a Metal1 island under M1.d (a net in two Metal1 pieces joined by Metal2 or poly) is
 refused and the search goes on.
 
@@ -216,7 +225,10 @@ finds no routing within it excludes the placement, and an improvement that is un
 ends with the best routing found (`shortest_on_grid` false). Widths are tried from the optimum's up
 to four sites wider. At each width the placements of that width (whose breaks leave room between the
 devices) are taken in turn with narrower ones widened: 32 of them on Metal1 alone, then 4 with
-Metal2. Besides the placer's placements, the optimum spread by one or two empty columns wherever no
+Metal2. The placer offers, after the optimum, further placements at each width, most gates of one net
+facing each other first and within two breaks (plus two for each site wider) of the optimum; their
+enumeration has its own budget (`enumeration_rlimit`, 50,000,000 by default) inside the cell's
+rlimit, and ends with what it has found when that is spent. Besides the placer's placements, the optimum spread by one or two empty columns wherever no
 device spans the gap is tried. All of it runs within the one rlimit of the cell; a cell that spends
 it, or whose attempts all fail, stops crgen with exit status 2, and no plan is written.
 `--place-only` writes the placement stage's plan alone. Each routed attempt, and the plan again

@@ -278,13 +278,15 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
     long enumeration_start = rlimit_count(solver);
     long enumeration_end = std::min(rlimit, enumeration_start + enumeration_rlimit);
     long last_after = enumeration_start;  // the counter after the enumeration's last check
-    // sat, unsat, or the enumeration's budget ended
+    // sat, unsat, or the budget ended: the enumeration's, shared evenly among the widths still to come, so
+    // that proofs at the least width leave the wider ones their part
+    long width_end = enumeration_end;
     auto next = [&](const z3::expr& bound) {
         long used = rlimit_count(solver);
-        if (used >= enumeration_end) return z3::unknown;
+        if (used >= width_end) return z3::unknown;
         z3::params parameters(context);
         parameters.set("random_seed", seed);
-        parameters.set("rlimit", unsigned(enumeration_end - used));
+        parameters.set("rlimit", unsigned(width_end - used));
         solver.set(parameters);
         solver.push();
         solver.add(bound);
@@ -292,7 +294,7 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
         long after = rlimit_count(solver);
         last_after = after;
         result.rlimit_used = std::max(result.rlimit_used, std::min(after, rlimit));
-        if (after > enumeration_end) answer = z3::unknown;
+        if (after > width_end) answer = z3::unknown;
         if (answer == z3::sat) model = std::make_unique<z3::model>(solver.get_model());
         solver.pop();
         return answer;
@@ -317,15 +319,18 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
     z3::expr alignment = aligned.empty() ? context.int_val(0) : z3::sum(aligned);
     int most = most_aligned(netlist);
     if (alternatives > 0) block(best);
-    bool ended = alternatives <= 0;
-    for (int more = 0; more <= wider && !ended; ++more) {
+    bool ended = false;
+    for (int more = 0; more <= wider && alternatives > 0; ++more) {
+        long now = std::max(last_after, enumeration_start);
+        width_end = now + (enumeration_end - now) / (wider + 1 - more);
+        bool width_ended = false;
         z3::expr bound = last_column <= geometry.widest_columns(sites + more) - 1;
         size_t start = result.placements.size() - (more ? 0 : 1);
-        for (int score = most; score >= 0 && !ended; --score) {
-            for (int count = best.breaks; count <= best.breaks + 2 + 2 * more && !ended; ++count) {
+        for (int score = most; score >= 0 && !width_ended; --score) {
+            for (int count = best.breaks; count <= best.breaks + 2 + 2 * more && !width_ended; ++count) {
                 while (int(result.placements.size() - start) < alternatives + 1) {
                     auto answer = next(bound && alignment == score && breaks == count);
-                    if (answer == z3::unknown) ended = true;
+                    if (answer == z3::unknown) width_ended = ended = true;
                     if (answer != z3::sat) break;
                     Placement found = read(*model);
                     result.placements.push_back(found);
@@ -334,7 +339,7 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
             }
         }
     }
-    result.enumeration_ended = ended && alternatives > 0;
+    result.enumeration_ended = ended;
     // what its checks used, up to the end of the last (reading and blocking each placement count too, and
     // are in rlimit_used)
     result.enumeration_rlimit_used = last_after - enumeration_start;

@@ -169,7 +169,9 @@ BOOST_AUTO_TEST_CASE(most_aligned_is_a_matching) {
 }
 
 // the enumeration of further placements ends when its own budget is spent, keeping the optimum and what
-// it found: with exactly what the whole enumeration used it ends as before, with one unit less it ends early
+// it found. The budget is shared evenly among the widths still to come: with the whole enumeration's use
+// for each of the three widths it ends as without a limit; with one unit less than the whole use it ends
+// early, whatever the shares
 BOOST_AUTO_TEST_CASE(enumeration_budget_at_and_under_its_use) {
     auto netlist = read_cdl(CASES "/chain7.cdl");
     fold(netlist);
@@ -177,9 +179,10 @@ BOOST_AUTO_TEST_CASE(enumeration_budget_at_and_under_its_use) {
     auto full = place(netlist, g, budget, 1, 31, 2, budget);
     BOOST_TEST(!full.enumeration_ended);
     BOOST_TEST(full.placements.size() > 1u);
-    auto exact = place(netlist, g, budget, 1, 31, 2, full.enumeration_rlimit_used);
-    BOOST_TEST(!exact.enumeration_ended);
-    BOOST_TEST(exact.placements.size() == full.placements.size());
+    auto shared = place(netlist, g, budget, 1, 31, 2, 3 * full.enumeration_rlimit_used);
+    BOOST_TEST(!shared.enumeration_ended);
+    BOOST_TEST(shared.placements.size() == full.placements.size());
+    BOOST_TEST(shared.enumeration_rlimit_used == full.enumeration_rlimit_used);
     auto short_one = place(netlist, g, budget, 1, 31, 2, full.enumeration_rlimit_used - 1);
     BOOST_TEST(short_one.enumeration_ended);
     BOOST_TEST(short_one.placements.size() < full.placements.size());

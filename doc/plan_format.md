@@ -228,7 +228,8 @@ devices) are taken in turn with narrower ones widened: 32 of them on Metal1 alon
 Metal2. The placer offers, after the optimum, further placements at each width, most gates of one net
 facing each other first and within two breaks (plus two for each site wider) of the optimum; their
 enumeration has its own budget (`enumeration_rlimit`, 50,000,000 by default) inside the cell's
-rlimit, and ends with what it has found when that is spent. Besides the placer's placements, the optimum spread by one or two empty columns wherever no
+rlimit, shared evenly among the widths still to come, and ends with what it has found when that is
+spent; the count of gates facing their own net starts from the most that can (a matching). Besides the placer's placements, the optimum spread by one or two empty columns wherever no
 device spans the gap is tried. All of it runs within the one rlimit of the cell; a cell that spends
 it, or whose attempts all fail, stops crgen with exit status 2, and no plan is written.
 `--place-only` writes the placement stage's plan alone. Each routed attempt, and the plan again

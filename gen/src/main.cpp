@@ -69,11 +69,23 @@ int main(int argc, char** argv) {
         auto geometry = crgen::read_geometry(template_path);
         auto netlist = crgen::read_cdl(cdl);
         crgen::fold(netlist);
-        auto solve = crgen::place(netlist, geometry, rlimit, unsigned(seed), place_only ? 0 : alternatives, place_only ? 0 : wider, enumeration_rlimit);
+        auto solve = crgen::place(netlist, geometry, rlimit, unsigned(seed), place_only ? 0 : alternatives, place_only ? 0 : wider, place_only ? 0 : enumeration_rlimit);
         std::unique_ptr<crgen::Routing> routing;
         if (!place_only) {
-            routing = std::make_unique<crgen::Routing>(
-                crgen::route_cell(netlist, geometry, solve.placements, rlimit - solve.rlimit_used, unsigned(seed), int(wider), attempt_rlimit, int(metal1_placements), int(metal2_placements)));
+            try {
+                routing = std::make_unique<crgen::Routing>(crgen::route_cell(
+                    netlist, geometry, solve.placements, rlimit - solve.rlimit_used, unsigned(seed), int(wider),
+                    attempt_rlimit, int(metal1_placements), int(metal2_placements)));
+            } catch (const crgen::InputError& failed) {
+                // the placement's figures, which no plan records when the routing fails
+                throw crgen::InputError(failed.what(), "placed in " + std::to_string(solve.best.sites) + " sites with " +
+                                                           std::to_string(solve.placements.size()) +
+                                                           " placements offered, rlimit used " +
+                                                           std::to_string(solve.rlimit_used) + ", of which the enumeration " +
+                                                           std::to_string(solve.enumeration_rlimit_used) + " of " +
+                                                           std::to_string(solve.enumeration_rlimit) +
+                                                           (solve.enumeration_ended ? ", ended early" : ", complete"));
+            }
             crgen::Guard(geometry.rules)
                 .check(crgen::device_shapes(netlist, geometry, routing->routed, routing->sites, routing->shift), routing->shapes);
         }

@@ -274,7 +274,7 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
     // cell's rlimit: when it is spent, or a check is undecided within it, the enumeration ends with the
     // placements it has, since the optimum is already proved
     result.placements.push_back(best);
-    result.enumeration_rlimit = enumeration_rlimit;
+    result.enumeration_rlimit = alternatives > 0 ? enumeration_rlimit : 0;
     long enumeration_start = rlimit_count(solver);
     long enumeration_end = std::min(rlimit, enumeration_start + enumeration_rlimit);
     long last_after = enumeration_start;  // the counter after the enumeration's last check

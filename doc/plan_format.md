@@ -91,7 +91,7 @@ is null. gen/draw_cell.py accepts the key and does not read it.
 | seed | integer | z3's random_seed |
 | rlimit | integer | the resource budget for the whole cell |
 | rlimit_used | integer | the resource units that the proofs took |
-| enumeration_rlimit | integer | the budget of the enumeration of further placements, within rlimit |
+| enumeration_rlimit | integer | the budget of the enumeration of further placements, within rlimit; 0 where crgen only places |
 | enumeration_rlimit_used | integer | what the enumeration's checks used, up to the end of the last |
 | enumeration_ended | boolean | true when that budget ran out before the enumeration had every placement it sought |
 | placements_found | integer | the optimum and the further placements, offered to the router |

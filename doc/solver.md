@@ -59,35 +59,47 @@ crgen's routing stage (doc/plan_format.md, "Routing") wires a placement on GatPo
 Metal1, and on Metal2 with Via1 where Metal1 cannot finish, with two access points on every signal
 pin. It tries each width from the optimum's up to four sites wider, 32 placements a width on Metal1
 alone and then 4 with Metal2, each attempt within 20,000,000 units, all within the cell's one
-rlimit of 200,000,000 units, seed 1. The figures below come from the sources of the commit that
-adds this table, on 2026-12-22: creinvn_2 and the test cases from `make plans`
-(build/plan/routed/), the other cells and mirror_ab from `make route-attempts`
-(build/route/attempts.txt).
+rlimit of 200,000,000 units, seed 1. The placer offers the optimum and up to 31 further placements
+a width, found within the enumeration's own budget of 50,000,000 units; the router adds the
+optimum spread by one or two empty columns.
 
-| cell | placement (sites) | routed (sites) | kit counterpart (sites) | attempts | wire length (nm) | Metal2 lines | least access points | rlimit used, placement / routing (excluded attempts) | outcome |
-|---|---|---|---|---|---|---|---|---|---|
-| creinvn_2 | 8 | 9 | 9 | 70 | 17,115 | 4 | 2 | 1,344,466 / 62,564,668 (42,564,668) | routed; the improvement ended undecided at the attempt's limit, so not claimed shortest; 3 models refused for a Metal1 island under M1.d |
-| crmux2_pt_1 | 6 | none | 10 | 180 | | | | / 44,607,801 | no route with two access points a pin at 6 to 10 sites; drawn from its plan of before pin access (7 sites, D1 and S with one access point each) |
-| crmux2_cmos_1 | 8 | none | 10 | | | | | 200,000,304 in all | rlimit spent on the enumeration of placements, before any routing |
-| crmux2_tg_1 | 8 | none | 10 | | | | | 200,000,612 in all | rlimit spent on the enumeration of placements, before any routing |
-| crfa14_1 | 20 | none | 26 | | | | | 200,000,748 in all | rlimit spent on the enumeration of placements; its 0.15 um fingers would be refused next (F-14) |
-| inverter (case) | 3 | 4 | 3 | 12 | 5,250 | 0 | 2 | 3,042 / 736,899 (507,076) | routed, shortest on the grid; the fallback case |
-| buffer (case) | 4 | 7 | | 111 | 10,795 | 4 | 2 | 255,085 / 42,134,179 (22,975,879) | routed, shortest on the grid |
-| facing (case) | 4 | 6 | | 22 | 8,310 | 3 | 2 | 1,888 / 40,193,836 (20,193,836) | routed; improvement undecided at the attempt's limit |
-| pass_pair (case) | 3 | 5 | | 20 | 5,385 | 0 | 2 | 3,042 / 9,866,929 (6,732,118) | routed, shortest on the grid |
-| nand2 (case) | 4 | 6 | 4 | 77 | 6,670 | 3 | 2 | 258,374 / 39,356,316 (19,356,316) | routed; improvement undecided at the attempt's limit |
-| mirror_ab (case) | 4 | none | | 60 | | | | / 126,415,572 | no route at 4 to 8 sites; a listed miss |
+The table of the five central cells comes from the sources of the commit that adds it, on
+2026-12-23 (eight cores): creinvn_2 and crmux2_pt_1 from `make plans`
+(build/plan/routed/), the other three from `make route-attempts` (build/route/attempts.txt, whose
+message now carries the placement's figures), and the CP-SAT time from `make solver-table` (above).
 
-crgen prints no placement figure when routing fails, so that column is empty for the cells that do
-not route. The wire length is the sum over the plan's Metal1 shapes of length less width, stripes,
-rail straps and Via1 landings included. A Metal2 line is a straight run of Metal2 on one column or
-over one row. The kit's cells use no Metal2 (sg13g2_mux2_1, sg13g2_einvn_2, sg13g2_xor2_1 and
+| cell | placement (sites) | routed (sites) | kit counterpart (sites) | Metal2 lines | wire length (nm) | least access points | attempts (fallbacks) | placements offered | rlimit used: placement (of which enumeration) / routing (of which excluded attempts) | CP-SAT time (s) | outcome |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| creinvn_2 | 8 | 9 | 9 | 2 | 17,910 | 2 | 70 (69) | 160 | 1,344,466 (1,315,096) / 57,404,105 (37,404,105) | 0.0005 | routed; improvement undecided at the attempt's limit, so not claimed shortest; 1 model refused for a Metal1 island |
+| crmux2_pt_1 | 6 | 7 | 10 | 3 | 14,215 | 2 | 71 (70) | 160 | 1,438,742 (1,419,209) / 33,052,266 (14,233,533) | 0.0006 | routed, shortest on the grid; the 34th placement tried |
+| crmux2_cmos_1 | 8 | none | 10 | | | | 107 | 6 | 50,747,259 (50,000,304, ended early) / 87,742,694 | 0.0052 | no route at 8 to 12 sites (F-23) |
+| crmux2_tg_1 | 8 | none | 10 | | | | 87 | 1 | 51,239,971 (50,000,304, ended early) / 26,450,783 | 0.0082 | no route at 8 to 12 sites (F-23) |
+| crfa14_1 | 20 | none | 26 | | | | 0 | 69 | 138,345,302 (50,000,748, ended early) / none | 0.0063 | refused before routing: its 0.15 um fingers are dog bones that the column model does not route (F-14) |
+
+The routed cases, from the same `make plans` and `make route-attempts`:
+
+| case | placement (sites) | routed (sites) | Metal2 lines | wire length (nm) | least access points | attempts | rlimit used, placement / routing (excluded) | outcome |
+|---|---|---|---|---|---|---|---|---|
+| inverter | 3 | 4 | 0 | 5,250 | 2 | 12 | 3,042 / 1,046,438 (562,163) | routed, shortest on the grid; the fallback case |
+| buffer | 4 | 7 | 4 | 11,275 | 2 | 111 | 255,085 / 47,585,658 (27,585,658) | routed; improvement undecided at the attempt's limit |
+| facing | 4 | 6 | 3 | 8,090 | 2 | 22 | 1,888 / 38,138,534 (18,138,534) | routed; improvement undecided at the attempt's limit |
+| pass_pair | 3 | 4 | 0 | 4,670 | 2 | 12 | 3,042 / 1,491,926 (924,696) | routed, shortest on the grid; D1's second access point is its stripe's reach |
+| nand2 | 4 | 6 | 3 | 7,110 | 2 | 77 | 258,374 / 40,969,876 (20,969,876) | routed; improvement undecided at the attempt's limit |
+| mirror_ab | 4 | none | | | | 60 | 23,727 / 145,225,133 | no route at 4 to 8 sites; a listed miss |
+
+The wire length is the sum over the plan's Metal1 shapes of length less width, stripes, rail straps,
+reaches and Via1 landings included. A Metal2 line is a straight run of Metal2 on one column or over
+one row. The kit's cells use no Metal2 (sg13g2_mux2_1, sg13g2_einvn_2, sg13g2_xor2_1 and
 sg13g2_mux4_1 carry no Via1 or Metal2), so every Metal2 line above is one more than the kit draws.
+"Attempts (fallbacks)" counts every routing attempt, and the fallbacks are those before the one that
+routed.
 
-creinvn_2 routes at 9 sites, 16.330 um2 as signoff measured (run of 2026-12-22 on the commit's
-tree), equal to sg13g2_einvn_2 and within its area goal, against 12.70 um2 for the plan written
-directly before crgen, which used poly straps outside the rows. No 8-site placement routes with two
-access points a pin. The requirement of two access points (design review DR-16) is what widens the
-cells: before it, the inverter case routed at 3 sites and crmux2_pt_1 at 7 on Metal1 alone; with it,
-between the rows only the middle track lies on a pin grid row (F-17). The routed cases pass both of
-the kit's DRC decks (tests/test_routed_drc.py) and creinvn_2 passes signoff's drc.
+creinvn_2 routes at 9 sites, 16.330 um2 as signoff measured, equal to sg13g2_einvn_2 and within its
+area goal; crmux2_pt_1 at 7 sites, 12.701 um2 against 18.144 um2 for sg13g2_mux2_1, within its goal
+(signoff run of the clean clone of this commit, doc/ci.md). Two access points a pin (design review
+DR-16) are what widen the cells: between the rows only the middle track lies on a pin grid row
+(F-17). A port's stripe now reaches the grid row short of its track, which routes crmux2_pt_1 and
+pass_pair one site narrower than before. The enumeration of crmux2_cmos_1, crmux2_tg_1 and
+crfa14_1 ends at its budget (F-24), so their rlimit now reaches routing; crmux2_cmos_1 and
+crmux2_tg_1 still route at no width (F-23). The routed cases pass both of the kit's DRC decks
+(tests/test_routed_drc.py) and creinvn_2 and crmux2_pt_1 pass signoff's drc.

@@ -66,15 +66,22 @@ none.
 ## Layout
 
 The layout is drawn from crgen's routed plan alone (build/plan/routed/crmux2_pt_1.json, `make
-CELL=crmux2_pt_1 gds`). The least width, 6 sites, does not route on Metal1; the placement that
-routes is 7 sites wide (3.36 x 3.78 um, 12.701 um2 against 18.144 um2 for sg13g2_mux2_1), with
-every gate pair on one column:
+CELL=crmux2_pt_1 gds`), so a fault planted in the CDL reaches it. The least width, 6 sites, does
+not route with two access points on every pin; the 34th placement tried routes at 7 sites
+(3.36 x 3.78 um, 12.701 um2 against 18.144 um2 for sg13g2_mux2_1), with every gate pair on one
+column:
 
 | row | left to right |
 |---|---|
 | nMOS | D1, S, X, break, VSS, X, XB, break, VSS, XB, Y |
-| pMOS | D0, S, X, break, VDD, X, XB, break, VDD, XB, Y |
+| pMOS | D0, S, X, break, VDD, X, XB, break, Y, XB, VDD |
 
-D0 and D1 take their pins on their own stripes. No Metal2 is used. In the signoff run of
-2026-12-22 the cell passed drc, lvs, pex (2.456 fF of wiring), lef, original, abutment, logic at
-tt and ss, and rebuilt. Its Liberty, specify block and mismatch bench are not built yet.
+It uses three Metal2 lines with Via1, which the kit's own cell does not (doc/solver.md). Each pin
+covers at least two pin grid points at which the technology LEF's Via1 fits clear of the other
+nets: D0 on its own pMOS stripe (y 2.52 and 2.94 um), D1 on its nMOS stripe and the stripe's reach
+above the Activ (y 0.84 and 1.26 um), S on a middle-track line (y 1.68 um, two points 0.48 um
+apart) and Y on its pMOS stripe and reach. The faults d0_d1_swapped_crmux2_pt_1 and
+select_inverted_crmux2_pt_1 are planted in the CDL by signoff, and crgen places and routes each
+copy again. In a signoff run of 2026-12-23 on this layout (commit 1d114cf) the cell passed drc,
+lvs, pex (2.779 fF of wiring), lef, original, abutment, logic at tt and ss, and rebuilt. Its
+Liberty, specify block and mismatch bench are not built yet.

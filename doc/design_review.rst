@@ -162,9 +162,9 @@ holds it open.
      - tests/test_plan_check.py: a Metal2 line of Y 1 nm inside M2.b of A's access point (the point
        no longer counts, and the check fails), the same line at exactly M2.b and clear of every
        landing (the count stands), a pin with one access point, both orders of two pins. The crgen
-       unit tests check two points on every pin of the inverter and nand2. crmux2_pt_1 is still drawn
-       from a plan with one access point on D1 and on S (F-17). Pending:
-       ``crimux-brief:crgen:crmux2_pt_1``.
+       unit tests check two points on every pin of the inverter, nand2 and pass_pair. creinvn_2 and
+       crmux2_pt_1 are drawn from crgen's plans with two points on every pin (F-17); crmux2_tg_1 and
+       crmux2_cmos_1 do not route yet (F-23).
    * - DR-17
      - A route fallback could hide the diffusion-sharing fault behind a legal wider plan.
      - high

@@ -414,12 +414,21 @@ holds it open.
        other, their contacts take the nMOS and the pMOS track of that column and the middle track
        between them is within M1.b of both, so nothing passes the column on Metal1. Metal2 runs only
        on stripe columns, and a Via1 on the nMOS or pMOS track only over a stripe of its own net, so
-       a net with no stripe (a gate input) can use Metal2 only from the middle track. A run that
-       also allowed horizontal Metal2 at every level for every net did not route either.
+       a net with no stripe (a gate input) can use Metal2 only from the middle track. Runs outside
+       the product on 2026-12-23, on a copy whose router also allowed horizontal Metal2 at every
+       level for every net and tried the placements with fewest facing pairs first: with no access
+       points required, crmux2_cmos_1 routed; with two a pin and a budget of 4,000,000,000 units
+       (300,000,000 an attempt, six Metal2 placements a width) crgen proved no route for
+       crmux2_cmos_1 at 8 to 12 sites (34 attempts, 910,734,547 units) nor for crmux2_tg_1. A copy
+       of crmux2_cmos_1's CDL with its wider devices in two fingers (rows farther apart, still three
+       tracks) placed at 15 sites and did not route either. The gate inputs' middle-track lines
+       (S, D0 and D1, about 1.1 um of channel each on all three tracks) are what the channel cannot
+       hold beside the crossings.
      - high
-     - None yet. A poly crossing (a gate's poly jogged across a neighbouring column between the
-       rows) or Via1 on gate columns would give these nets a way past; both are model changes still
-       to make. The cells stay pending with their figures.
+     - None yet. A channel of more tracks where the rows stand farther apart, a poly crossing (a
+       gate's poly jogged across a neighbouring column between the rows), or Via1 on gate columns
+       would give these nets a way past; each is a model change still to make. The cells stay
+       pending with their figures.
      - ``make route-attempts`` (exit 2 with the figures for each); doc/solver.md. Pending:
        ``crimux-brief:cell:crmux2_tg_1``, ``crimux-brief:cell:crmux2_cmos_1``.
    * - F-24

@@ -209,27 +209,35 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
 
     std::unique_ptr<z3::model> model;
 
-    // each check gets what is left of the budget, so the whole cell is bounded by rlimit
-    auto check = [&](const z3::expr& bound, const std::string& what) {
-        long used = rlimit_count(solver);
-        if (used >= rlimit) throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " spent before " + what);
+    // one check of bound with the counter limited to end; a model is kept when it is sat, and after is the
+    // counter at its end (z3 looks at its counter only now and then, so a check can end a little past end)
+    auto bounded = [&](const z3::expr& bound, long end, long& after) {
         z3::params parameters(context);
         parameters.set("random_seed", seed);
-        parameters.set("rlimit", unsigned(rlimit - used));
+        parameters.set("rlimit", unsigned(end - rlimit_count(solver)));
         solver.set(parameters);
         solver.push();
         solver.add(bound);
         auto answer = solver.check();
-        result.rlimit_used = std::max(result.rlimit_used, rlimit_count(solver));
-        // z3 looks at its counter only now and then, so a check can end a little past its limit
+        after = rlimit_count(solver);
+        if (answer == z3::sat) model = std::make_unique<z3::model>(solver.get_model());
+        solver.pop();
+        return answer;
+    };
+
+    // each check gets what is left of the budget, so the whole cell is bounded by rlimit
+    auto check = [&](const z3::expr& bound, const std::string& what) {
+        long used = rlimit_count(solver);
+        if (used >= rlimit) throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " spent before " + what);
+        long after = 0;
+        auto answer = bounded(bound, rlimit, after);
+        result.rlimit_used = std::max(result.rlimit_used, after);
         if (result.rlimit_used > rlimit)
             throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " spent on " + what + " (" +
                                                std::to_string(result.rlimit_used) + " used)");
         if (answer == z3::unknown)
             throw InputError(netlist.path, "undecided " + what + " (" + solver.reason_unknown() + ") within rlimit " +
                                                std::to_string(rlimit));
-        if (answer == z3::sat) model = std::make_unique<z3::model>(solver.get_model());
-        solver.pop();
         return answer == z3::sat;
     };
 
@@ -282,22 +290,12 @@ Solve place(const Netlist& netlist, const Geometry& geometry, long rlimit, unsig
     // that proofs at the least width leave the wider ones their part
     long width_end = enumeration_end;
     auto next = [&](const z3::expr& bound) {
-        long used = rlimit_count(solver);
-        if (used >= width_end) return z3::unknown;
-        z3::params parameters(context);
-        parameters.set("random_seed", seed);
-        parameters.set("rlimit", unsigned(width_end - used));
-        solver.set(parameters);
-        solver.push();
-        solver.add(bound);
-        auto answer = solver.check();
-        long after = rlimit_count(solver);
+        if (rlimit_count(solver) >= width_end) return z3::unknown;
+        long after = 0;
+        auto answer = bounded(bound, width_end, after);
         last_after = after;
         result.rlimit_used = std::max(result.rlimit_used, std::min(after, rlimit));
-        if (after > width_end) answer = z3::unknown;
-        if (answer == z3::sat) model = std::make_unique<z3::model>(solver.get_model());
-        solver.pop();
-        return answer;
+        return after > width_end ? z3::unknown : answer;
     };
     auto block = [&](const Placement& placement) {
         z3::expr_vector differs(context);

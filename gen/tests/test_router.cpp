@@ -21,6 +21,23 @@ Netlist read(const std::string& name) {
 
 Guard guard() { return Guard(read_geometry(TEMPLATE).rules); }
 
+// a case placed with `alternatives` further placements a width, up to four sites wider, and routed
+struct Routed {
+    Netlist netlist;
+    Geometry g;
+    Solve solve;
+    Routing routing;
+};
+
+Routed place_and_route(const std::string& name, int alternatives) {
+    Routed r;
+    r.netlist = read(name);
+    r.g = read_geometry(TEMPLATE);
+    r.solve = place(r.netlist, r.g, budget, 1, alternatives, 4);
+    r.routing = route_cell(r.netlist, r.g, r.solve.placements, budget - r.solve.rlimit_used, 1);
+    return r;
+}
+
 std::vector<Rect> two(Rect a, Rect b) { return {a, b}; }
 
 bool refused(const std::function<void()>& work, const std::string& words) {
@@ -49,10 +66,7 @@ BOOST_AUTO_TEST_CASE(tracks_from_the_template) {
 // two access points, which on the one pin grid row between the rows (track 1, y 1680) are 480 nm apart;
 // at 3 sites the only two grid points lie either side of Y's column, so the cell takes 4 sites
 BOOST_AUTO_TEST_CASE(inverter_wire_length_by_hand) {
-    auto netlist = read("inverter.cdl");
-    auto g = read_geometry(TEMPLATE);
-    auto solve = place(netlist, g, budget, 1, 31, 4);
-    auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
+    auto [netlist, g, solve, routing] = place_and_route("inverter.cdl", 31);
 
     // stripes, length less width: VSS 0 to 1200, Y 620 to 1200, VDD 2200 to 3780, Y 2200 to 3120
     long stripes = (1200 - 160) + (580 - 160) + (1580 - 160) + (920 - 160);
@@ -74,10 +88,7 @@ BOOST_AUTO_TEST_CASE(inverter_wire_length_by_hand) {
 // Metal2 where Metal1 cannot finish: nand2, which the kit draws in 4 sites, routes in 6 with Metal2 lines;
 // every Metal2 shape is a line of one of its nets, and the plan's count is the lines'
 BOOST_AUTO_TEST_CASE(nand2_routes_with_metal2) {
-    auto netlist = read("nand2.cdl");
-    auto g = read_geometry(TEMPLATE);
-    auto solve = place(netlist, g, budget, 1, 8, 4);
-    auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
+    auto [netlist, g, solve, routing] = place_and_route("nand2.cdl", 8);
     BOOST_TEST(routing.sites == 6);
     BOOST_TEST(routing.metal2_segments > 0);
     int cuts = 0, lines = 0;
@@ -92,10 +103,7 @@ BOOST_AUTO_TEST_CASE(nand2_routes_with_metal2) {
 
 // the fallback: the inverter's optimum of 3 sites does not route with two access points a pin, 4 does
 BOOST_AUTO_TEST_CASE(inverter_falls_back_one_site) {
-    auto netlist = read("inverter.cdl");
-    auto g = read_geometry(TEMPLATE);
-    auto solve = place(netlist, g, budget, 1, 31, 4);
-    auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
+    auto [netlist, g, solve, routing] = place_and_route("inverter.cdl", 31);
     BOOST_TEST(solve.best.sites == 3);
     BOOST_TEST(routing.sites == 4);
     BOOST_TEST(routing.attempts > 1);
@@ -106,10 +114,7 @@ BOOST_AUTO_TEST_CASE(inverter_falls_back_one_site) {
 // to the next grid row (y 1260) short of the nMOS track, which gives D1 its second access point without
 // a track, and the pair routes at 4 sites
 BOOST_AUTO_TEST_CASE(pass_pair_reaches_past_its_activ) {
-    auto netlist = read("pass_pair.cdl");
-    auto g = read_geometry(TEMPLATE);
-    auto solve = place(netlist, g, budget, 1, 8, 4);
-    auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
+    auto [netlist, g, solve, routing] = place_and_route("pass_pair.cdl", 8);
     BOOST_TEST(routing.sites == 4);
     bool found = false;
     for (const auto& pin : routing.pins) {
@@ -126,10 +131,7 @@ BOOST_AUTO_TEST_CASE(pass_pair_reaches_past_its_activ) {
 // each pair of gates of one net facing each other across the rows is drawn joined straight, whether it
 // takes a contact or is reached by a poly bar
 BOOST_AUTO_TEST_CASE(joined_pairs_drawn_straight) {
-    auto netlist = read("inverter_2.cdl");
-    auto g = read_geometry(TEMPLATE);
-    auto solve = place(netlist, g, budget, 1, 8, 4);
-    auto routing = route_cell(netlist, g, solve.placements, budget - solve.rlimit_used, 1);
+    auto [netlist, g, solve, routing] = place_and_route("inverter_2.cdl", 8);
     int pairs = 0;
     for (const auto& slot : routing.routed.rows[0])
         for (int f = 0; f < netlist.devices[slot.device].fingers; ++f) {

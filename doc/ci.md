@@ -1,42 +1,46 @@
 # CI times
 
 .ci/run prints the wall time of each stage. The figures below are from one run of .ci/run on a
-clean clone of commit 2ec6d84 with ../shared beside it, an empty HOME and LC_ALL=C, pinned to two
-cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-22. Core-minutes are taken as twice the wall
-time, which is the most two cores can spend.
+clean clone of commit d125a2d with ../shared beside it, an empty HOME and LC_ALL=C, pinned to two
+cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-23; the run was green (exit status 0). Core-minutes
+are taken as twice the wall time, which is the most two cores can spend. The commits after d125a2d
+change documents, a refactoring of the placer's checks with identical plans, and the router's unit
+tests, and were run again unpinned only.
 
 | stage | wall time (s) | core-minutes, at most | budget (core-minutes) |
 |---|---|---|---|
-| install (virtual environment, tool and kit checks) | 21 | 0.7 | not budgeted |
-| generator: crgen build, five placed cells, creinvn_2 and five cases routed | 96 | 3.2 | 10, with the GDS and route attempts |
-| route attempts: routing of crmux2_cmos_1, crmux2_tg_1, crmux2_pt_1, crfa14_1 and mirror_ab, each ending with exit status 2 | 270 | 9.0 | (in the 10 above) |
+| install (virtual environment, tool and kit checks) | 19 | 0.6 | not budgeted |
+| generator: crgen build, five placed cells, creinvn_2, crmux2_pt_1 and five cases routed | 94 | 3.1 | 10, with the GDS and route attempts |
+| route attempts: routing of crmux2_cmos_1, crmux2_tg_1, crfa14_1 and mirror_ab, each ending with exit status 2 | 179 | 6.0 | (in the 10 above) |
 | cells: GDS and LEF of creinvn_2 and crmux2_pt_1 | 3 | 0.1 | (in the 10 above) |
 | extraction (signoff extract) | 1 | 0.1 | 45, with characterisation |
-| unit tests (24 ctest, 254 pytest and one listed miss, of which the kit's DRC of five routed cases and the miss take about 130 s) | 188 | 6.3 | 5 |
-| plan check with CP-SAT | 6 | 0.2 | (in the 10 of the generator) |
+| unit tests (24 ctest, 257 pytest and one listed miss) | 214 | 7.1 | 5 |
+| plan check with CP-SAT | 7 | 0.2 | (in the 10 of the generator) |
 | pre-layout truth tables, four cells at tt and ss | 12 | 0.4 | not budgeted |
 | block flow | not built | | 8 |
-| signoff run, whole, with two faults | 109 | 3.6 | 32 |
-| total | 706 | 23.6 | 100 |
+| signoff run, whole, with four faults (three of them in a CDL) | 118 | 3.9 | 32 |
+| total | 647 | 21.6 | 100 |
 
-Two stages are over their budget, written down here plainly:
-- crgen's stages (generator, route attempts, cells and plan check) take 375 s, at most 12.5
-  core-minutes against the generator's 10. The route attempts are most of it: crmux2_cmos_1,
-  crmux2_tg_1 and crfa14_1 spend their whole rlimit of 200,000,000 units on enumerating placements
-  up to four sites wider, and crmux2_pt_1 and mirror_ab fail every attempt; each takes 30 to 65 s.
-  The routing widths grew from two to four sites wider in this commit, which made the enumeration
-  longer.
-- The unit tests take 188 s, at most 6.3 core-minutes against 5: the crgen unit tests now route the
-  inverter twice and nand2 with Metal2, and tests/test_routed_drc.py routes and checks five cases
-  and tries mirror_ab, a listed miss, to its end.
+crgen's stages (generator, route attempts, cells and plan check) take 283 s, at most 9.4
+core-minutes, within the generator's 10; before this run they took 375 s (run of 2ec6d84), when
+crmux2_cmos_1, crmux2_tg_1 and crfa14_1 spent their whole rlimit on enumerating placements. The
+enumeration now ends at its own budget (design review F-24), and crmux2_pt_1 routes.
 
-The fault copies route their own cells again within the signoff stage: shared_diffusion_dropped
-rebuilds crgen and reruns `make check-plans`, which routes creinvn_2 and the cases again, and
-enable_inverted_creinvn_2 routes the patched creinvn_2 (about 25 s) and draws and extracts it; the
-two took 93 s of the signoff stage. Characterisation, the block flow, the other planted faults and
-the 25 mismatch samples are not built yet, so these figures say nothing yet about the 60-minute
-limit with the whole library. The pre-layout truth tables were not in the plan's budget table and
-are listed apart.
+One stage is over its budget, written down here plainly: the unit tests take 214 s, at most 7.1
+core-minutes against 5. The crgen unit tests route the inverter twice, nand2 with Metal2, pass_pair
+and inverter_2, and tests/test_routed_drc.py routes and checks five cases with both of the kit's
+DRC decks and tries mirror_ab, a listed miss, to its end.
+
+The faults check took 100 s of the signoff stage for four faults: shared_diffusion_dropped rebuilds
+crgen and reruns `make check-plans`, which routes creinvn_2, crmux2_pt_1 and the cases again;
+enable_inverted_creinvn_2, d0_d1_swapped_crmux2_pt_1 and select_inverted_crmux2_pt_1 each place and
+route their patched cell again (crgen alone took 22 s for crmux2_pt_1 in a run outside CI on
+2026-12-23) and draw and extract it. The four CDL
+faults of crmux2_tg_1 and crmux2_cmos_1 are not built, since crgen does not route those cells
+(design review F-23), so the faults check with all seven CDL faults is not measured. Characterisation,
+the block flow, the other planted faults and the 25 mismatch samples are not built yet either, so
+these figures say nothing yet about the 60-minute limit with the whole library. The pre-layout truth
+tables were not in the plan's budget table and are listed apart.
 
 ## Set-up with an operating system's Python
 

@@ -139,7 +139,8 @@ views: $(LEF)
 template: | $(SETUP)
 	$(PY) template/extract_template.py -o $(TEMPLATE)
 
-unit: $(SETUP) $(CRGEN)
+# tests/test_routed_drc.py draws the routed cases' plans
+unit: $(SETUP) $(CRGEN) $(foreach case,$(ROUTED_CASES),build/plan/routed/$(case).json)
 	@start=$$SECONDS; status=0; \
 	(cd build/crgen && ctest --output-on-failure) || status=1; \
 	$(PY) -m pytest -q tests || status=1; \

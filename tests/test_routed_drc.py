@@ -33,9 +33,11 @@ def violations(report):
     return found
 
 
-# facing has two columns where an nMOS gate of A faces a pMOS gate of B, each contacted on its own track;
-# buffer, facing and nand2 route with Metal2 and Via1. mirror_ab is a listed miss: with two access points a
-# pin crgen does not route it within its rlimit (make route-attempts), so it has no plan to draw
+# the plans that `make plans` routed into build/plan/routed (make unit builds them first), drawn and run
+# through both decks. facing has two columns where an nMOS gate of A faces a pMOS gate of B, each contacted
+# on its own track; buffer, facing and nand2 route with Metal2 and Via1. mirror_ab is a listed miss: with
+# two access points a pin crgen does not route it within its rlimit, so it has no plan to draw; it is
+# routed here to its end
 @pytest.mark.parametrize("case", [
     "inverter", "buffer", "facing", "pass_pair", "nand2",
     pytest.param("mirror_ab", marks=pytest.mark.xfail(strict=True, reason="listed miss: crgen does not route mirror_ab")),
@@ -43,8 +45,11 @@ def violations(report):
 def test_routed_case_is_drc_clean(case, tmp_path):
     assert os.path.exists(CRGEN), "crgen is not built (make crgen)"
     assert shutil.which("klayout"), "klayout is not on PATH"
-    plan = tmp_path / f"{case}.json"
-    run([CRGEN, "--template", TEMPLATE, "-o", str(plan), os.path.join(ROOT, "tests", "cases", f"{case}.cdl")], ROOT)
+    plan = os.path.join(ROOT, "build", "plan", "routed", f"{case}.json")
+    if case == "mirror_ab":
+        plan = str(tmp_path / f"{case}.json")
+        run([CRGEN, "--template", TEMPLATE, "-o", plan, os.path.join(ROOT, "tests", "cases", f"{case}.cdl")], ROOT)
+    assert os.path.exists(plan), f"no plan {plan} (make plans)"
 
     gds = tmp_path / f"{case}.gds"
     # the kit's PCell library writes a fixed name in the temporary folder (review F-21)

@@ -421,7 +421,10 @@ holds it open.
        (300,000,000 an attempt, six Metal2 placements a width) crgen proved no route for
        crmux2_cmos_1 at 8 to 12 sites (34 attempts, 910,734,547 units) nor for crmux2_tg_1. A copy
        of crmux2_cmos_1's CDL with its wider devices in two fingers (rows farther apart, still three
-       tracks) placed at 15 sites and did not route either. The gate inputs' middle-track lines
+       tracks) placed at 15 sites and did not route either. With the enumeration's checks each held
+       to 500,000 units (so that a hard proof is skipped, not waited for), the copy offered 81 and
+       69 placements and still found no route within the rlimit; with up to six and eight sites
+       wider (to 16 sites) the product found none either. The gate inputs' middle-track lines
        (S, D0 and D1, about 1.1 um of channel each on all three tracks) are what the channel cannot
        hold beside the crossings.
      - high

@@ -459,3 +459,16 @@ holds it open.
        that added an inverter on S and drove the pair from it was also tried; crgen did not route
        that 8-device cell up to 12 sites (the same crossings as F-23), so it could not be the fault.
      - signoff's faults check: both faults must fail ``logic:crmux2_pt_1*``.
+   * - F-26
+     - The model kept a stripe's reach M1.b from the stripes and stubs of other nets only: its
+       constraint was built before the track nodes, lines, contact pads and Via1 landings were
+       among the model's shapes, so a model could draw a reach beside another net's Metal1 on the
+       track. The shape guard, which checks every routed attempt, would have refused such a routing
+       and excluded its placement; none was refused in the plans of 1d114cf to e7a45a6, and no
+       drawn layout broke M1.b (signoff's drc and the kit's decks on the routed cases).
+     - medium
+     - The reach's M1.b constraint is built after every Metal1 shape of the model is listed. The
+       routed plans change (creinvn_2 now 16,760 nm of wire and 4 Metal2 lines), with the same
+       widths.
+     - The crgen unit test ``pass_pair_reaches_past_its_activ`` now also requires that the guard
+       refused no attempt; signoff's drc of creinvn_2 and crmux2_pt_1; tests/test_routed_drc.py.

@@ -34,7 +34,7 @@ MACRO crmux2_pt_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.355 1.6 1.025 1.76 ;
+        RECT 0.355 1.6 1.075 1.76 ;
     END
   END S
   PIN Y
@@ -42,8 +42,10 @@ MACRO crmux2_pt_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.905 0.48 3.065 1.86 ;
-        RECT 2.395 1.86 3.065 2.02 ;
+        RECT 2.905 0.48 3.065 1.6 ;
+        RECT 2.65 1.6 3.065 1.76 ;
+        RECT 2.65 1.76 2.81 1.86 ;
+        RECT 2.395 1.86 2.81 2.02 ;
         RECT 2.395 2.02 2.555 3.3 ;
     END
   END Y
@@ -90,7 +92,7 @@ MACRO crmux2_pt_1
       RECT 1.355 0.815 1.555 0.86 ;
       RECT 0.8 0.86 2.11 1.06 ;
       RECT 1.355 1.06 1.555 2.34 ;
-      RECT 0.8 2.34 1.6 2.54 ;
+      RECT 0.8 2.34 2.11 2.54 ;
       RECT 1.355 2.54 1.555 2.585 ;
   END
 END crmux2_pt_1

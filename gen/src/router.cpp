@@ -903,8 +903,7 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         else
             pieces.push_back({"Metal1", nets[stripe.n], {x - half, geometry.track[tracks - 1] - half, x + half, geometry.pmos_bottom + inset + half}, stripe.stub});
     }
-    // a reach keeps M1.b from every Metal1 of another net, and from its own net's where the two do not touch
-    size_t before_reaches = pieces.size();
+    std::vector<size_t> reaches;  // pieces
     for (auto& stripe : stripe_nodes) {
         if (stripe.reach.is_false()) continue;
         Rect rect;
@@ -912,18 +911,10 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
             solver.add(!stripe.reach);
             continue;
         }
+        reaches.push_back(pieces.size());
         pieces.push_back({"Metal1", nets[stripe.n], rect, stripe.reach});
         total = total + z3::ite(stripe.reach, context.int_val(int(rect.y1 - rect.y0 - 2 * half)), context.int_val(0));
     }
-    for (size_t a = before_reaches; a < pieces.size(); ++a)
-        for (size_t b = 0; b < pieces.size(); ++b) {
-            if (a == b || pieces[b].layer != "Metal1" || (b >= before_reaches && b < a)) continue;
-            long apart = distance2(pieces[a].rect, pieces[b].rect);
-            bool other = pieces[a].net != pieces[b].net;
-            if (apart >= geometry.metal1_space * geometry.metal1_space || (!other && apart == 0)) continue;
-            if (pieces[b].used.is_true()) solver.add(!pieces[a].used);
-            else solver.add(!(pieces[a].used && pieces[b].used));
-        }
     for (int k = first; k <= columns; ++k)
         for (int t = 0; t < tracks; ++t)
             for (int n = 0; n < count; ++n) {
@@ -955,6 +946,19 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         pieces.push_back({"Via1", nets[stripe.n], landing(geometry.stripe_via.cut, x, y), stripe.via});
     }
     for (const auto& line : metal2) pieces.push_back({"Metal2", nets[line.n], line.rect, line.used});
+
+    // a reach keeps M1.b from every Metal1 piece of another net (stripes, stubs, track nodes and lines,
+    // contact pads, Via1 landings), and from its own net's where the two do not touch
+    for (size_t a : reaches)
+        for (size_t b = 0; b < pieces.size(); ++b) {
+            if (a == b || pieces[b].layer != "Metal1" || (b < a && std::find(reaches.begin(), reaches.end(), b) != reaches.end()))
+                continue;
+            long apart = distance2(pieces[a].rect, pieces[b].rect);
+            bool other = pieces[a].net != pieces[b].net;
+            if (apart >= geometry.metal1_space * geometry.metal1_space || (!other && apart == 0)) continue;
+            if (pieces[b].used.is_true()) solver.add(!pieces[a].used);
+            else solver.add(!(pieces[a].used && pieces[b].used));
+        }
 
     // pin access: every port covers two pin grid points at which one of the technology LEF's Via1 fits,
     // its landings clear of the cell's Metal1 and Metal2 of other nets by M1.b and M2.b and of its Via1 by V1.b

@@ -123,6 +123,8 @@ BOOST_AUTO_TEST_CASE(pass_pair_reaches_past_its_activ) {
         for (const auto& [x, y] : pin.access) found = found || (y > g.nmos_top && y < g.track[0]);
     }
     BOOST_TEST(found);
+    // the model keeps each reach M1.b from every other net's Metal1, so the shape guard refuses no attempt
+    BOOST_TEST(routing.guard_refusals == 0);
     // the reach ends M1.b short of the nMOS track's Metal1 of every other net
     for (const auto& shape : routing.shapes)
         if (shape.layer == "Metal1" && shape.net == "D1") BOOST_TEST(shape.rect.y1 <= g.track[0] - g.metal1_width / 2 - 40);

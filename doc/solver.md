@@ -63,29 +63,29 @@ rlimit of 200,000,000 units, seed 1. The placer offers the optimum and up to 31 
 a width, found within the enumeration's own budget of 50,000,000 units; the router adds the
 optimum spread by one or two empty columns.
 
-The table of the five central cells comes from the sources of the commit that adds it, on
-2026-12-23 (eight cores): creinvn_2 and crmux2_pt_1 from `make plans`
+The table of the five central cells comes from the sources of the commit that updates it for
+design review F-26, on 2026-12-23 (eight cores): creinvn_2 and crmux2_pt_1 from `make plans`
 (build/plan/routed/), the other three from `make route-attempts` (build/route/attempts.txt, whose
 message now carries the placement's figures), and the CP-SAT time from `make solver-table` (above).
 
 | cell | placement (sites) | routed (sites) | kit counterpart (sites) | Metal2 lines | wire length (nm) | least access points | attempts (fallbacks) | placements offered | rlimit used: placement (of which enumeration) / routing (of which excluded attempts) | CP-SAT time (s) | outcome |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| creinvn_2 | 8 | 9 | 9 | 2 | 17,910 | 2 | 70 (69) | 160 | 1,344,466 (1,315,096) / 57,404,105 (37,404,105) | 0.0005 | routed; improvement undecided at the attempt's limit, so not claimed shortest; 1 model refused for a Metal1 island |
-| crmux2_pt_1 | 6 | 7 | 10 | 3 | 14,215 | 2 | 71 (70) | 160 | 1,438,742 (1,419,209) / 33,052,266 (14,233,533) | 0.0006 | routed, shortest on the grid; the 34th placement tried |
-| crmux2_cmos_1 | 8 | none | 10 | | | | 107 | 6 | 50,747,259 (50,000,304, ended early) / 87,742,694 | 0.0052 | no route at 8 to 12 sites (F-23) |
-| crmux2_tg_1 | 8 | none | 10 | | | | 87 | 1 | 51,239,971 (50,000,304, ended early) / 26,450,783 | 0.0082 | no route at 8 to 12 sites (F-23) |
+| creinvn_2 | 8 | 9 | 9 | 4 | 16,760 | 2 | 70 (69) | 160 | 1,344,466 (1,315,096) / 56,698,234 (36,698,234) | 0.0005 | routed; improvement undecided at the attempt's limit, so not claimed shortest |
+| crmux2_pt_1 | 6 | 7 | 10 | 3 | 14,215 | 2 | 71 (70) | 160 | 1,438,742 (1,419,209) / 30,230,098 (14,483,380) | 0.0006 | routed, shortest on the grid; the 34th placement tried; 1 model refused for a Metal1 island |
+| crmux2_cmos_1 | 8 | none | 10 | | | | 107 | 6 | 50,747,259 (50,000,304, ended early) / 85,494,091 | 0.0052 | no route at 8 to 12 sites (F-23) |
+| crmux2_tg_1 | 8 | none | 10 | | | | 87 | 1 | 51,239,971 (50,000,304, ended early) / 26,726,144 | 0.0082 | no route at 8 to 12 sites (F-23) |
 | crfa14_1 | 20 | none | 26 | | | | 0 | 69 | 138,345,302 (50,000,748, ended early) / none | 0.0063 | refused before routing: its 0.15 um fingers are dog bones that the column model does not route (F-14) |
 
 The routed cases, from the same `make plans` and `make route-attempts`:
 
 | case | placement (sites) | routed (sites) | Metal2 lines | wire length (nm) | least access points | attempts | rlimit used, placement / routing (excluded) | outcome |
 |---|---|---|---|---|---|---|---|---|
-| inverter | 3 | 4 | 0 | 5,250 | 2 | 12 | 3,042 / 1,046,438 (562,163) | routed, shortest on the grid; the fallback case |
-| buffer | 4 | 7 | 4 | 11,275 | 2 | 111 | 255,085 / 47,585,658 (27,585,658) | routed; improvement undecided at the attempt's limit |
-| facing | 4 | 6 | 3 | 8,090 | 2 | 22 | 1,888 / 38,138,534 (18,138,534) | routed; improvement undecided at the attempt's limit |
-| pass_pair | 3 | 4 | 0 | 4,670 | 2 | 12 | 3,042 / 1,491,926 (924,696) | routed, shortest on the grid; D1's second access point is its stripe's reach |
-| nand2 | 4 | 6 | 3 | 7,110 | 2 | 77 | 258,374 / 40,969,876 (20,969,876) | routed; improvement undecided at the attempt's limit |
-| mirror_ab | 4 | none | | | | 60 | 23,727 / 145,225,133 | no route at 4 to 8 sites; a listed miss |
+| inverter | 3 | 4 | 0 | 5,250 | 2 | 12 | 3,042 / 1,456,327 (697,071) | routed, shortest on the grid; the fallback case |
+| buffer | 4 | 7 | 4 | 10,795 | 2 | 111 | 255,085 / 43,722,323 (23,722,323) | routed; improvement undecided at the attempt's limit |
+| facing | 4 | 6 | 3 | 8,350 | 2 | 22 | 1,888 / 39,995,534 (19,995,534) | routed; improvement undecided at the attempt's limit |
+| pass_pair | 3 | 4 | 0 | 4,670 | 2 | 12 | 3,042 / 1,597,363 (1,271,508) | routed, shortest on the grid; D1's second access point is its stripe's reach |
+| nand2 | 4 | 6 | 3 | 6,935 | 2 | 77 | 258,374 / 41,227,838 (21,227,838) | routed; improvement undecided at the attempt's limit |
+| mirror_ab | 4 | none | | | | 60 | 23,727 / 125,696,177 | no route at 4 to 8 sites; a listed miss |
 
 The wire length is the sum over the plan's Metal1 shapes of length less width, stripes, rail straps,
 reaches and Via1 landings included. A Metal2 line is a straight run of Metal2 on one column or over

@@ -41,10 +41,10 @@ sg13g2_einvn_2 (1.48 and 2.24 um). crgen routes it in 9 sites, the kit cell's wi
 | area (um2) | 16.330 | 16.330 |
 | A to Z fall, tt (ps) | 52.7 | 46.8 |
 | A to Z rise, tt (ps) | 63.3 | 57.8 |
-| A to Z fall, ss (ps) | 79.0 | 68.6 |
+| A to Z fall, ss (ps) | 78.9 | 68.6 |
 | A to Z rise, ss (ps) | 93.3 | 84.7 |
 
-The area is signoff's figure (run of 2026-12-23 on crgen's 9-site layout of commit 1d114cf). The
+The area is signoff's figure (run of 2026-12-23 on crgen's 9-site layout after design review F-26). The
 delays are from `make study-einvn`, run on 2026-12-23 on the same layout (benches/cmp_einvn_2.sp):
 both cells are extracted by `signoff extract`, enabled, loaded with 10 fF and driven by a 60 ps
 straight ramp, with the delay taken at 50 %. These are one bench's figures, before
@@ -59,7 +59,7 @@ by a second method (a pending row).
 crgen draws the cell from its CDL (build/plan/routed/creinvn_2.json). The placement optimum is
 8 sites with two breaks, as CP-SAT proves; no 8-site placement routes with two access points on
 every pin, and crgen routes at 9 sites (4.32 um, 16.330 um2, the area of sg13g2_einvn_2). It uses
-two Metal2 lines with Via1 where Metal1 cannot finish, which the kit's own cell does not (figures
+four Metal2 lines with Via1 where Metal1 cannot finish, which the kit's own cell does not (figures
 and the run in doc/solver.md). A, TE_B and Z each cover at least two pin grid points at which the
 technology LEF's Via1 fits clear of the other nets; the plan lists them under each pin.
 

@@ -82,6 +82,6 @@ nets: D0 on its own pMOS stripe (y 2.52 and 2.94 um), D1 on its nMOS stripe and 
 above the Activ (y 0.84 and 1.26 um), S on a middle-track line (y 1.68 um, two points 0.48 um
 apart) and Y on its pMOS stripe and reach. The faults d0_d1_swapped_crmux2_pt_1 and
 select_inverted_crmux2_pt_1 are planted in the CDL by signoff, and crgen places and routes each
-copy again. In a signoff run of 2026-12-23 on this layout (commit 1d114cf) the cell passed drc,
-lvs, pex (2.779 fF of wiring), lef, original, abutment, logic at tt and ss, and rebuilt. Its
+copy again. In a signoff run of 2026-12-23 on this layout (after design review F-26) the cell
+passed drc, lvs, pex (2.819 fF of wiring), lef, original, abutment, logic at tt and ss, and rebuilt. Its
 Liberty, specify block and mismatch bench are not built yet.

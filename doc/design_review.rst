@@ -420,8 +420,10 @@ holds it open.
        points required, crmux2_cmos_1 routed; with two a pin and a budget of 4,000,000,000 units
        (300,000,000 an attempt, six Metal2 placements a width) crgen proved no route for
        crmux2_cmos_1 at 8 to 12 sites (34 attempts, 910,734,547 units) nor for crmux2_tg_1. A copy
-       of crmux2_cmos_1's CDL with its wider devices in two fingers (rows farther apart, still three
-       tracks) placed at 15 sites and did not route either. With the enumeration's checks each held
+       of crmux2_cmos_1's CDL with its devices of 0.74 um and wider in two fingers, placed on rows
+       set by its own widest fingers (nMOS Activ top at 1.03 um, pMOS bottom at 2.46 um, tracks at
+       1.27, 1.68 and 2.22 um, the middle one clear of both others), placed at 14 sites and spent
+       its rlimit on 81 attempts up to 16 sites without a route. With the enumeration's checks each held
        to 500,000 units (so that a hard proof is skipped, not waited for), the copy offered 81 and
        69 placements and still found no route within the rlimit; with up to six and eight sites
        wider (to 16 sites) the product found none either. The gate inputs' middle-track lines

@@ -35,16 +35,16 @@ b129d87 both were just within it:
   routed instead of routing the five cases again). It still routes mirror_ab, a listed miss, to its
   end.
 
-The faults check took 96 s of the signoff stage for four faults (99 s for b129d87): shared_diffusion_dropped rebuilds
-crgen and reruns `make check-plans`, which routes creinvn_2, crmux2_pt_1 and the cases again;
-enable_inverted_creinvn_2, d0_d1_swapped_crmux2_pt_1 and select_inverted_crmux2_pt_1 each place and
-route their patched cell again (crgen alone took 22 s for crmux2_pt_1 in a run outside CI on
-2026-12-23) and draw and extract it. The four CDL faults of crmux2_tg_1 and crmux2_cmos_1 are not
-built, since crgen does not route those cells (design review F-23), so the faults check with all
-seven CDL faults is not measured. Characterisation, the block flow, the other planted faults and
-the 25 mismatch samples are not built yet either, so these figures say nothing yet about the
-60-minute limit with the whole library. The pre-layout truth tables were not in the plan's budget
-table and are listed apart.
+The faults check took 96 s of the signoff stage for four faults (99 s for b129d87):
+shared_diffusion_dropped rebuilds crgen and reruns `make check-plans`, which routes creinvn_2,
+crmux2_pt_1 and the cases again; enable_inverted_creinvn_2, d0_d1_swapped_crmux2_pt_1 and
+select_inverted_crmux2_pt_1 each place and route their patched cell again (crgen alone took 22 s for
+crmux2_pt_1 in a run outside CI on 2026-12-23) and draw and extract it. The four CDL faults of
+crmux2_tg_1 and crmux2_cmos_1 are not built, since crgen does not route those cells (design review
+F-23), so the faults check with all seven CDL faults is not measured. Characterisation, the block
+flow, the other planted faults and the 25 mismatch samples are not built yet either, so these
+figures say nothing yet about the 60-minute limit with the whole library. The pre-layout truth
+tables were not in the plan's budget table and are listed apart.
 
 ## Set-up with an operating system's Python
 

@@ -118,16 +118,21 @@ def read_routing(routing, where):
     return read
 
 
-def read_plan(path):
+def load_json(path, kind):
+    """A plan or a template as JSON, every way of failing to read it a PlanError that names it."""
     try:
         with open(path, encoding="utf-8") as f:
-            plan = json.load(f)
+            return json.load(f)
     except OSError as e:
-        raise PlanError(f"cannot read plan {path}: {e.strerror}")
+        raise PlanError(f"cannot read {kind} {path}: {e.strerror}")
     except UnicodeDecodeError:
-        raise PlanError(f"plan {path} is not UTF-8 text")
+        raise PlanError(f"{kind} {path} is not UTF-8 text")
     except json.JSONDecodeError as e:
-        raise PlanError(f"plan {path} is not valid JSON: {e}")
+        raise PlanError(f"{kind} {path} is not valid JSON: {e}")
+
+
+def read_plan(path):
+    plan = load_json(path, "plan")
 
     # fields the check reads
     where = f"plan {path}"
@@ -190,13 +195,7 @@ def read_plan(path):
 
 def read_template(path):
     """The rules and Via1 definitions that the access recount needs, from the row template."""
-    try:
-        with open(path, encoding="utf-8") as f:
-            template = json.load(f)
-    except OSError as e:
-        raise PlanError(f"cannot read template {path}: {e.strerror}")
-    except (UnicodeDecodeError, json.JSONDecodeError):
-        raise PlanError(f"template {path} is not UTF-8 JSON")
+    template = load_json(path, "template")
     where = f"template {path}"
     rules = field(template, "rules", is_object, "an object", where)
     read = {}

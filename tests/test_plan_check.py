@@ -290,6 +290,21 @@ def test_garbled_plan(capsys, tmp_path):
     assert "is not valid JSON" in err
 
 
+@pytest.mark.parametrize("content, words", [
+    (None, "cannot read template"),
+    (b'{"rules": {', "is not valid JSON"),
+    (b'{"rules": {}}\xff', "is not UTF-8 text"),
+])
+def test_unreadable_template(capsys, tmp_path, content, words):
+    path = tmp_path / "template.json"
+    if content is not None:
+        path.write_bytes(content)
+    code = plan_check.main(["--template", str(path), "--plan", str(CASES / "inverter.routed.json"), "--cdl", str(CASES / "inverter.cdl")])
+    err = capsys.readouterr().err
+    assert code == 2
+    assert words in err and "template.json" in err
+
+
 def test_plan_lacks_placement(capsys, tmp_path):
     plan = load("nand2.plan.json")
     del plan["placement"]

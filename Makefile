@@ -19,9 +19,9 @@ PLACED := creinvn_2 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1 crfa14_1
 ROUTED := creinvn_2 crmux2_pt_1
 UNROUTED := $(filter-out $(ROUTED),$(PLACED))
 # cases that crgen does not route within their rlimit, recorded by route-attempts beside the cells
-UNROUTED_CASES := mirror_ab
+UNROUTED_CASES :=
 PLACED_CASES := no_sharing
-ROUTED_CASES := inverter buffer facing pass_pair nand2
+ROUTED_CASES := inverter buffer facing pass_pair nand2 mirror_ab nand3 aoi21 tg_pair
 RLIMIT := 200000000
 CPSAT_TIME := 20
 CRGEN := build/crgen/crgen

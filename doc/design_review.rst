@@ -3,10 +3,10 @@ Design review
 
 Each finding against the crimux plan is listed with the case that fails, its severity, the fix
 and the test or run that covers it. DR rows are the findings of the design review of the plan,
-under the same numbers (DR-12 to DR-14 are the second review's cases), and F rows come from work
-on the design. Where the part concerned is
-not built yet, the row names the step of the order of work that builds it and the pending row that
-holds it open.
+under the same numbers (DR-12 to DR-14 are the second review's cases, DR-15 to DR-19 the third's
+and DR-20 to DR-23 the fourth's), and F rows come from work on the design. Where the part
+concerned is not built yet, the row names the step of the order of work that builds it and the
+pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -123,19 +123,18 @@ holds it open.
        wider placement within the area goal would route, and such a plan would also fail the
        width-equals-CP-SAT check.
      - medium
-     - When routing is unsat, exclude that placement and try the next, then the next width;
-       compare z3 with CP-SAT on the unrouted optimum and record the routed width apart, against
-       the area goal.
+     - When routing is unsat, exclude that placement and try the next, then the next width; compare
+       z3 with CP-SAT on the unrouted optimum and record the routed width apart, against the area
+       goal.
      - Built. crgen tries each width from the optimum's up to four sites wider: the placements of
-       that width taken in turn with narrower ones widened, and the optimum spread by one or two empty
-       columns, 32 on Metal1 alone and then 4 with Metal2, each attempt within its own limit and all
-       within the cell's rlimit. The plan keeps ``placement.rows`` (the optimum, compared with
-       CP-SAT) beside ``routing.rows`` and records ``routed_sites``. tests/cases/inverter.cdl is the
-       fallback case: its 3-site optimum gives A no two access points, and it routes at 4 sites (the
-       crgen unit test ``inverter_falls_back_one_site`` and the fixture
-       tests/cases/inverter.routed.json). creinvn_2 falls back from 8 to 9 sites and crmux2_pt_1
-       from 6 to 7. Still open: mirror_ab, crmux2_tg_1 and crmux2_cmos_1 route at no width up to
-       four sites wider (F-17, F-23).
+       that width taken in turn with narrower ones widened, and the optimum spread by one or two
+       empty columns, 8 on Metal1 alone and then 2 with Metal2, each attempt within its own limit
+       and all within the cell's rlimit. The plan keeps ``placement.rows`` (the optimum, compared
+       with CP-SAT) beside ``routing.rows`` and records ``routed_sites``. tests/cases/pass_pair.cdl
+       is the fallback case (DR-23). Its 3-site optimum cannot route, and it routes at 5 sites (the
+       crgen unit test ``pass_pair_falls_back``). creinvn_2 falls back from 8 to 10 sites and
+       crmux2_pt_1 from 6 to 9. Still open: crmux2_tg_1 and crmux2_cmos_1 route at no width up to
+       four sites wider (F-23, F-27).
    * - DR-15
      - In the first column model (nMOS Activ top at 1.38 um, pMOS bottom at 2.06 um) a column
        with gates of two nets facing each other could contact neither gate, because their poly
@@ -155,14 +154,14 @@ holds it open.
      - medium
      - Built. An access point is a pin grid point inside the cell that the net's Metal1 covers and
        at which one of the technology LEF's single-cut Via1 (read into the template) fits with its
-       Metal1 landing M1.b from other nets' Metal1 and the rails, its cut V1.b from every Via1 of the
-       cell and its Metal2 landing M2.b from other nets' Metal2. crgen routes so that every signal
-       pin has two, records them in the plan, and recounts them from the drawn shapes; the plan check
-       recounts them again and fails on a pin with fewer than two.
+       Metal1 landing M1.b from other nets' Metal1 and the rails, its cut V1.b from every Via1 of
+       the cell and its Metal2 landing M2.b from other nets' Metal2. crgen routes so that every
+       signal pin has two, records them in the plan, and recounts them from the drawn shapes; the
+       plan check recounts them again and fails on a pin with fewer than two.
      - tests/test_plan_check.py: a Metal2 line of Y 1 nm inside M2.b of A's access point (the point
        no longer counts, and the check fails), the same line at exactly M2.b and clear of every
        landing (the count stands), a pin with one access point, both orders of two pins. The crgen
-       unit tests check two points on every pin of the inverter, nand2 and pass_pair. creinvn_2 and
+       unit tests check two points on every pin of the inverter and pass_pair. creinvn_2 and
        crmux2_pt_1 are drawn from crgen's plans with two points on every pin (F-17); crmux2_tg_1 and
        crmux2_cmos_1 do not route yet (F-23).
    * - DR-17
@@ -181,9 +180,10 @@ holds it open.
      - Fallbacks and fault copies had no routing budget.
      - medium
      - One rlimit a cell covers placement, the enumeration of other placements and every routing
-       attempt, each attempt within its own limit (20,000,000 units); the plan records what each
-       stage used and what the excluded attempts spent, and a cell that spends its rlimit exits 2.
-     - The ctest ``routing_refuses_rlimit_spent``: the inverter with a budget of its placement, its
+       attempt, each attempt within its own limit (20,000,000 units on Metal1 alone, 60,000,000 with
+       Metal2); the plan records what each stage used and what the excluded attempts spent, and a
+       cell that spends its rlimit exits 2.
+     - The ctest ``routing_refuses_rlimit_spent``: pass_pair with a budget of its placement, its
        excluded attempts and one unit, so it is spent during the fallback (exit 2, no plan).
        doc/ci.md gives the stage times, with the fault copies' routing under signoff.
    * - DR-19
@@ -192,6 +192,76 @@ holds it open.
      - Split into Metal1 routing with crmux2_pt_1; Metal2, pin access, fallback and creinvn_2;
        then crmux2_tg_1 and crmux2_cmos_1.
      - The order of the issues.
+   * - DR-20
+     - With the rows of today (nMOS Activ top at 1.22 um, pMOS bottom at 2.18 um) the pin rows in
+       the gap are 1.26, 1.68 and 2.10 um. A poly contact at 1.26 or 2.10 um breaks Cnt.e, and one
+       at 1.68 um has its poly pad 0.13 um from a facing nMOS gate's end cap where Gat.b needs 0.18,
+       so in every break-free 8-site placement of crmux2_cmos_1 (16) and crmux2_tg_1 (8) some gate
+       net could not be contacted.
+     - high
+     - Built. The gap holds exactly the two contact tracks of DR-15 (1.46 and 1.94 um), and the pin
+       row at 1.68 um between them is not a track. crgen derives the tracks from the template and
+       stops with "the gap between the rows ... cannot hold two poly contact tracks" when the gap
+       cannot hold both.
+     - The ctests ``tracks_from_the_template`` (the five tracks, none at 1.68 um) and
+       ``gap_too_narrow_for_two_contact_tracks`` (a 0.90 um nMOS finger); tests/cases/facing.cdl
+       through both of the kit's decks (tests/test_routed_drc.py). The routing of both muxes, which
+       the review also named, does not happen yet (F-23, F-27).
+   * - DR-21
+     - gen/draw_cell.py removed only the PCells' Metal1. In crmux2_cmos_1 the series nodes n1 and n2
+       take no contact, but each PCell still drew two there with no Metal1 over them (Cnt.h), and a
+       Metal1 line crossing them would short its net to n1. Where the 0.55 um nMOS of the S inverter
+       shares VSS with a 0.74 um device, the two fingers' contacts merge into a 160 x 235 nm bar
+       (CntB.h1).
+     - high
+     - Built. gen/draw_cell.py deletes every Cont on Activ from the flattened PCells and draws the
+       plan's, and it refuses a plan Cont at none of the PCells' positions. The plan holds each
+       chosen contact as a Cont shape at the PCell's positions (the wider finger's on a shared
+       stripe) and each stripe as a record in ``routing.terminals``. The shape guard checks Cnt.a,
+       Cnt.b, Cnt.c and Cnt.f on them.
+     - tests/test_drawn_contacts.py (no Cont of a drawn routed plan lacks Metal1 over it);
+       tests/test_draw_cell.py (a contact off the PCells' positions is refused, and a routed drawing
+       holds only the plan's contacts); the plan check's contact recount on every routed plan, with
+       its cases in tests/test_plan_check.py; the guard ctests ``contact_on_activ_to_gate``,
+       ``activ_encloses_contact``, ``contacts_on_activ_spaced`` and
+       ``contact_on_activ_size_and_metal1``; tests/cases/nand3.cdl, a series stack whose nodes take
+       no contact and which Metal1 crosses, through both of the kit's decks. Missed: LVS of a series
+       stack crossed by a line is not run on a case (signoff's lvs of creinvn_2 and crmux2_pt_1
+       covers the cells' own), and a stripe shared by 0.55 and 0.74 um fingers cannot be drawn yet
+       (F-27).
+   * - DR-22
+     - An outer track placed M1.b from a 0.44 um rail gives a line at 0.40 to 0.56 um, 0.18 um from
+       the rail. The kit's main deck asks 0.22 um (M1.e) beside a line wider than 0.3 um over a run
+       longer than 1.0 um, so a longer run there fails signoff's drc.
+     - high
+     - Built. The outer tracks keep M1.e plus half a line from the rails, as well as M1.b from the
+       contact nearest the rail on the row's widest finger, which with the rows of today puts them
+       at 1.12 and 2.62 um. The template records M1.e (and M2.e) with its width and run, and the
+       shape guard checks it.
+     - The guard ctests in gen/tests/test_guard.cpp: ``metal1_beside_the_rail`` (a 1.2 um line 0.18
+       and 0.215 um from the rail is refused, one 0.22 um away is accepted, and a run of 1.0 um
+       passes at 0.18 um where one of 1.005 um does not), ``metal1_wide_means_wider_than`` and
+       ``wide_spacing_needs_width_and_run``; the template's M1.e width (300 nm) and run (1000 nm) in
+       tests/test_template.py. The outer tracks of today lie 0.82 and 0.86 um from the rails, so no
+       routed case draws a line at M1.e from a rail.
+   * - DR-23
+     - On the new grid tests/cases/inverter.cdl routes at its 3-site optimum (A on pin column 0.48
+       um by a poly jog, Y on 0.96 um), so the ctests that used it to show the fallback and a budget
+       spent during it fail, and the sharing check on ``placement.rows`` after a fallback runs only
+       on a committed plan of the old router.
+     - medium
+     - Built. tests/cases/pass_pair.cdl takes over as the fallback case, with the reason written
+       beside its test. Its four ports need two access points each, and a 3-site cell has two
+       interior pin grid columns, both over stripes, so its 3-site optimum cannot route. crgen
+       rebuilds it inside the tests, and it routes at 5 sites. The inverter becomes a case that must
+       route at 3 sites.
+     - The ctests ``pass_pair_falls_back``, ``routing_refuses_rlimit_spent`` (pass_pair with a
+       budget of its placement, its excluded attempts and one unit, exit 2 and no plan) and
+       ``refuses_unroutable`` (pass_pair held to 3 and 4 sites), and
+       ``inverter_routes_at_its_optimum``. ``make check-plans`` runs the plan check, sharing on both
+       sets of rows included, on pass_pair's fresh plan. The planted sharing fault on
+       ``placement.rows`` after a fallback (``placement_rows_share`` in tests/test_plan_check.py)
+       still uses the committed tests/cases/inverter.routed.json of the old router.
    * - F-1
      - The kit's nmos and pmos PCells draw Metal1.pin boxes on every diffusion stripe and a name
        text on layer 63; left in a flattened cell they read as unlabelled pins.
@@ -312,18 +382,19 @@ holds it open.
        grew to four sites wider); ``make route-attempts`` now ends earlier, with the rlimit spent on
        the enumeration of placements. Pending: ``crimux-brief:cell:crfa14_1``.
    * - F-15
-     - On the Metal1 grid of doc/plan_format.md the optimum placements of the central cells do not
-       route: a contact on a gate column blocks Metal1 on both neighbouring stripe columns on its
-       track and diagonally (0.17 um where M1.b needs 0.18), and the three tracks are closer than a
-       Metal1 pitch. On Metal1 alone creinvn_2 routed in none of 96 placements and
-       tests/cases/nand2.cdl, which the kit draws in 4 sites, in none of 60.
+     - On the first router's Metal1 grid (three tracks between the rows) the optimum placements of
+       the central cells do not route: a contact on a gate column blocks Metal1 on both neighbouring
+       stripe columns on its track and diagonally (0.17 um where M1.b needs 0.18), and the three
+       tracks are closer than a Metal1 pitch. On Metal1 alone creinvn_2 routed in none of 96
+       placements and tests/cases/nand2.cdl, which the kit draws in 4 sites, in none of 60.
      - medium
-     - Partly: Metal2 with Via1 gives the crossings that Metal1 cannot. creinvn_2 routes at 9 sites
-       with four Metal2 lines, nand2 at 6 with three (doc/solver.md). Bare series stripes and
-       larger pads, as the kit draws them, would free Metal1; they are not built.
-     - The crgen unit test ``nand2_routes_with_metal2``; the ctest ``refuses_unroutable`` (nand2 held
-       to 4 and 5 sites and one Metal2 attempt, exit 2); ``make route-attempts`` for the cells that do
-       not route (F-17).
+     - Metal2 with Via1 first gave the crossings that Metal1 could not, and creinvn_2 routed at 9
+       sites with four Metal2 lines and nand2 at 6 with three. The grid router replaces that model.
+       Its five tracks lie a line pitch apart, its sites meet M1.b by construction, and the contacts
+       are chosen among the PCell's positions, with series stripes left bare (DR-21). nand2 now
+       routes at the kit's 4 sites on Metal1 alone (doc/solver.md).
+     - The crgen unit test ``nand2_routes_at_four_sites`` (its series node takes no contact); the
+       routed nand2 through both of the kit's decks (tests/test_routed_drc.py).
    * - F-16
      - The shape guard's first spacing check compared rectangles pairwise and flagged the inner
        corner of an L-shaped wire of one net as a 169 nm space, which the kit's deck does not.
@@ -332,25 +403,26 @@ holds it open.
      - The ctest ``guard_space_at_and_under_the_limit`` (an inner corner passes, a notch fails).
    * - F-17
      - Two access points a pin (DR-16) cost width on three tracks. Between the rows only the middle
-       track lies on a pin grid row, so a gate input needs a middle-track line across two grid points
-       480 nm apart, with every other net's Metal1 clear of both landings on all three tracks. The
-       middle track is within M1.b of both others (220 and 260 nm apart, 160 nm lines), so a
-       middle-track line owns every column it crosses: no other net can use the nMOS or pMOS track
-       there. A port whose one terminal is an nMOS stripe (crmux2_pt_1's D1) covered one grid row
-       (y 840) in its Activ, and its second point needed a stub to the nMOS track, where it met S's
-       middle-track line. The kit's own cells do not meet the rule: sg13g2_inv_1's A covers one grid
-       point.
+       track lies on a pin grid row, so a gate input needs a middle-track line across two grid
+       points 480 nm apart, with every other net's Metal1 clear of both landings on all three
+       tracks. The middle track is within M1.b of both others (220 and 260 nm apart, 160 nm lines),
+       so a middle-track line owns every column it crosses: no other net can use the nMOS or pMOS
+       track there. A port whose one terminal is an nMOS stripe (crmux2_pt_1's D1) covered one grid
+       row (y 840) in its Activ, and its second point needed a stub to the nMOS track, where it met
+       S's middle-track line. The kit's own cells do not meet the rule: sg13g2_inv_1's A covers one
+       grid point.
      - high
      - A port's stripe may reach on past its Activ to the grid row short of its track (y 1260 or
        2100), keeping M1.b from every other net's Metal1, which gives it a second access point
        without the track. crmux2_pt_1 now routes with two access points a pin at 7 sites (the width
-       of its plan of before pin access), drawn from crgen's plan alone, and pass_pair at 4 sites
-       (5 before). Gate inputs still need the middle-track line.
-     - The crgen unit test ``pass_pair_reaches_past_its_activ`` (D1's second point lies between the
-       nMOS Activ and track, its Metal1 ends M1.b short of the track's); signoff's drc, lvs and logic
-       of crmux2_pt_1; tests/test_routed_drc.py runs both of the kit's decks on pass_pair.
-       mirror_ab still routes at no width (a listed miss there), and crmux2_tg_1 and crmux2_cmos_1
-       are F-23.
+       of its plan of before pin access), drawn from crgen's plan alone, and pass_pair at 4 sites (5
+       before). Gate inputs still needed the middle-track line. The grid router replaces the three
+       tracks and the reach. On its grid no track lies on a pin grid row, and its pin access is
+       F-28.
+     - The crgen unit test ``pass_pair_reaches_past_its_activ``, removed with the reach, and
+       signoff's drc, lvs and logic of crmux2_pt_1 on the old router's plan. On the grid router
+       mirror_ab routes at 4 sites and pass_pair at 5 (doc/solver.md), and crmux2_tg_1 and
+       crmux2_cmos_1 are F-23.
    * - F-18
      - The shape guard flagged a Metal1 line that steps from the middle track down to the nMOS track
        and runs on in the other direction: the two inner corners of the step are 171 nm apart
@@ -423,17 +495,18 @@ holds it open.
        of crmux2_cmos_1's CDL with its devices of 0.74 um and wider in two fingers, placed on rows
        set by its own widest fingers (nMOS Activ top at 1.03 um, pMOS bottom at 2.46 um, tracks at
        1.27, 1.68 and 2.22 um, the middle one clear of both others), placed at 14 sites and spent
-       its rlimit on 81 attempts up to 16 sites without a route. With the enumeration's checks each held
-       to 500,000 units (so that a hard proof is skipped, not waited for), the copy offered 81 and
-       69 placements and still found no route within the rlimit; with up to six and eight sites
-       wider (to 16 sites) the product found none either. The gate inputs' middle-track lines
-       (S, D0 and D1, about 1.1 um of channel each on all three tracks) are what the channel cannot
-       hold beside the crossings.
+       its rlimit on 81 attempts up to 16 sites without a route. With the enumeration's checks each
+       held to 500,000 units (so that a hard proof is skipped, not waited for), the copy offered 81
+       and 69 placements and still found no route within the rlimit; with up to six and eight sites
+       wider (to 16 sites) the product found none either. The gate inputs' middle-track lines (S, D0
+       and D1, about 1.1 um of channel each on all three tracks) are what the channel cannot hold
+       beside the crossings.
      - high
-     - None yet. A channel of more tracks where the rows stand farther apart, a poly crossing (a
-       gate's poly jogged across a neighbouring column between the rows), or Via1 on gate columns
-       would give these nets a way past; each is a model change still to make. The cells stay
-       pending with their figures.
+     - Not fixed. The grid router replaces the model described here with five tracks over the whole
+       cell, none on the gap's pin row, contacts chosen by the router and Metal2 over every track.
+       Neither cell routes on it yet. The Gat.d exclusion leaves 1 of crmux2_cmos_1's 26 placements
+       and 6 of crmux2_tg_1's 21 (F-27), the rlimit is spent on those, and pin access holds both
+       tracks next to each access point (F-28). The cells stay pending with their figures.
      - ``make route-attempts`` (exit 2 with the figures for each); doc/solver.md. Pending:
        ``crimux-brief:cell:crmux2_tg_1``, ``crimux-brief:cell:crmux2_cmos_1``.
    * - F-24
@@ -463,14 +536,43 @@ holds it open.
      - signoff's faults check: both faults must fail ``logic:crmux2_pt_1*``.
    * - F-26
      - The model kept a stripe's reach M1.b from the stripes and stubs of other nets only: its
-       constraint was built before the track nodes, lines, contact pads and Via1 landings were
-       among the model's shapes, so a model could draw a reach beside another net's Metal1 on the
-       track. The shape guard, which checks every routed attempt, would have refused such a routing
-       and excluded its placement; none was refused in the plans of 1d114cf to e7a45a6, and no
-       drawn layout broke M1.b (signoff's drc and the kit's decks on the routed cases).
+       constraint was built before the track nodes, lines, contact pads and Via1 landings were among
+       the model's shapes, so a model could draw a reach beside another net's Metal1 on the track.
+       The shape guard, which checks every routed attempt, would have refused such a routing and
+       excluded its placement; none was refused in the plans of 1d114cf to e7a45a6, and no drawn
+       layout broke M1.b (signoff's drc and the kit's decks on the routed cases).
      - medium
      - The reach's M1.b constraint is built after every Metal1 shape of the model is listed. The
        routed plans change (creinvn_2 now 16,760 nm of wire and 4 Metal2 lines), with the same
-       widths.
-     - The crgen unit test ``pass_pair_reaches_past_its_activ`` now also requires that the guard
-       refused no attempt; signoff's drc of creinvn_2 and crmux2_pt_1; tests/test_routed_drc.py.
+       widths. The reach is gone with the grid router (F-17).
+     - The crgen unit test ``pass_pair_reaches_past_its_activ``, which also required that the guard
+       refused no attempt, until the reach was removed; signoff's drc of creinvn_2 and crmux2_pt_1;
+       tests/test_routed_drc.py.
+   * - F-27
+     - A narrower finger that shares a stripe with a wider one leaves its gate's end cap beside the
+       wider Activ. In crmux2_pt_1 the 0.42 um MN1 beside the 0.74 um MN2, both top-aligned in the
+       nMOS row, puts MN1's end cap 40 nm from MN2's Activ edge where Gat.d asks 70. The kit's main
+       deck reported Gat.d twice on the first crmux2_pt_1 plan of the grid router (2026-12-23). The
+       column model does not see it.
+     - high
+     - For now route_cell does not try such placements (``gate_cap_clash``), and the plan counts
+       them in ``routing.cap_clashes``. This excludes 40 placements of crmux2_pt_1, 25 of
+       crmux2_cmos_1's 26 and 15 of crmux2_tg_1's 21, which is what now stops the two muxes. A notch
+       in the wider Activ (30 nm, with only the positions inside the narrower finger contacted)
+       would keep such placements, but it is not built.
+     - The crgen unit test ``gate_end_cap_beside_a_wider_activ`` (buffer.cdl, whose placements
+       include some with the clash and some without); both of the kit's decks on the routed plans
+       (tests/test_routed_drc.py). Pending: ``crimux-brief:cell:crmux2_tg_1``,
+       ``crimux-brief:cell:crmux2_cmos_1``.
+   * - F-28
+     - Pin access needs vertical lines. No track lies on a pin grid row, so every access point is on
+       a vertical line, and its Via1 landing (about 1535 to 1825 nm in y at the pin row 1680) comes
+       within M1.b of both neighbouring tracks. Each access point therefore holds both tracks near
+       it. With the pin access rule skipped (a debugging run outside the product, 2026-12-23)
+       creinvn_2 routed at 8 sites with 7 Metal2 lines, crmux2_cmos_1 at 9 sites with 10, and
+       crmux2_pt_1 at 6 with none.
+     - high
+     - None yet. creinvn_2 routes at 10 sites and crmux2_pt_1 at 9 with two access points a pin
+       (doc/solver.md).
+     - Nothing covers a fix yet. doc/solver.md gives the widths that it costs. Pending:
+       ``crimux-brief:cell:crmux2_tg_1``, ``crimux-brief:cell:crmux2_cmos_1``.

@@ -63,6 +63,8 @@ def read_plan(path):
         raise PlanError(f"{path}: format '{plan['format']}' is not crimux-plan-1")
     need(plan, "cell", str, path)
     need(plan, "width", int, path)
+    if "routing" in plan:
+        need(plan, "routing", dict, path)
 
     for index, device in enumerate(need(plan, "devices", list, path)):
         where = f"{path}: devices[{index}]"
@@ -138,6 +140,26 @@ def box(rect):
     return db.Box(rect[0], rect[1], rect[2], rect[3])
 
 
+def replace_contacts(plan, top, layer):
+    activ = db.Region(top.shapes(layer["Activ"]))
+    shapes = top.shapes(layer["Cont"])
+    contacts = db.Region(shapes)
+    # contacts of two fingers on a shared stripe can overlap, so they are compared unmerged
+    contacts.merged_semantics = False
+    own = {(p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top) for p in contacts.overlapping(activ).each()}
+
+    for index, shape in enumerate(plan["shapes"]):
+        if shape["layer"] != "Cont" or db.Region(box(shape["rect"])).overlapping(activ).is_empty():
+            continue
+        if tuple(shape["rect"]) not in own:
+            raise PlanError(f"shapes[{index}]: Cont {shape['rect']} of net {shape.get('net')} lies on Activ "
+                            "but at none of the PCells' contact positions")
+
+    kept = contacts.not_overlapping(activ)
+    shapes.clear()
+    shapes.insert(kept)
+
+
 def draw(plan, template):
     site = template["site"]
     width = plan["width"]
@@ -168,8 +190,9 @@ def draw(plan, template):
         if index is not None:
             top.shapes(index).clear()
 
-    # a routed plan carries the stripes' Metal1, trimmed to the contacts, in place of the PCells' own
+    # a routed plan carries the diffusion contacts it chose and their Metal1 in place of the PCells' own
     if "routing" in plan:
+        replace_contacts(plan, top, layer)
         top.shapes(layer["Metal1"]).clear()
 
     # rails and taps

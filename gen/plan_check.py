@@ -1,16 +1,21 @@
 import argparse
 import json
+import math
 import sys
 
 import crosscheck
 
 ORIGIN_X = 105
 NMOS_TOP = 1220
-STRIPE_INSET = 20
-CONTACT_HALF = 80
 PMOS_BOTTOM = 2180
 STRIPE_EDGE = 150
+CONTACT_SIZE = 160
+CONTACT_HALF = 80
+CONTACT_INSET = 70
+CONTACT_SPACE = 180
+GRID = 5
 GATE_HALF = 65
+DIFFUSION_HALF = crosscheck.COLUMN_PITCH // 2 - GATE_HALF
 GATE_EXTENSION = 180
 CELL_HEIGHT = 3780
 RAIL_HALF = 220
@@ -115,6 +120,25 @@ def read_routing(routing, where):
     for key in ("shift", "attempts", "rlimit", "rlimit_used", "wire_length", "metal2_segments", "placement"):
         read[key] = field(routing, key, is_integer, "an integer", where)
     read["rows"] = read_rows(routing, where)
+    read["terminals"] = read_terminals(routing, where)
+    return read
+
+
+def read_terminals(routing, where):
+    read = []
+    for index, terminal in enumerate(field(routing, "terminals", is_list, "a list", where)):
+        where_terminal = f"{where}.terminals[{index}]"
+        row = field(terminal, "row", is_string, "a string", where_terminal)
+        if row not in crosscheck.ROWS:
+            raise PlanError(f"{where_terminal}.row {row} is not one of {', '.join(crosscheck.ROWS)}")
+        read.append({
+            "row": row,
+            "column": field(terminal, "column", is_integer, "an integer", where_terminal),
+            "net": field(terminal, "net", is_string, "a string", where_terminal),
+            "positions": field(terminal, "positions", is_integer_list, "a list of integers", where_terminal),
+            "contacts": field(terminal, "contacts", is_integer_list, "a list of integers", where_terminal),
+            "least": field(terminal, "least", is_integer, "an integer", where_terminal),
+        })
     return read
 
 
@@ -194,12 +218,12 @@ def read_plan(path):
 
 
 def read_template(path):
-    """The rules and Via1 definitions that the access recount needs, from the row template."""
+    """The rules and Via1 definitions that the access and contact recounts need, from the row template."""
     template = load_json(path, "template")
     where = f"template {path}"
     rules = field(template, "rules", is_object, "an object", where)
     read = {}
-    for name in ("M1.b", "M2.b", "V1.b"):
+    for name in ("M1.b", "M1.c1", "M2.b", "V1.b"):
         rule = field(rules, name, is_object, "an object", f"{where}: rules")
         read[name] = field(rule, "value", is_integer, "an integer", f"{where}: rules.{name}")
     vias = field(template, "via1", is_object, "an object", where)
@@ -210,6 +234,27 @@ def read_template(path):
         read["via1"][name] = {layer: tuple(field(via, layer, is_rect, "a rect", f"{where}: via1.{name}"))
                               for layer in ("Metal1", "Via1", "Metal2")}
     return read
+
+
+def read_outputs(path):
+    """Ports that the CDL's *.PININFO line gives direction O. A CDL without the line has none."""
+    outputs = set()
+    try:
+        with open(path, encoding="utf-8") as f:
+            lines = f.read().splitlines()
+    except (OSError, UnicodeDecodeError) as e:
+        raise crosscheck.CdlError(f"cannot read CDL {path}: {getattr(e, 'strerror', None) or e}")
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0].upper() != "*.PININFO":
+            continue
+        for word in words[1:]:
+            name, _, direction = word.rpartition(":")
+            if not name or direction.upper() not in ("I", "O", "B"):
+                raise crosscheck.CdlError(f"{path}:{number}: *.PININFO entry {word} is not NAME:I, NAME:O or NAME:B")
+            if direction.upper() == "O":
+                outputs.add(name)
+    return outputs
 
 
 def check_rows(rows, cell, problems):
@@ -383,12 +428,13 @@ def routed_stripes(plan, cell):
             finger = device.w // device.ng
             bottom = NMOS_TOP - finger if row == "nmos" else PMOS_BOTTOM
             for s, net in enumerate(entry["stripes"]):
-                x = ORIGIN_X + shift + STRIPE_EDGE + crosscheck.COLUMN_PITCH * (entry["column"] + s)
-                yield device, s, net, x, (bottom, bottom + finger), s + 1 < len(entry["stripes"])
+                column = entry["column"] + s
+                x = ORIGIN_X + shift + STRIPE_EDGE + crosscheck.COLUMN_PITCH * column
+                yield device, column, net, x, (bottom, bottom + finger), s + 1 < len(entry["stripes"])
 
 
 def device_items(plan, cell):
-    # a routed plan carries the stripes' Metal1 in its shapes, the PCells draw none
+    # a routed plan carries the diffusion contacts and their Metal1 in its shapes, the PCells draw neither
     items = []
     for device, _, _, x, (bottom, top), gate in routed_stripes(plan, cell):
         if gate:
@@ -485,14 +531,149 @@ def check_connectivity(plan, cell, problems):
             problems.append(f"net {net} is split into {len(parts[net])} parts, at {corners}")
 
 
-def check_stripes(plan, cell, problems):
-    metal1 = [(shape["net"], shape["rect"]) for shape in plan["shapes"] if shape["layer"] == "Metal1"]
-    # one shape covers the stripe's contacts: its whole Activ but the trim on the side of the tracks
-    for device, s, net, x, (bottom, top), _ in routed_stripes(plan, cell):
-        low, high = (bottom, top - STRIPE_INSET) if device.row == "nmos" else (bottom + STRIPE_INSET, top)
-        if not any(name == net and x0 <= x - CONTACT_HALF and x + CONTACT_HALF <= x1 and y0 <= low and high <= y1
-                   for name, (x0, y0, x1, y1) in metal1):
-            problems.append(f"stripe {s} of {device.name} (net {net}) has no Metal1 over its contacts")
+def snap(value):
+    return GRID * math.floor(value / GRID + 0.5)
+
+
+def contact_bottoms(bottom, finger):
+    # a finger under 300 nm still gets one centred contact, so a count of 0 is taken as 1
+    count = math.floor((finger - 2 * CONTACT_INSET + CONTACT_SPACE) / (CONTACT_SIZE + CONTACT_SPACE) + 1e-6)
+    if count <= 1:
+        return [bottom + snap((finger - CONTACT_SIZE) / 2)]
+    space = (finger - 2 * CONTACT_INSET - CONTACT_SIZE * count) / (count - 1)
+    return [bottom + snap(CONTACT_INSET + k * (CONTACT_SIZE + space)) for k in range(count)]
+
+
+def stripe_terminals(plan, cell):
+    """Each diffusion stripe of the routed rows once, by row and column. A stripe that two devices share
+    offers the wider finger's contact positions."""
+    terminals = {}
+    for device, column, net, x, (bottom, top), _ in routed_stripes(plan, cell):
+        terminal = terminals.setdefault((device.row, column), {"net": net, "x": x, "bottom": bottom, "top": top})
+        if top - bottom > terminal["top"] - terminal["bottom"]:
+            terminal.update(bottom=bottom, top=top)
+    for terminal in terminals.values():
+        x = terminal["x"]
+        terminal["spots"] = [(x - CONTACT_HALF, y, x + CONTACT_HALF, y + CONTACT_SIZE)
+                             for y in contact_bottoms(terminal["bottom"], terminal["top"] - terminal["bottom"])]
+        terminal["positions"] = [y + CONTACT_HALF for _, y, _, _ in terminal["spots"]]
+    return terminals
+
+
+def least_contacts(net, positions, others, ports, outputs):
+    if net in RAILS or net in outputs:
+        return (positions + 1) // 2
+    if net not in ports and others == 0:
+        return 0
+    return 1
+
+
+def check_terminals(plan, cell, outputs, problems):
+    terminals = stripe_terminals(plan, cell)
+    stripes_of = {}
+    for terminal in terminals.values():
+        stripes_of[terminal["net"]] = stripes_of.get(terminal["net"], 0) + 1
+    gates = [device.gate for device in cell.devices]
+
+    # records
+    records = {}
+    for index, record in enumerate(plan["routing"]["terminals"]):
+        key = (record["row"], record["column"])
+        name = f"routing.terminals[{index}]"
+        if key in records:
+            problems.append(f"{name} repeats the {key[0]} terminal at column {key[1]}")
+        elif key not in terminals:
+            problems.append(f"{name} is a {key[0]} terminal at column {key[1]}, where the routed rows have no stripe")
+        else:
+            records[key] = (name, record)
+
+    # diffusion contacts
+    taken = {key: set() for key in terminals}
+    for index, shape in enumerate(plan["shapes"]):
+        if shape["layer"] != "Cont":
+            continue
+        rect = shape["rect"]
+        for (row, column), terminal in terminals.items():
+            area = (terminal["x"] - DIFFUSION_HALF, terminal["bottom"], terminal["x"] + DIFFUSION_HALF, terminal["top"])
+            if not overlap(rect, area):
+                continue
+            where = f"shapes[{index}] (Cont of net {shape['net']} at {list(rect)})"
+            if rect not in terminal["spots"]:
+                problems.append(f"{where} lies on the {row} stripe at column {column} but at none of its contact positions, "
+                                f"centres y {terminal['positions']}")
+            elif shape["net"] != terminal["net"]:
+                problems.append(f"{where} lies on the {row} stripe at column {column}, which is net {terminal['net']}")
+            else:
+                taken[row, column].add(terminal["spots"].index(rect))
+
+    for key in sorted(terminals):
+        terminal = terminals[key]
+        net = terminal["net"]
+        what = f"the {key[0]} terminal at column {key[1]} (net {net})"
+        contacts = sorted(taken[key])
+        others = stripes_of[net] - 1 + gates.count(net)
+        least = least_contacts(net, len(terminal["positions"]), others, cell.ports, outputs)
+
+        # against the record
+        if key not in records:
+            problems.append(f"routing.terminals has no record of {what}")
+        else:
+            name, record = records[key]
+            for item, value in (("net", net), ("positions", terminal["positions"]), ("contacts", contacts), ("least", least)):
+                if record[item] != value:
+                    problems.append(f"{name} records {item} {record[item]}, the recount gives {value}")
+
+        # run and count
+        if contacts and contacts[-1] - contacts[0] + 1 != len(contacts):
+            problems.append(f"{what} takes contacts {contacts}, which are not one unbroken run")
+        if not contacts and least > 0:
+            reason = "has other terminals" if others else "is a port"
+            problems.append(f"{what} takes no contact, though net {net} {reason}")
+        elif len(contacts) < least:
+            problems.append(f"{what} takes {len(contacts)} of its {len(terminal['positions'])} contact positions, "
+                            f"fewer than its least {least}")
+
+
+def covered(box, rects):
+    pieces = [box]
+    for rect in rects:
+        rest = []
+        for piece in pieces:
+            if not overlap(piece, rect):
+                rest.append(piece)
+                continue
+            x0, y0, x1, y1 = piece
+            if x0 < rect[0]:
+                rest.append((x0, y0, rect[0], y1))
+                x0 = rect[0]
+            if rect[2] < x1:
+                rest.append((rect[2], y0, x1, y1))
+                x1 = rect[2]
+            if y0 < rect[1]:
+                rest.append((x0, y0, x1, rect[1]))
+            if rect[3] < y1:
+                rest.append((x0, rect[3], x1, y1))
+        pieces = rest
+    return not pieces
+
+
+def check_contact_metal(plan, template, problems):
+    width = plan["width"]
+    metal1 = {"VSS": [(0, -RAIL_HALF, width, RAIL_HALF)], "VDD": [(0, CELL_HEIGHT - RAIL_HALF, width, CELL_HEIGHT + RAIL_HALF)]}
+    for shape in plan["shapes"]:
+        if shape["layer"] == "Metal1":
+            metal1.setdefault(shape["net"], []).append(shape["rect"])
+
+    # M1.c1 holds on one pair of opposite sides, M1.c (0) on the other
+    reach = template["M1.c1"]
+    for index, shape in enumerate(plan["shapes"]):
+        if shape["layer"] != "Cont":
+            continue
+        x0, y0, x1, y1 = shape["rect"]
+        rects = metal1.get(shape["net"], [])
+        if not (covered((x0 - reach, y0, x1 + reach, y1), rects) or covered((x0, y0 - reach, x1, y1 + reach), rects)):
+            problems.append(f"shapes[{index}] (Cont of net {shape['net']} at {list(shape['rect'])}) has no Metal1 of its net "
+                            f"over it reaching {reach} nm (M1.c1) past two opposite sides")
 
 
 def net_path(links, start, goal):
@@ -634,6 +815,7 @@ def check(plan_path, cdl_path, time_limit, template_path):
     plan = read_plan(plan_path)
     template = read_template(template_path)
     cell = crosscheck.read_cdl(cdl_path)
+    outputs = read_outputs(cdl_path)
     problems = []
     if plan["cell"] != cell.name:
         problems.append(f"cell is {plan['cell']}, the CDL holds {cell.name}")
@@ -650,7 +832,8 @@ def check(plan_path, cdl_path, time_limit, template_path):
         check_span(plan, routed_last_column, problems)
         check_devices(plan, cell, routed, plan["routing"]["shift"], problems)
         check_connectivity(plan, cell, problems)
-        check_stripes(plan, cell, problems)
+        check_terminals(plan, cell, outputs, problems)
+        check_contact_metal(plan, template, problems)
         check_records(plan, problems)
         check_pins(plan, cell, problems)
         check_access(plan, template, problems)
@@ -673,7 +856,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="plan_check.py")
     parser.add_argument("--plan", required=True)
     parser.add_argument("--cdl", required=True)
-    parser.add_argument("--template", required=True, help="the row template, for the rules and Via1 of the access recount")
+    parser.add_argument("--template", required=True, help="the row template, for the rules and Via1 of the recounts")
     parser.add_argument("--time", type=float, default=10.0, help="CP-SAT deterministic time limit in seconds")
     options = parser.parse_args(argv)
     if not options.time > 0:

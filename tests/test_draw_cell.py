@@ -9,13 +9,26 @@ import draw_cell
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PLAN = os.path.join(ROOT, "tests", "cases", "creinvn_2.plan.json")
+ROUTED = os.path.join(ROOT, "tests", "cases", "inverter.routed.json")
 TEMPLATE = os.path.join(ROOT, "template", "sg13g2_row.json")
+
+# the routed inverter's diffusion contacts at the PCells' positions, all but the upper one of Y over MP0
+CONTACTS = [("Y", 415, 920), ("VSS", 925, 920), ("Y", 415, 2330), ("VDD", 925, 2330), ("VDD", 925, 2970)]
 
 
 @pytest.fixture
 def plan():
     with open(PLAN, encoding="utf-8") as handle:
         return json.load(handle)
+
+
+@pytest.fixture
+def routed():
+    with open(ROUTED, encoding="utf-8") as handle:
+        plan = json.load(handle)
+    for net, x, y in CONTACTS:
+        plan["shapes"].append({"layer": "Cont", "net": net, "rect": [x, y - 80, x + 160, y + 80]})
+    return plan
 
 
 def write(tmp_path, plan):
@@ -177,3 +190,33 @@ def test_drawer_refuses_and_writes_nothing(plan, tmp_path):
     result, out = run_drawer(tmp_path, write(tmp_path, plan))
     assert result.returncode == 2 and "unknown PCell" in result.stderr
     assert not out.exists()
+
+
+def test_drawer_refuses_contact_off_the_pcells(routed, tmp_path):
+    rect = routed["shapes"][-1]["rect"]
+    rect[1] += 10
+    rect[3] += 10
+    result, out = run_drawer(tmp_path, write(tmp_path, routed))
+    assert result.returncode == 2
+    assert f"shapes[{len(routed['shapes']) - 1}]: Cont [925, 2900, 1085, 3060] of net VDD lies on Activ" in result.stderr
+    assert not out.exists()
+
+
+def test_routed_drawing_holds_only_the_plans_contacts(routed, tmp_path):
+    import klayout.db as db
+
+    result, out = run_drawer(tmp_path, write(tmp_path, routed))
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.top_cell()
+
+    # the devices' own Activ, apart from the taps under the rails
+    devices = db.Region()
+    for device in routed["devices"]:
+        finger = device["w"] // device["ng"]
+        devices.insert(db.Box(device["x"], device["y"], device["x"] + 510 * device["ng"] + 300, device["y"] + finger))
+    drawn = db.Region(top.shapes(layout.layer(6, 0))).overlapping(devices)
+    planned = db.Region([db.Box(*s["rect"]) for s in routed["shapes"] if s["layer"] == "Cont"]).overlapping(devices)
+    assert drawn.count() == len(CONTACTS)
+    assert (drawn ^ planned).is_empty()

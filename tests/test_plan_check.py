@@ -299,7 +299,7 @@ def test_unreadable_template(capsys, tmp_path, content, words):
     path = tmp_path / "template.json"
     if content is not None:
         path.write_bytes(content)
-    code = plan_check.main(["--template", str(path), "--plan", str(CASES / "inverter.routed.json"), "--cdl", str(CASES / "inverter.cdl")])
+    code = plan_check.main(["--template", str(path), "--plan", routed_path(tmp_path), "--cdl", str(CASES / "inverter.cdl")])
     err = capsys.readouterr().err
     assert code == 2
     assert words in err and "template.json" in err
@@ -350,8 +350,37 @@ def test_row_heights_follow_the_template():
 
 # routed plans
 
-def routed_check(capsys, tmp_path, edit):
+# contact centres of the inverter's fingers, 600 nm in the nMOS row and 940 nm in the pMOS row
+INVERTER_TERMINALS = [("nmos", 0, "Y", [920]), ("nmos", 1, "VSS", [920]), ("pmos", 0, "Y", [2330, 2970]), ("pmos", 1, "VDD", [2330, 2970])]
+PMOS_1120 = [2330, 2740, 3150]
+
+
+def contact(plan, row, column, net, positions, contacts, least=1):
+    x = device(plan, "MN0")["x"] + 70 + 510 * column
+    for index in contacts:
+        plan["shapes"].append({"layer": "Cont", "net": net, "rect": [x, positions[index] - 80, x + 160, positions[index] + 80]})
+    plan["routing"]["terminals"].append(
+        {"row": row, "column": column, "net": net, "positions": positions, "contacts": list(contacts), "least": least}
+    )
+
+
+def routed_inverter():
+    # the crgen inverter with every position contacted under its stripes' Metal1
     plan = load("inverter.routed.json")
+    plan["routing"]["terminals"] = []
+    for row, column, net, positions in INVERTER_TERMINALS:
+        contact(plan, row, column, net, positions, range(len(positions)))
+    return plan
+
+
+def routed_path(tmp_path):
+    path = tmp_path / "routed.json"
+    path.write_text(json.dumps(routed_inverter()), encoding="utf-8")
+    return str(path)
+
+
+def routed_check(capsys, tmp_path, edit):
+    plan = routed_inverter()
     edit(plan)
     return check(capsys, tmp_path, plan, cdl="inverter.cdl")
 
@@ -512,30 +541,83 @@ def shape_of_unknown_net(plan):
     return "has net Z, which is not a net of the CDL"
 
 
+VSS_UNCOVERED = "(Cont of net VSS at [925, 840, 1085, 1000]) has no Metal1 of its net over it reaching 50 nm (M1.c1)"
+
+
 def stripe_deleted(plan):
     plan["shapes"].remove(vss_stripe(plan))
-    return "stripe 1 of MN0 (net VSS) has no Metal1"
+    return VSS_UNCOVERED
 
 
 def stripe_narrow(plan):
-    # 5 nm short of the contact column on the right
+    # 5 nm short of the contact on the right
     vss_stripe(plan)["rect"][2] -= 5
-    return "stripe 1 of MN0 (net VSS) has no Metal1"
+    return VSS_UNCOVERED
 
 
 def stripe_short(plan):
-    # 5 nm short of the trim on the side of the tracks
-    vss_stripe(plan)["rect"][3] -= 5
-    return "stripe 1 of MN0 (net VSS) has no Metal1"
+    # 45 nm past the contact's top
+    vss_stripe(plan)["rect"][3] = 1045
+    return VSS_UNCOVERED
+
+
+def contact_shape(plan, net, centre, column):
+    x = device(plan, "MN0")["x"] + 70 + 510 * column
+    return only(s for s in plan["shapes"] if s["layer"] == "Cont" and s["net"] == net and s["rect"][:2] == [x, centre - 80])
+
+
+def y_without_contact(plan):
+    plan["shapes"].remove(contact_shape(plan, "Y", 920, 0))
+    plan["routing"]["terminals"][0]["contacts"] = []
+    return "the nmos terminal at column 0 (net Y) takes no contact, though net Y has other terminals"
+
+
+def contact_off_position(plan):
+    rect = contact_shape(plan, "Y", 920, 0)["rect"]
+    rect[1] += 5
+    rect[3] += 5
+    return "(Cont of net Y at [415, 845, 575, 1005]) lies on the nmos stripe at column 0 but at none of its contact positions, centres y [920]"
+
+
+def contact_of_another_net(plan):
+    contact_shape(plan, "VDD", 2970, 1)["net"] = "Y"
+    return "(Cont of net Y at [925, 2890, 1085, 3050]) lies on the pmos stripe at column 1, which is net VDD"
+
+
+def least_recorded_wrong(plan):
+    plan["routing"]["terminals"][1]["least"] = 0
+    return "routing.terminals[1] records least 0, the recount gives 1"
+
+
+def contacts_recorded_wrong(plan):
+    plan["routing"]["terminals"][2]["contacts"] = [0]
+    return "routing.terminals[2] records contacts [0], the recount gives [0, 1]"
+
+
+def positions_recorded_wrong(plan):
+    plan["routing"]["terminals"][3]["positions"] = [2330, 2980]
+    return "routing.terminals[3] records positions [2330, 2980], the recount gives [2330, 2970]"
+
+
+def terminal_record_dropped(plan):
+    plan["routing"]["terminals"].pop()
+    return "routing.terminals has no record of the pmos terminal at column 1 (net VDD)"
+
+
+def terminal_record_repeated(plan):
+    plan["routing"]["terminals"].append(copy.deepcopy(plan["routing"]["terminals"][0]))
+    return "routing.terminals[4] repeats the nmos terminal at column 0"
 
 
 @pytest.mark.parametrize("edit", [
     y_link_deleted, a_poly_moved, y_onto_a, y_abuts_a, wire_length_high, wire_length_low, metal2_wrong,
     label_off_x, label_off_y, pin_missing, routed_sites_wrong, routed_sites_null, routed_rows_share, placement_rows_share,
     shift_wrong, shift_past_width, shape_of_unknown_net, stripe_deleted, stripe_narrow, stripe_short,
+    y_without_contact, contact_off_position, contact_of_another_net, least_recorded_wrong, contacts_recorded_wrong,
+    positions_recorded_wrong, terminal_record_dropped, terminal_record_repeated,
 ])
 def test_broken_routing(capsys, tmp_path, edit):
-    plan = load("inverter.routed.json")
+    plan = routed_inverter()
     words = edit(plan)
     code, out, err = check(capsys, tmp_path, plan, cdl="inverter.cdl")
     assert code == 1, err
@@ -550,11 +632,11 @@ def test_routed_plan_from_crgen_passes(capsys, tmp_path):
 
 def test_limits_just_inside(capsys, tmp_path):
     def edit(plan):
-        # 5 nm clear of A; the stripe Metal1 exactly over its contact column, up to the trim
+        # 5 nm clear of A; the VSS Metal1 exactly as wide as its contact and 50 nm (M1.c1) past its top
         y_run_right(plan, left_of_a(plan) - 5)
         rect = vss_stripe(plan)["rect"]
         assert rect[2] - rect[0] == 160
-        assert rect[3] == device(plan, "MN0")["y"] + 600 - 20
+        rect[3] = 1050
 
         # the run takes A's access point at (960, 1680), so A drops to a second one at (1440, 1260)
         drop = [1360, 1180, 1520, 1760]
@@ -643,6 +725,63 @@ def test_metal2_lines(rects, lines, order):
     assert plan_check.metal2_lines(shapes) == lines
 
 
+WIDE_INVERTER = """.SUBCKT inverter A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ENDS
+"""
+
+
+def wide_check(capsys, tmp_path, y_contacts, vdd_contacts):
+    # a 1120 nm pMOS offers three positions, of which the output Y and the rail VDD each take at least two
+    cdl = tmp_path / "inverter.cdl"
+    cdl.write_text(WIDE_INVERTER, encoding="utf-8")
+    plan = load("inverter.routed.json")
+    device(plan, "MP0")["w"] = 1120
+    plan["routing"]["terminals"] = []
+    contact(plan, "nmos", 0, "Y", [920], [0])
+    contact(plan, "nmos", 1, "VSS", [920], [0])
+    contact(plan, "pmos", 0, "Y", PMOS_1120, y_contacts, least=2)
+    contact(plan, "pmos", 1, "VDD", PMOS_1120, vdd_contacts, least=2)
+    return check(capsys, tmp_path, plan, cdl=str(cdl))
+
+
+def test_output_at_half_its_positions(capsys, tmp_path):
+    code, out, err = wide_check(capsys, tmp_path, [0, 1], [0, 1, 2])
+    assert code == 0, out + err
+
+
+def test_output_below_half_its_positions(capsys, tmp_path):
+    code, out, err = wide_check(capsys, tmp_path, [1], [1, 2])
+    assert code == 1, err
+    assert "the pmos terminal at column 0 (net Y) takes 1 of its 3 contact positions, fewer than its least 2" in out
+    assert "pmos terminal at column 1" not in out
+
+
+def test_broken_run(capsys, tmp_path):
+    code, out, err = wide_check(capsys, tmp_path, [0, 1], [0, 2])
+    assert code == 1, err
+    assert out.splitlines() == [
+        "plan check inverter: the pmos terminal at column 1 (net VDD) takes contacts [0, 2], which are not one unbroken run",
+        "plan check inverter: 1 problem",
+    ]
+
+
+@pytest.mark.parametrize("finger, bottoms", [
+    (740, [70, 510]), (1120, [70, 480, 890]), (550, [195]), (640, [70, 410]), (1000, [70, 420, 770]),
+])
+def test_contact_positions(finger, bottoms):
+    assert plan_check.contact_bottoms(1000, finger) == [1000 + b for b in bottoms]
+
+
+@pytest.mark.parametrize("net, positions, others, least", [
+    ("VSS", 3, 4, 2), ("Y", 3, 1, 2), ("Y", 2, 1, 1), ("A", 3, 2, 1), ("n1", 2, 1, 1), ("n1", 2, 0, 0),
+])
+def test_least_contacts(net, positions, others, least):
+    assert plan_check.least_contacts(net, positions, others, ["A", "Y", "VDD", "VSS"], {"Y"}) == least
+
+
 def test_widest_shift(capsys, tmp_path):
     def edit(plan):
         plan["routing"]["shift"] = plan["width"] - 510 * columns(plan)
@@ -668,6 +807,10 @@ def test_wiring_without_routing_fails(capsys, tmp_path):
     (lambda plan: plan["pins"][0].update(label=[480]), "pins[0].label is not a point"),
     (lambda plan: plan["pins"][0].pop("access"), "pins[0] lacks access"),
     (lambda plan: plan["pins"][0].update(access=[[960]]), "pins[0].access is not a list of points"),
+    (lambda plan: plan["routing"].pop("terminals"), "routing lacks terminals"),
+    (lambda plan: plan["routing"].update(terminals={}), "routing.terminals is not a list"),
+    (lambda plan: plan["routing"]["terminals"][0].update(positions="920"), "routing.terminals[0].positions is not a list of integers"),
+    (lambda plan: plan["routing"]["terminals"][0].update(row="both"), "routing.terminals[0].row both is not one of nmos, pmos"),
 ])
 def test_unreadable_routing(capsys, tmp_path, edit, words):
     code, out, err = routed_check(capsys, tmp_path, edit)
@@ -687,7 +830,7 @@ def test_template_without_via1(capsys, tmp_path, edit, words):
     path = tmp_path / "template.json"
     with open(path, "w", encoding="utf-8") as f:
         json.dump(template, f)
-    code = plan_check.main(["--template", str(path), "--plan", str(CASES / "inverter.routed.json"), "--cdl", str(CASES / "inverter.cdl")])
+    code = plan_check.main(["--template", str(path), "--plan", routed_path(tmp_path), "--cdl", str(CASES / "inverter.cdl")])
     captured = capsys.readouterr()
     assert code == 2
     assert words in captured.err

@@ -35,20 +35,15 @@ def violations(report):
 
 # the plans that `make plans` routed into build/plan/routed (make unit builds them first), drawn and run
 # through both decks. facing has two columns where an nMOS gate of A faces a pMOS gate of B, each contacted
-# on its own track; buffer, facing and nand2 route with Metal2 and Via1. mirror_ab is a listed miss: with
-# two access points a pin crgen does not route it within its rlimit, so it has no plan to draw; it is
-# routed here to its end
+# on its own gap track; nand3 is a series stack whose nodes take no contact and which Metal1 crosses;
+# tg_pair faces S with SB in one column
 @pytest.mark.parametrize("case", [
-    "inverter", "buffer", "facing", "pass_pair", "nand2",
-    pytest.param("mirror_ab", marks=pytest.mark.xfail(strict=True, reason="listed miss: crgen does not route mirror_ab")),
+    "inverter", "buffer", "facing", "pass_pair", "nand2", "mirror_ab", "nand3", "aoi21", "tg_pair",
 ])
 def test_routed_case_is_drc_clean(case, tmp_path):
     assert os.path.exists(CRGEN), "crgen is not built (make crgen)"
     assert shutil.which("klayout"), "klayout is not on PATH"
     plan = os.path.join(ROOT, "build", "plan", "routed", f"{case}.json")
-    if case == "mirror_ab":
-        plan = str(tmp_path / f"{case}.json")
-        run([CRGEN, "--template", TEMPLATE, "-o", plan, os.path.join(ROOT, "tests", "cases", f"{case}.cdl")], ROOT)
     assert os.path.exists(plan), f"no plan {plan} (make plans)"
 
     gds = tmp_path / f"{case}.gds"

@@ -123,6 +123,37 @@ def test_via1_none(tmp_path):
         et.read_via1(lef)
 
 
+# wide-line spacing
+
+def rule_kit(tmp_path, kit_root, *dropped):
+    root = tmp_path / "pdk"
+    decks = root / et.RULE_DECKS_DIR
+    decks.mkdir(parents=True)
+    (root / et.DRC_DIR / "docs").symlink_to(kit_root / et.DRC_DIR / "docs")
+    for entry in (kit_root / et.RULE_DECKS_DIR).iterdir():
+        if entry.name != et.RULE_VALUES_FILE.name:
+            (decks / entry.name).symlink_to(entry)
+    values = json.loads((kit_root / et.RULE_VALUES_FILE).read_text(encoding="utf-8"))
+    for key in dropped:
+        del values["drc_rules"][key]
+    (root / et.RULE_VALUES_FILE).write_text(json.dumps(values), encoding="utf-8")
+    return root
+
+
+def test_wide_spacing_width_and_run(kit_root, row):
+    rules, _, _ = et.read_rules(kit_root)
+    assert rules["M1.e"] == row["rules"]["M1.e"]
+    assert {key: rules["M1.e"][key] for key in ("value", "width", "run")} == {"value": 220, "width": 300, "run": 1000}
+    assert {key: rules["M2.e"][key] for key in ("value", "width", "run")} == {"value": 240, "width": 390, "run": 1000}
+    assert "width" not in rules["M1.b"] and "run" not in rules["M1.b"]
+
+
+@pytest.mark.parametrize("key", ["M1_e_w", "M1_e_cr"])
+def test_wide_spacing_without_width_or_run(kit_root, tmp_path, key):
+    with pytest.raises(et.TemplateError, match=rf"rule M1\.e has no {key}"):
+        et.read_rules(rule_kit(tmp_path, kit_root, key))
+
+
 # disagreeing cells
 
 def wider_rail(row, width, delta):

@@ -10,7 +10,7 @@ MACRO creinvn_2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN creinvn_2 0 0 ;
-  SIZE 4.32 BY 3.78 ;
+  SIZE 4.8 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -18,9 +18,10 @@ MACRO creinvn_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.325 1.38 3.485 1.86 ;
-        RECT 3.835 1.6 3.995 1.86 ;
-        RECT 3.275 1.86 3.995 2.02 ;
+        RECT 3.79 1.38 4.05 1.54 ;
+        RECT 3.84 1.54 4 1.86 ;
+        RECT 3.84 1.86 4.4 2.02 ;
+        RECT 4.24 2.02 4.4 2.36 ;
     END
   END A
   PIN TE_B
@@ -28,10 +29,9 @@ MACRO creinvn_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.795 1.38 2.465 1.54 ;
-        RECT 1.795 1.54 1.955 1.86 ;
-        RECT 2.305 1.54 2.465 1.76 ;
-        RECT 0.98 1.86 1.955 2.02 ;
+        RECT 0.27 1.86 0.735 2.02 ;
+        RECT 0.27 2.02 0.685 2.36 ;
+        RECT 0.27 2.36 0.56 2.7 ;
     END
   END TE_B
   PIN Z
@@ -39,7 +39,7 @@ MACRO creinvn_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.815 0.62 2.975 3.12 ;
+        RECT 3.33 0.79 3.49 2.46 ;
     END
   END Z
   PIN VDD
@@ -48,9 +48,9 @@ MACRO creinvn_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.775 2.2 0.935 3.56 ;
-        RECT 1.795 2.2 1.955 3.56 ;
-        RECT 0 3.56 4.32 4 ;
+        RECT 2.31 2.54 2.47 3.56 ;
+        RECT 1.29 2.84 1.45 3.56 ;
+        RECT 0 3.56 4.8 4 ;
     END
   END VDD
   PIN VSS
@@ -59,52 +59,61 @@ MACRO creinvn_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.32 0.22 ;
-        RECT 0.265 0.22 0.425 1.2 ;
-        RECT 1.795 0.22 1.955 1.2 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.78 0.22 0.94 1.05 ;
+        RECT 2.31 0.22 2.47 1.05 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.775 0.62 0.935 0.815 ;
-      RECT 1.285 0.62 1.445 0.815 ;
-      RECT 2.305 0.62 2.465 0.815 ;
-      RECT 3.325 0.62 3.485 0.815 ;
-      RECT 0.75 0.815 0.96 1.105 ;
-      RECT 1.26 0.815 1.47 1.105 ;
-      RECT 2.28 0.815 2.49 1.105 ;
-      RECT 3.3 0.815 3.51 1.105 ;
-      RECT 0.775 1.105 0.935 1.38 ;
-      RECT 1.285 1.105 1.445 1.2 ;
-      RECT 2.305 1.105 2.465 1.2 ;
-      RECT 3.325 1.105 3.485 1.2 ;
-      RECT 0.775 1.38 1.24 1.54 ;
-      RECT 0.2 1.835 0.49 2.045 ;
-      RECT 0.265 2.045 0.425 3.12 ;
-      RECT 1.285 2.2 1.445 2.295 ;
-      RECT 2.305 2.2 2.465 2.295 ;
-      RECT 3.325 2.2 3.485 2.295 ;
-      RECT 1.26 2.295 1.47 2.585 ;
-      RECT 2.28 2.295 2.49 2.585 ;
-      RECT 3.3 2.295 3.51 2.585 ;
-      RECT 1.285 2.585 1.445 3.12 ;
-      RECT 2.305 2.585 2.465 3.12 ;
-      RECT 3.325 2.585 3.485 3.12 ;
+      RECT 1.29 0.79 1.45 1.355 ;
+      RECT 1.8 0.79 1.96 1.355 ;
+      RECT 2.82 0.79 2.98 1.015 ;
+      RECT 3.84 0.79 4 1.04 ;
+      RECT 0.205 1.015 0.495 1.04 ;
+      RECT 2.755 1.015 3.045 1.225 ;
+      RECT 4.285 1.015 4.575 1.04 ;
+      RECT 0.205 1.04 0.56 1.225 ;
+      RECT 3.84 1.04 4.575 1.2 ;
+      RECT 4.285 1.2 4.575 1.225 ;
+      RECT 0.27 1.225 0.56 1.38 ;
+      RECT 1.225 1.355 1.515 1.565 ;
+      RECT 1.735 1.355 2.025 1.38 ;
+      RECT 2.245 1.355 2.535 1.38 ;
+      RECT 0.27 1.38 0.94 1.54 ;
+      RECT 1.735 1.38 2.535 1.54 ;
+      RECT 1.735 1.54 2.025 1.565 ;
+      RECT 2.245 1.54 2.535 1.565 ;
+      RECT 1.29 1.565 1.45 1.86 ;
+      RECT 1.035 1.86 2.775 2.02 ;
+      RECT 1.035 2.02 1.195 2.2 ;
+      RECT 0.88 2.2 1.45 2.36 ;
+      RECT 2.82 2.2 2.98 2.515 ;
+      RECT 0.88 2.36 1.04 2.54 ;
+      RECT 1.735 2.515 2.025 2.725 ;
+      RECT 2.755 2.515 3.045 2.725 ;
+      RECT 3.775 2.515 4.065 2.725 ;
+      RECT 0.78 2.54 1.04 2.7 ;
+      RECT 0.78 2.7 0.94 3.1 ;
+      RECT 1.8 2.725 1.96 3.1 ;
+      RECT 3.84 2.725 4 3.1 ;
     LAYER Via1 ;
-      RECT 0.76 0.865 0.95 1.055 ;
-      RECT 1.27 0.865 1.46 1.055 ;
-      RECT 2.29 0.865 2.48 1.055 ;
-      RECT 3.31 0.865 3.5 1.055 ;
-      RECT 0.25 1.845 0.44 2.035 ;
-      RECT 1.27 2.345 1.46 2.535 ;
-      RECT 2.29 2.345 2.48 2.535 ;
-      RECT 3.31 2.345 3.5 2.535 ;
+      RECT 0.255 1.025 0.445 1.215 ;
+      RECT 2.805 1.025 2.995 1.215 ;
+      RECT 4.335 1.025 4.525 1.215 ;
+      RECT 1.275 1.365 1.465 1.555 ;
+      RECT 1.785 1.365 1.975 1.555 ;
+      RECT 2.295 1.365 2.485 1.555 ;
+      RECT 1.785 2.525 1.975 2.715 ;
+      RECT 2.805 2.525 2.995 2.715 ;
+      RECT 3.825 2.525 4.015 2.715 ;
     LAYER Metal2 ;
-      RECT 0.245 0.815 0.445 0.86 ;
-      RECT 0.2 0.86 1 1.06 ;
-      RECT 1.22 0.86 3.55 1.06 ;
-      RECT 0.245 1.06 0.445 2.085 ;
-      RECT 1.22 2.34 3.55 2.54 ;
+      RECT 0.205 0.975 1.515 1.265 ;
+      RECT 1.735 0.975 4.575 1.265 ;
+      RECT 1.225 1.265 1.515 1.605 ;
+      RECT 1.735 1.265 2.025 1.605 ;
+      RECT 2.245 1.265 2.535 2.085 ;
+      RECT 1.735 2.475 4.575 2.765 ;
   END
 END creinvn_2
 

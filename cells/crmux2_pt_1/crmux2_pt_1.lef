@@ -10,7 +10,7 @@ MACRO crmux2_pt_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN crmux2_pt_1 0 0 ;
-  SIZE 3.36 BY 3.78 ;
+  SIZE 4.32 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D0
@@ -18,7 +18,7 @@ MACRO crmux2_pt_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.355 2.2 0.515 3.3 ;
+        RECT 0.805 2.2 0.965 3.28 ;
     END
   END D0
   PIN D1
@@ -26,7 +26,7 @@ MACRO crmux2_pt_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.355 0.48 0.515 1.34 ;
+        RECT 0.805 0.5 0.965 1.54 ;
     END
   END D1
   PIN S
@@ -34,7 +34,9 @@ MACRO crmux2_pt_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.355 1.6 1.075 1.76 ;
+        RECT 0.295 1.38 0.455 1.86 ;
+        RECT 0.295 1.86 0.76 2.02 ;
+        RECT 0.4 2.02 0.56 2.7 ;
     END
   END S
   PIN Y
@@ -42,11 +44,13 @@ MACRO crmux2_pt_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.905 0.48 3.065 1.6 ;
-        RECT 2.65 1.6 3.065 1.76 ;
-        RECT 2.65 1.76 2.81 1.86 ;
-        RECT 2.395 1.86 2.81 2.02 ;
-        RECT 2.395 2.02 2.555 3.3 ;
+        RECT 3.355 0.94 3.515 1.04 ;
+        RECT 3.355 1.04 3.77 1.2 ;
+        RECT 3.61 1.2 3.77 1.38 ;
+        RECT 3.61 1.38 4.025 2.02 ;
+        RECT 3.865 2.02 4.025 2.54 ;
+        RECT 3.355 2.54 4.025 2.7 ;
+        RECT 3.355 2.7 3.515 3.28 ;
     END
   END Y
   PIN VDD
@@ -55,9 +59,9 @@ MACRO crmux2_pt_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.375 2.2 1.535 3.56 ;
-        RECT 2.905 2.2 3.065 3.56 ;
-        RECT 0 3.56 3.36 4 ;
+        RECT 1.825 2.54 1.985 3.56 ;
+        RECT 2.845 2.61 3.005 3.56 ;
+        RECT 0 3.56 4.32 4 ;
     END
   END VDD
   PIN VSS
@@ -66,34 +70,24 @@ MACRO crmux2_pt_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
-        RECT 1.375 0.22 1.535 1.2 ;
-        RECT 2.395 0.22 2.555 1.2 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 1.825 0.22 1.985 1.14 ;
+        RECT 2.845 0.22 3.005 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.865 0.48 1.025 0.815 ;
-      RECT 1.885 0.8 2.045 1.38 ;
-      RECT 0.84 0.815 1.05 1.105 ;
-      RECT 0.865 1.105 1.025 1.2 ;
-      RECT 1.375 1.38 1.535 1.575 ;
-      RECT 1.885 1.38 2.35 1.54 ;
-      RECT 1.885 1.54 2.045 2.82 ;
-      RECT 1.31 1.575 1.6 1.785 ;
-      RECT 0.865 2.2 1.025 2.295 ;
-      RECT 0.84 2.295 1.05 2.585 ;
-      RECT 0.865 2.585 1.025 3.3 ;
-    LAYER Via1 ;
-      RECT 0.85 0.865 1.04 1.055 ;
-      RECT 1.36 1.585 1.55 1.775 ;
-      RECT 0.85 2.345 1.04 2.535 ;
-    LAYER Metal2 ;
-      RECT 1.355 0.815 1.555 0.86 ;
-      RECT 0.8 0.86 2.11 1.06 ;
-      RECT 1.355 1.06 1.555 2.34 ;
-      RECT 0.8 2.34 2.11 2.54 ;
-      RECT 1.355 2.54 1.555 2.585 ;
+      RECT 2.335 0.88 2.495 1.04 ;
+      RECT 1.315 0.94 1.475 1.38 ;
+      RECT 2.335 1.04 2.75 1.2 ;
+      RECT 2.59 1.2 2.75 1.86 ;
+      RECT 1.315 1.38 2.29 1.54 ;
+      RECT 1.315 1.86 1.78 2.02 ;
+      RECT 2.08 1.86 2.8 2.02 ;
+      RECT 1.315 2.02 1.475 2.46 ;
+      RECT 2.08 2.02 2.24 2.2 ;
+      RECT 2.08 2.2 2.495 2.36 ;
+      RECT 2.335 2.36 2.495 2.46 ;
   END
 END crmux2_pt_1
 

@@ -5,6 +5,7 @@
 // header-only Boost.JSON: this is its one translation unit
 #include <boost/json/src.hpp>
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <sstream>
 
@@ -20,6 +21,21 @@ long rule(const boost::json::object& rules, const char* name, const std::string&
     return long(entry->as_object().at("value").as_int64());
 }
 
+}
+
+std::vector<long> contact_offsets(const Geometry& geometry, long finger) {
+    long enclosure = geometry.activ_enclosure, size = geometry.contact;
+    long space = geometry.rules.count("Cnt.b") ? geometry.rules.at("Cnt.b").value : 0;
+    long count = (finger - 2 * enclosure + space) / (size + space);
+    std::vector<long> offsets;
+    if (count <= 1) {
+        offsets.push_back((finger - size) / 2 / 5 * 5);
+        return offsets;
+    }
+    // the kit snaps each contact to the 5 nm grid after spreading them evenly
+    double spacing = double(finger - 2 * enclosure - size * count) / double(count - 1);
+    for (long j = 0; j < count; ++j) offsets.push_back(long(std::floor((enclosure + j * (size + spacing)) / 5 + 1e-9)) * 5);
+    return offsets;
 }
 
 Geometry read_geometry(const std::string& path) {
@@ -86,16 +102,9 @@ Geometry read_geometry(const std::string& path, long nmos_finger, long pmos_fing
     // stripe Metal1 covers the contacts with M1.c1, inside the Activ by Cnt.c less M1.c1
     geometry.stripe_inset = enclosure - rule(table, "M1.c1", path);
 
-    // tracks: a Metal1 line over another net's stripe keeps M1.b from the stripe's Metal1; the middle one
-    // lies on the pin grid row nearest the middle
-    long clear = geometry.metal1_space + geometry.metal1_width / 2 - geometry.stripe_inset;
-    geometry.track[0] = geometry.nmos_top + clear;
-    geometry.track[2] = geometry.pmos_bottom - clear;
+    geometry.nmos_finger = nmos_finger;
+    geometry.pmos_finger = pmos_finger;
     long pitch_y = integer("pin_grid", "y_pitch");
-    long middle = (geometry.track[0] + geometry.track[2]) / 2;
-    geometry.track[1] = (middle + pitch_y / 2) / pitch_y * pitch_y;
-    if (geometry.track[1] <= geometry.track[0] || geometry.track[1] >= geometry.track[2])
-        throw InputError(path, "no pin grid row between the rows' tracks");
     geometry.contact = contact;
     geometry.activ_enclosure = enclosure;
     geometry.metal1_area = rule(table, "M1.d", path);
@@ -110,6 +119,8 @@ Geometry read_geometry(const std::string& path, long nmos_finger, long pmos_fing
             continue;
         Rule rule;
         rule.value = long(entry.as_object().at("value").as_int64());
+        if (auto width = entry.as_object().if_contains("width"); width && width->is_int64()) rule.width = long(width->as_int64());
+        if (auto run = entry.as_object().if_contains("run"); run && run->is_int64()) rule.run = long(run->as_int64());
         if (auto text = entry.as_object().if_contains("text"); text && text->is_string()) rule.text = std::string(text->as_string());
         geometry.rules[std::string(name)] = rule;
     }
@@ -146,17 +157,41 @@ Geometry read_geometry(const std::string& path, long nmos_finger, long pmos_fing
     }
     if (geometry.track_via.name.empty() || geometry.stripe_via.name.empty())
         throw InputError(path, "template has no Via1_XY or no Via1_YY");
-    // a stripe's Via1 keeps M2.b on Metal2 from a Via1 on the nearest track
-    long reach = geometry.track_via.metal2.y1 + geometry.stripe_via.metal2.y1 + geometry.metal2_space;
-    geometry.stripe_level[0] = (geometry.track[0] - reach) / 5 * 5;
-    geometry.stripe_level[1] = (geometry.track[2] + reach + 4) / 5 * 5;
 
-    // facing gates of two nets each need a poly pad of their own, Gat.b apart
+    // the gap holds two contact tracks, each M1.b plus half a line from its row's contact Metal1, whose
+    // poly pads keep Gat.b from each other and Gat.d and Cnt.e from the Activ
+    long half = geometry.metal1_width / 2;
+    long line_pitch = geometry.metal1_width + geometry.metal1_space;
+    long lower = geometry.nmos_top - geometry.stripe_inset + geometry.metal1_space + half;
+    long upper = geometry.pmos_bottom + geometry.stripe_inset - geometry.metal1_space - half;
     long pad = contact + 2 * geometry.poly_enclosure;
-    if (geometry.track[2] - geometry.track[0] - pad < rule(table, "Gat.b", path) ||
-        geometry.track[0] - pad / 2 - geometry.nmos_top < rule(table, "Gat.d", path) ||
-        geometry.track[0] - contact / 2 - geometry.nmos_top < rule(table, "Cnt.e", path))
-        throw InputError(path, "the rows leave no room for two poly contacts between them");
+    if (upper - lower - pad < rule(table, "Gat.b", path) || upper - lower < line_pitch ||
+        lower - pad / 2 - geometry.nmos_top < rule(table, "Gat.d", path) ||
+        lower - contact / 2 - geometry.nmos_top < rule(table, "Cnt.e", path) ||
+        geometry.pmos_bottom - upper - pad / 2 < rule(table, "Gat.d", path) ||
+        geometry.pmos_bottom - upper - contact / 2 < rule(table, "Cnt.e", path))
+        throw InputError(path, "the gap between the rows (nMOS top " + std::to_string(geometry.nmos_top) + ", pMOS bottom " +
+                                   std::to_string(geometry.pmos_bottom) + ") cannot hold two poly contact tracks");
+
+    // over a row, tracks a line pitch apart from the gap's, each M1.b clear of the contact nearest the rail
+    // on the row's widest finger; the outermost keep M1.e plus half a line from the rail
+    auto offsets_n = contact_offsets(geometry, nmos_finger);
+    auto offsets_p = contact_offsets(geometry, pmos_finger);
+    long endcap = rule(table, "M1.c1", path);
+    long low_limit = std::max(geometry.nmos_top - nmos_finger + offsets_n.front() + contact + endcap + geometry.metal1_space + half,
+                              geometry.rail_half + rule(table, "M1.e", path) + half);
+    long high_limit = std::min(geometry.pmos_bottom + offsets_p.back() - endcap - geometry.metal1_space - half,
+                               geometry.cell_height - geometry.rail_half - rule(table, "M1.e", path) - half);
+    std::vector<long> below, above;
+    for (long y = lower - line_pitch; y >= low_limit; y -= line_pitch) below.insert(below.begin(), y);
+    for (long y = upper + line_pitch; y <= high_limit; y += line_pitch) above.push_back(y);
+    geometry.tracks = below;
+    geometry.gap_track[0] = int(geometry.tracks.size());
+    geometry.tracks.push_back(lower);
+    geometry.gap_track[1] = int(geometry.tracks.size());
+    geometry.tracks.push_back(upper);
+    geometry.tracks.insert(geometry.tracks.end(), above.begin(), above.end());
+    (void)pitch_y;
 
     // a break must cost exactly one column, or the model's chain rule does not hold
     long break_width = 2 * geometry.stripe_edge + activ_space;

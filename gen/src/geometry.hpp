@@ -18,6 +18,7 @@ struct Via {
 
 struct Rule {
     long value = 0;
+    long width = 0, run = 0;  // wide-line spacing only: beside a line wider than width over a run longer than run
     std::string text;
 };
 
@@ -33,8 +34,10 @@ struct Geometry {
     long stripe_inset = 0;  // stripe Metal1 ends inside the Activ
     long rail_half = 0;
 
-    // routing between the rows
-    long track[3] = {0, 0, 0};  // Metal1 track centres: nMOS contacts, middle, pMOS contacts
+    // routing over the whole cell
+    std::vector<long> tracks;  // Metal1 track centres, bottom to top
+    int gap_track[2] = {0, 0};  // the two tracks between the rows that carry poly contacts
+    long nmos_finger = 0, pmos_finger = 0;  // widest fingers of each row
     long metal1_width = 0;
     long metal1_space = 0;
     long contact = 0;
@@ -52,7 +55,6 @@ struct Geometry {
     long metal2_space = 0;
     long metal2_area = 0;  // nm2
     long via_space = 0;
-    long stripe_level[2] = {0, 0};  // Via1 on nMOS and pMOS stripes, M2.b from a track's Via1 on Metal2
     Via track_via;                  // Via1_XY: across a Metal1 track, along a Metal2 line
     Via stripe_via;                 // Via1_YY: along a stripe and a Metal2 line
     std::vector<Via> vias;          // every single-cut Via1 of the technology LEF, for pin access
@@ -66,6 +68,9 @@ struct Geometry {
     long stripe_x(int column) const { return device_x(column) + stripe_edge; }
     long gate_x(int column) const { return stripe_x(column) + pitch / 2; }
 };
+
+// bottoms of the kit PCell's contacts on a finger, from the finger's Activ edge, as its contactArray spaces them
+std::vector<long> contact_offsets(const Geometry& geometry, long finger);
 
 Geometry read_geometry(const std::string& template_path);
 Geometry read_geometry(const std::string& template_path, long nmos_finger, long pmos_finger);

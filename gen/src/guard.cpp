@@ -1,6 +1,7 @@
 #include "guard.hpp"
 
 #include <boost/polygon/polygon.hpp>
+#include <algorithm>
 #include <cmath>
 
 namespace crgen {
@@ -35,6 +36,39 @@ std::string at(long x, long y) {
 }
 
 long separation(long a0, long a1, long b0, long b1) { return std::max(0L, std::max(b0 - a1, a0 - b1)); }
+
+struct Edge {
+    long x0, y0, x1, y1;
+    int nx, ny;  // outward normal, towards the empty side
+};
+
+// edges of the merged layer's polygons and holes
+std::vector<Edge> outline(const Set& layer) {
+    std::vector<Edge> edges;
+    auto ring = [&](const std::vector<gtl::point_data<int>>& points, bool hole) {
+        gtl::polygon_90_data<int> polygon;
+        polygon.set(points.begin(), points.end());
+        bool counter = gtl::winding(polygon) == gtl::COUNTERCLOCKWISE;
+        bool right = counter != hole;  // outward normal on the right of the walking direction
+        for (size_t i = 0; i < points.size(); ++i) {
+            const auto& p = points[i];
+            const auto& q = points[(i + 1) % points.size()];
+            int dx = (q.x() > p.x()) - (q.x() < p.x()), dy = (q.y() > p.y()) - (q.y() < p.y());
+            if (!dx && !dy) continue;
+            int nx = right ? dy : -dy, ny = right ? -dx : dx;
+            edges.push_back({std::min<long>(p.x(), q.x()), std::min<long>(p.y(), q.y()), std::max<long>(p.x(), q.x()),
+                             std::max<long>(p.y(), q.y()), nx, ny});
+        }
+    };
+    std::vector<gtl::polygon_90_with_holes_data<int>> pieces;
+    layer.get(pieces);
+    for (const auto& piece : pieces) {
+        ring(std::vector<gtl::point_data<int>>(piece.begin(), piece.end()), false);
+        for (auto hole = piece.begin_holes(); hole != piece.end_holes(); ++hole)
+            ring(std::vector<gtl::point_data<int>>(hole->begin(), hole->end()), true);
+    }
+    return edges;
+}
 
 // the layer covers the cut grown by `by` on every side
 bool encloses(const Set& layer, const Rect& cut, long by) {
@@ -98,34 +132,8 @@ void Guard::width(const std::vector<Rect>& rects, const std::string& rule) const
 // at corners, as the kit's deck measures
 void Guard::space(const std::vector<Rect>& rects, const std::string& rule) const {
     long least = value(rule);
-    struct Edge {
-        long x0, y0, x1, y1;
-        int nx, ny;  // outward normal, towards the empty side
-    };
-    std::vector<Edge> edges;
-    auto ring = [&](const std::vector<gtl::point_data<int>>& points, bool hole) {
-        gtl::polygon_90_data<int> polygon;
-        polygon.set(points.begin(), points.end());
-        bool counter = gtl::winding(polygon) == gtl::COUNTERCLOCKWISE;
-        bool right = counter != hole;  // outward normal on the right of the walking direction
-        for (size_t i = 0; i < points.size(); ++i) {
-            const auto& p = points[i];
-            const auto& q = points[(i + 1) % points.size()];
-            int dx = (q.x() > p.x()) - (q.x() < p.x()), dy = (q.y() > p.y()) - (q.y() < p.y());
-            if (!dx && !dy) continue;
-            int nx = right ? dy : -dy, ny = right ? -dx : dx;
-            edges.push_back({std::min<long>(p.x(), q.x()), std::min<long>(p.y(), q.y()), std::max<long>(p.x(), q.x()),
-                             std::max<long>(p.y(), q.y()), nx, ny});
-        }
-    };
     Set layer = merged(rects);
-    std::vector<gtl::polygon_90_with_holes_data<int>> pieces;
-    layer.get(pieces);
-    for (const auto& piece : pieces) {
-        ring(std::vector<gtl::point_data<int>>(piece.begin(), piece.end()), false);
-        for (auto hole = piece.begin_holes(); hole != piece.end_holes(); ++hole)
-            ring(std::vector<gtl::point_data<int>>(hole->begin(), hole->end()), true);
-    }
+    auto edges = outline(layer);
     for (const auto& a : edges) {
         for (const auto& b : edges) {
             long gap, side;
@@ -148,6 +156,45 @@ void Guard::space(const std::vector<Rect>& rects, const std::string& rule) const
             long distance = long(std::floor(std::sqrt(double(gap * gap + side * side))));
             fail(rule, std::to_string(distance) + " nm apart where " + std::to_string(least) + " nm are needed",
                  (a.x0 + b.x1) / 2, (a.y0 + b.y1) / 2);
+        }
+    }
+}
+
+// wide-line spacing: the layer opened by half the rule's width, as the deck sizes it, keeps only parts wider
+// than the width; an edge of the layer facing such a part's edge from outside, closer than the value over a
+// parallel run longer than the rule's run, fails
+void Guard::wide_space(const std::vector<Rect>& rects, const std::string& rule) const {
+    long least = value(rule);
+    const auto& limits = rules_.at(rule);
+    if (limits.width <= 0 || limits.run <= 0) throw InputError("shape guard", "template has no width and run for rule " + rule);
+    Set layer = merged(rects);
+    Set wide = layer;
+    auto half = (unsigned long)(limits.width / 2);
+    wide.shrink(half, half, half, half);
+    wide.bloat(half, half, half, half);
+    wide.clean();
+    if (wide.empty()) return;
+
+    auto lines = outline(layer);
+    for (const auto& a : outline(wide)) {
+        for (const auto& b : lines) {
+            long gap, start, end;
+            if (a.nx && b.nx == -a.nx) {
+                gap = (b.x0 - a.x0) * a.nx;
+                start = std::max(a.y0, b.y0);
+                end = std::min(a.y1, b.y1);
+            } else if (a.ny && b.ny == -a.ny) {
+                gap = (b.y0 - a.y0) * a.ny;
+                start = std::max(a.x0, b.x0);
+                end = std::min(a.x1, b.x1);
+            } else {
+                continue;
+            }
+            if (gap <= 0 || gap >= least || end - start <= limits.run) continue;
+            long x = a.nx ? (a.x0 + b.x0) / 2 : (start + end) / 2, y = a.nx ? (start + end) / 2 : (a.y0 + b.y0) / 2;
+            fail(rule, std::to_string(gap) + " nm from a part wider than " + std::to_string(limits.width) + " nm over a run of " +
+                           std::to_string(end - start) + " nm where " + std::to_string(least) + " nm are needed",
+                 x, y);
         }
     }
 }
@@ -176,6 +223,7 @@ void Guard::check(const std::vector<Shape>& devices, const std::vector<Shape>& r
     width(on(all, "Metal1"), "M1.a");
     width(on(all, "GatPoly"), "Gat.a");
     space(on(all, "Metal1"), "M1.b");
+    wide_space(on(all, "Metal1"), "M1.e");
     space(on(all, "GatPoly"), "Gat.b");
     space(on(routing, "Cont"), "Cnt.b");
     nets(all, "Metal1");
@@ -188,25 +236,52 @@ void Guard::check(const std::vector<Shape>& devices, const std::vector<Shape>& r
     }
     space(on(routing, "Via1"), "V1.b");
 
-    // contacts on poly: size, enclosures and distance to Activ
+    // contact size, on the merged cuts so that two touching contacts count as one cut
     long size = value("Cnt.a");
+    std::vector<gtl::polygon_90_with_holes_data<int>> cuts;
+    merged(on(routing, "Cont")).get(cuts);
+    for (const auto& piece : cuts) {
+        Box extent;
+        gtl::extents(extent, piece);
+        if (gtl::delta(extent, gtl::HORIZONTAL) != size || gtl::delta(extent, gtl::VERTICAL) != size || gtl::area(piece) != size * size)
+            fail("Cnt.a", "Cont is not " + std::to_string(size) + " nm square", (gtl::xl(extent) + gtl::xh(extent)) / 2,
+                 (gtl::yl(extent) + gtl::yh(extent)) / 2);
+    }
+
+    // contacts on Activ and on poly: enclosures and distances
     long poly = value("Cnt.d");
     long endcap = value("M1.c1");
     long to_activ = value("Cnt.e");
+    long diffusion = value("Cnt.c");
+    long to_gate = value("Cnt.f");
     Set metal = merged(on(all, "Metal1"));
-    Set gates = merged(on(all, "GatPoly"));
+    auto poly_rects = on(all, "GatPoly");
+    Set gates = merged(poly_rects);
     auto activ = on(all, "Activ");
+    Set active = merged(activ);
+    auto distance2 = [](const Rect& a, const Rect& b) {
+        long dx = separation(a.x0, a.x1, b.x0, b.x1), dy = separation(a.y0, a.y1, b.y0, b.y1);
+        return dx * dx + dy * dy;
+    };
     for (const auto& cut : on(routing, "Cont")) {
         long cx = (cut.x0 + cut.x1) / 2, cy = (cut.y0 + cut.y1) / 2;
-        if (cut.x1 - cut.x0 != size || cut.y1 - cut.y0 != size) fail("Cnt.a", "Cont is not " + std::to_string(size) + " nm square", cx, cy);
-        if (!encloses(gates, cut, poly))
-            fail("Cnt.d", "GatPoly encloses the Cont by less than " + std::to_string(poly) + " nm", cx, cy);
-        if (!passes(metal, cut, endcap)) fail("M1.c1", "Metal1 passes the Cont by less than " + std::to_string(endcap) + " nm on two opposite sides", cx, cy);
-        for (const auto& area : activ) {
-            long dx = separation(cut.x0, cut.x1, area.x0, area.x1), dy = separation(cut.y0, cut.y1, area.y0, area.y1);
-            if (dx * dx + dy * dy < to_activ * to_activ)
-                fail("Cnt.e", "Cont on GatPoly within " + std::to_string(to_activ) + " nm of Activ", cx, cy);
+        bool on_activ = std::any_of(activ.begin(), activ.end(), [&](const Rect& area) {
+            return std::min(cut.x1, area.x1) > std::max(cut.x0, area.x0) && std::min(cut.y1, area.y1) > std::max(cut.y0, area.y0);
+        });
+        if (on_activ) {
+            if (!encloses(active, cut, diffusion))
+                fail("Cnt.c", "Activ encloses the Cont by less than " + std::to_string(diffusion) + " nm", cx, cy);
+            for (const auto& gate : poly_rects)
+                if (distance2(cut, gate) < to_gate * to_gate)
+                    fail("Cnt.f", "Cont on Activ within " + std::to_string(to_gate) + " nm of GatPoly", cx, cy);
+        } else {
+            if (!encloses(gates, cut, poly))
+                fail("Cnt.d", "GatPoly encloses the Cont by less than " + std::to_string(poly) + " nm", cx, cy);
+            for (const auto& area : activ)
+                if (distance2(cut, area) < to_activ * to_activ)
+                    fail("Cnt.e", "Cont on GatPoly within " + std::to_string(to_activ) + " nm of Activ", cx, cy);
         }
+        if (!passes(metal, cut, endcap)) fail("M1.c1", "Metal1 passes the Cont by less than " + std::to_string(endcap) + " nm on two opposite sides", cx, cy);
     }
 
     // Via1: size, and its Metal1 and Metal2 landings

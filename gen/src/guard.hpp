@@ -21,6 +21,7 @@ public:
 
     void width(const std::vector<Rect>& rects, const std::string& rule) const;
     void space(const std::vector<Rect>& rects, const std::string& rule) const;
+    void wide_space(const std::vector<Rect>& rects, const std::string& rule) const;
     void nets(const std::vector<Shape>& shapes, const std::string& layer) const;
     static std::vector<Rect> on(const std::vector<Shape>& shapes, const std::string& layer);
 

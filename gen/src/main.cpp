@@ -15,7 +15,7 @@
 
 namespace {
 
-const char* usage = "usage: crgen --template JSON [--rlimit N] [--seed N] [--source PATH] [--place-only] [--alternatives N] [--enumeration-rlimit N] [--wider N] [--attempt-rlimit N] [--metal1-placements N] [--metal2-placements N] -o PLAN CDL\n";
+const char* usage = "usage: crgen --template JSON [--rlimit N] [--seed N] [--source PATH] [--place-only] [--alternatives N] [--enumeration-rlimit N] [--wider N] [--attempt-rlimit N] [--metal2-attempt-rlimit N] [--width-placements N] [--metal2-placements N] [--verbose] -o PLAN CDL\n";
 
 long number(const std::string& option, const char* text) {
     char* end = nullptr;
@@ -31,12 +31,14 @@ int main(int argc, char** argv) {
     long rlimit = 200000000;
     long seed = 1;
     bool place_only = false;
+    bool verbose = false;
     long alternatives = 31;
     long wider = 4;
     long enumeration_rlimit = 50000000;
     long attempt_rlimit = 20000000;
-    long metal1_placements = 32;
-    long metal2_placements = 4;
+    long metal2_attempt_rlimit = 60000000;
+    long width_placements = 8;
+    long metal2_placements = 2;
     try {
         for (int i = 1; i < argc; ++i) {
             std::string word = argv[i];
@@ -50,11 +52,13 @@ int main(int argc, char** argv) {
             else if (word == "--seed") seed = number(word, value());
             else if (word == "--source") source = value();
             else if (word == "--place-only") place_only = true;
+            else if (word == "--verbose") verbose = true;
             else if (word == "--alternatives") alternatives = number(word, value());
             else if (word == "--wider") wider = number(word, value());
             else if (word == "--enumeration-rlimit") enumeration_rlimit = number(word, value());
             else if (word == "--attempt-rlimit") attempt_rlimit = number(word, value());
-            else if (word == "--metal1-placements") metal1_placements = number(word, value());
+            else if (word == "--metal2-attempt-rlimit") metal2_attempt_rlimit = number(word, value());
+            else if (word == "--width-placements") width_placements = number(word, value());
             else if (word == "--metal2-placements") metal2_placements = number(word, value());
             else if (!word.empty() && word[0] == '-') throw crgen::InputError(word, "unknown option");
             else if (cdl.empty()) cdl = word;
@@ -75,7 +79,8 @@ int main(int argc, char** argv) {
             try {
                 routing = std::make_unique<crgen::Routing>(crgen::route_cell(
                     netlist, geometry, solve.placements, rlimit - solve.rlimit_used, unsigned(seed), int(wider),
-                    attempt_rlimit, int(metal1_placements), int(metal2_placements)));
+                    attempt_rlimit, metal2_attempt_rlimit, int(width_placements), int(metal2_placements),
+                    verbose ? &std::cerr : nullptr));
             } catch (const crgen::InputError& failed) {
                 // the placement's figures, which no plan records when the routing fails
                 throw crgen::InputError(failed.what(), "placed in " + std::to_string(solve.best.sites) + " sites with " +
@@ -89,7 +94,7 @@ int main(int argc, char** argv) {
             crgen::Guard(geometry.rules)
                 .check(crgen::device_shapes(netlist, geometry, routing->routed, routing->sites, routing->shift), routing->shapes);
         }
-            auto text = crgen::plan_json(netlist, geometry, solve, routing.get(), source);
+        auto text = crgen::plan_json(netlist, geometry, solve, routing.get(), source);
 
         std::string partial = output + ".part";
         {

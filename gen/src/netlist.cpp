@@ -88,6 +88,18 @@ Netlist parse_cdl(const std::string& text, const std::string& path) {
     bool inside = false, ended = false;
     std::set<std::string> names;
 
+    // directions from the *.PININFO comment: an output's diffusion takes half of its contacts
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);) {
+        auto words = split(line);
+        if (words.empty() || lower(words[0]) != "*.pininfo") continue;
+        for (size_t i = 1; i < words.size(); ++i) {
+            auto colon = words[i].rfind(':');
+            if (colon != std::string::npos && lower(words[i].substr(colon + 1)) == "o")
+                netlist.outputs.push_back(words[i].substr(0, colon));
+        }
+    }
+
     for (const auto& statement : statements(text)) {
         std::string where = path + " line " + std::to_string(statement.line);
         auto words = split(statement.text);

@@ -29,6 +29,7 @@ struct Netlist {
     std::string path;
     std::string cell;
     std::vector<std::string> ports;
+    std::vector<std::string> outputs;  // ports marked O on the *.PININFO line
     std::vector<Device> devices;
 };
 

@@ -4,6 +4,7 @@
 #include "netlist.hpp"
 #include "placer.hpp"
 
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -30,8 +31,18 @@ struct Pin {
     std::vector<std::pair<long, long>> access;  // pin grid points where a Via1 of the technology LEF fits
 };
 
+// a diffusion stripe's contacts: the PCell's positions, those taken and the least it must take
+struct Terminal {
+    int row = 0, column = 0;
+    std::string net;
+    std::vector<long> positions;
+    std::vector<int> contacts;
+    int least = 0;
+};
+
 struct Routing {
     std::vector<Shape> shapes;
+    std::vector<Terminal> terminals;
     std::vector<Pin> pins;
     int sites = 0;
     long shift = 0;  // devices moved right of the column model's origin
@@ -39,11 +50,13 @@ struct Routing {
     int metal2_segments = 0;
     long rlimit = 0;
     long rlimit_used = 0;
-    long attempt_rlimit = 0;  // the limit of one placement's attempt, within rlimit
-    int metal1_placements = 0;  // placements of each width tried on Metal1 alone
-    int metal2_placements = 0;  // placements of each width tried with Metal2
+    long attempt_rlimit = 0;         // the limit of one placement's attempt on Metal1 alone, within rlimit
+    long metal2_attempt_rlimit = 0;  // and with Metal2
+    int width_placements = 0;   // placements tried at each width on Metal1 alone
+    int metal2_placements = 0;  // and with Metal2
     int islands_excluded = 0;   // models refused for a Metal1 island under M1.d
     int guard_refusals = 0;     // routed attempts that the shape guard refused
+    int cap_clashes = 0;        // placements not tried, whose gate end caps break Gat.d
     long excluded_rlimit_used = 0;  // spent on the attempts whose placement was excluded
     bool proved = false;
     int attempts = 0;
@@ -59,18 +72,21 @@ long wire_length(const std::vector<Shape>& shapes);
 std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites,
                                  long shift);
 
-// one placement at a width of `sites`; Metal2 and Via1 only with use_metal2
+// one placement at a width of `sites`
 Routing route(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites, long rlimit,
               unsigned seed, bool use_metal2 = true);
 
-// the cell's routing, all within one rlimit: each width from the least to `wider` sites more in turn, its placements and the narrower
-// ones widened, first on Metal1 alone, then the first metal2_placements of them with Metal2; an attempt that
-// finds no routing within attempt_rlimit excludes its placement
+// the cell's routing, all within one rlimit: each width from the least to `wider` sites more in turn, its
+// placements and the narrower ones widened, width_placements of them on Metal1 alone, then metal2_placements
+// with Metal2; an attempt that finds no routing within attempt_rlimit excludes its placement
 Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::vector<Placement>& placements, long rlimit,
-                   unsigned seed, int wider = 4, long attempt_rlimit = 20000000, int metal1_placements = 32,
-                   int metal2_placements = 4);
+                   unsigned seed, int wider = 4, long attempt_rlimit = 20000000, long metal2_attempt_rlimit = 60000000,
+                   int width_placements = 8, int metal2_placements = 2, std::ostream* log = nullptr);
 
 bool is_rail(const std::string& net);
+
+// why the placement's gate end caps break Gat.d beside a neighbour's Activ, or nothing
+std::string gate_cap_clash(const Netlist& netlist, const Geometry& geometry, const Placement& placement);
 
 // pin grid points inside the cell that the net's Metal1 covers and where one of the template's Via1 fits with
 // its Metal1 landing M1.b from other nets' Metal1 and the rails, its cut V1.b from every Via1, and its

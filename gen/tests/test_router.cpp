@@ -56,78 +56,105 @@ BOOST_AUTO_TEST_CASE(tracks_from_the_template) {
     // nMOS: pSD band top 180 + pSD.j 300 + 740 finger; pMOS: pSD band top 3600 - pSD.i 300 - 1120 finger
     BOOST_TEST(g.nmos_top == 1220);
     BOOST_TEST(g.pmos_bottom == 2180);
-    // stripe Metal1 ends 20 nm inside the Activ, a line over it keeps M1.b, so 1200 + 180 + 80
-    BOOST_TEST(g.track[0] == 1460);
-    BOOST_TEST(g.track[2] == 1900 + 40);
-    BOOST_TEST(g.track[1] == 1680);
+    // the gap's contact tracks: M1.b plus half a line from a contact's Metal1, 20 nm inside the Activ; no
+    // track on the pin row 1680 between them; over each row a line pitch (340) from the gap's, M1.b clear
+    // of the contact nearest the rail on a 740 nm finger (Metal1 to 760) and a 1120 nm one (from 3020)
+    BOOST_TEST(g.tracks == (std::vector<long>{1120, 1460, 1940, 2280, 2620}), boost::test_tools::per_element());
+    BOOST_TEST(g.gap_track[0] == 1);
+    BOOST_TEST(g.gap_track[1] == 2);
 }
 
-// the inverter's Metal1, counted shape by shape: fixed parts plus the shortest wiring on the grid. A needs
-// two access points, which on the one pin grid row between the rows (track 1, y 1680) are 480 nm apart;
-// at 3 sites the only two grid points lie either side of Y's column, so the cell takes 4 sites
-BOOST_AUTO_TEST_CASE(inverter_wire_length_by_hand) {
-    auto [netlist, g, solve, routing] = place_and_route("inverter.cdl", 31);
+BOOST_AUTO_TEST_CASE(gap_too_narrow_for_two_contact_tracks) {
+    // a 900 nm nMOS finger lifts the nMOS row to 1380, and the gap holds only one contact track
+    BOOST_TEST(refused([] { read_geometry(TEMPLATE, 900, 1120); }, "cannot hold two poly contact tracks"));
+}
 
-    // stripes, length less width: VSS 0 to 1200, Y 620 to 1200, VDD 2200 to 3780, Y 2200 to 3120
-    long stripes = (1200 - 160) + (580 - 160) + (1580 - 160) + (920 - 160);
-    // Y's two stubs from 80 inside their stripe to 80 past their track: 1120 to 1540 and 1860 to 2280
-    long stubs = 2 * (420 - 160);
-    // A's one contact pad, 260 by 160
-    long pad = 100;
-    // Y joins its stubs across the three tracks (220 + 260); A's line covers two grid points 480 nm apart
-    // on track 1, two steps of 255
-    long wiring = (220 + 260) + (255 + 255);
-    BOOST_TEST(routing.wire_length == stripes + stubs + pad + wiring);
-    BOOST_TEST(routing.sites == 4);
+// the kit PCell's contact positions: the ends kept Cnt.c inside the Activ, the rest spread evenly
+BOOST_AUTO_TEST_CASE(contact_offsets_follow_the_pcell) {
+    auto g = read_geometry(TEMPLATE);
+    BOOST_TEST(contact_offsets(g, 740) == (std::vector<long>{70, 510}), boost::test_tools::per_element());
+    BOOST_TEST(contact_offsets(g, 1120) == (std::vector<long>{70, 480, 890}), boost::test_tools::per_element());
+    BOOST_TEST(contact_offsets(g, 550) == (std::vector<long>{195}), boost::test_tools::per_element());
+    BOOST_TEST(contact_offsets(g, 640) == (std::vector<long>{70, 410}), boost::test_tools::per_element());
+    BOOST_TEST(contact_offsets(g, 1000) == (std::vector<long>{70, 420, 770}), boost::test_tools::per_element());
+}
+
+// the inverter routes at its 3-site optimum on Metal1, each pin with two access points
+BOOST_AUTO_TEST_CASE(inverter_routes_at_its_optimum) {
+    auto [netlist, g, solve, routing] = place_and_route("inverter.cdl", 8);
+    BOOST_TEST(solve.best.sites == 3);
+    BOOST_TEST(routing.sites == 3);
+    BOOST_TEST(routing.attempts == 1);
     BOOST_TEST(routing.metal2_segments == 0);
-    BOOST_TEST(routing.proved);
     BOOST_TEST(routing.wire_length == wire_length(routing.shapes));
     for (const auto& pin : routing.pins) BOOST_TEST(pin.access.size() >= 2u);
 }
 
-// Metal2 where Metal1 cannot finish: nand2, which the kit draws in 4 sites, routes in 6 with Metal2 lines;
-// every Metal2 shape is a line of one of its nets, and the plan's count is the lines'
-BOOST_AUTO_TEST_CASE(nand2_routes_with_metal2) {
+// nand2 routes at the kit's 4 sites; its series node takes no contact and VSS half of its positions
+BOOST_AUTO_TEST_CASE(nand2_routes_at_four_sites) {
     auto [netlist, g, solve, routing] = place_and_route("nand2.cdl", 8);
-    BOOST_TEST(routing.sites == 6);
-    BOOST_TEST(routing.metal2_segments > 0);
-    int cuts = 0, lines = 0;
-    for (const auto& shape : routing.shapes) {
-        if (shape.layer == "Via1") ++cuts;
-        if (shape.layer == "Metal2") ++lines;
+    BOOST_TEST(routing.sites == 4);
+    BOOST_TEST(routing.metal2_segments == 0);
+    int series = 0;
+    for (const auto& terminal : routing.terminals) {
+        BOOST_TEST(int(terminal.contacts.size()) >= terminal.least);
+        if (terminal.net == "n1") {
+            ++series;
+            BOOST_TEST(terminal.least == 0);
+            BOOST_TEST(terminal.contacts.empty());
+        }
+        if (terminal.net == "VSS") BOOST_TEST(terminal.least == int(terminal.positions.size() + 1) / 2);
     }
-    BOOST_TEST(cuts > 0);
-    BOOST_TEST(lines >= routing.metal2_segments);
+    BOOST_TEST(series == 1);
+    // every taken contact is drawn, on Activ, and nothing else of the stripes
+    int drawn = 0, taken = 0;
+    for (const auto& shape : routing.shapes) drawn += shape.layer == "Cont" && shape.rect.y1 <= g.nmos_top + 1;
+    for (const auto& terminal : routing.terminals) taken += terminal.row == 0 ? int(terminal.contacts.size()) : 0;
+    BOOST_TEST(drawn == taken);
+}
+
+// an output takes half of its contact positions at least, rounded up: the pMOS X of 1120 nm takes two of three
+BOOST_AUTO_TEST_CASE(output_takes_half_its_contacts) {
+    auto [netlist, g, solve, routing] = place_and_route("pass_pair.cdl", 8);
+    bool seen = false;
+    for (const auto& terminal : routing.terminals) {
+        if (terminal.net != "X" || terminal.row != 1) continue;
+        seen = true;
+        BOOST_TEST(terminal.positions.size() == 3u);
+        BOOST_TEST(terminal.least == 2);
+        BOOST_TEST(terminal.contacts.size() >= 2u);
+        // one unbroken run
+        for (size_t j = 1; j < terminal.contacts.size(); ++j) BOOST_TEST(terminal.contacts[j] == terminal.contacts[j - 1] + 1);
+    }
+    BOOST_TEST(seen);
+}
+
+// the fallback's live case: pass_pair's 3-site optimum cannot route, because its four ports need two access
+// points each and a 3-site cell has two pin grid columns, both over stripes; it routes wider, and the plan
+// keeps the optimum's rows
+BOOST_AUTO_TEST_CASE(pass_pair_falls_back) {
+    auto [netlist, g, solve, routing] = place_and_route("pass_pair.cdl", 8);
+    BOOST_TEST(solve.best.sites == 3);
+    BOOST_TEST(routing.sites > 3);
+    BOOST_TEST(routing.attempts > 1);
+    BOOST_TEST(routing.excluded_rlimit_used > 0);
     for (const auto& pin : routing.pins) BOOST_TEST(pin.access.size() >= 2u);
 }
 
-// the fallback: the inverter's optimum of 3 sites does not route with two access points a pin, 4 does
-BOOST_AUTO_TEST_CASE(inverter_falls_back_one_site) {
-    auto [netlist, g, solve, routing] = place_and_route("inverter.cdl", 31);
-    BOOST_TEST(solve.best.sites == 3);
-    BOOST_TEST(routing.sites == 4);
-    BOOST_TEST(routing.attempts > 1);
-    BOOST_TEST(routing.excluded_rlimit_used > 0);
-}
-
-// D1 has one stripe, in the nMOS row, whose Metal1 covers one pin grid row (y 840); the stripe reaches on
-// to the next grid row (y 1260) short of the nMOS track, which gives D1 its second access point without
-// a track, and the pair routes at 4 sites
-BOOST_AUTO_TEST_CASE(pass_pair_reaches_past_its_activ) {
-    auto [netlist, g, solve, routing] = place_and_route("pass_pair.cdl", 8);
-    BOOST_TEST(routing.sites == 4);
-    bool found = false;
-    for (const auto& pin : routing.pins) {
-        BOOST_TEST(pin.access.size() >= 2u);
-        if (pin.name != "D1") continue;
-        for (const auto& [x, y] : pin.access) found = found || (y > g.nmos_top && y < g.track[0]);
+// a narrower finger on a stripe shared with a wider one puts its gate's end cap beside the wider Activ
+BOOST_AUTO_TEST_CASE(gate_end_cap_beside_a_wider_activ) {
+    auto netlist = read("buffer.cdl");
+    auto g = read_geometry(TEMPLATE);
+    auto solve = place(netlist, g, budget, 1, 31, 2);
+    int clashes = 0, clear = 0;
+    for (const auto& placement : solve.placements) {
+        auto why = gate_cap_clash(netlist, g, placement);
+        (why.empty() ? clear : clashes) += 1;
+        if (!why.empty()) BOOST_TEST(why.find("Gat.d") != std::string::npos);
     }
-    BOOST_TEST(found);
-    // the model keeps each reach M1.b from every other net's Metal1, so the shape guard refuses no attempt
-    BOOST_TEST(routing.guard_refusals == 0);
-    // the reach ends M1.b short of the nMOS track's Metal1 of every other net
-    for (const auto& shape : routing.shapes)
-        if (shape.layer == "Metal1" && shape.net == "D1") BOOST_TEST(shape.rect.y1 <= g.track[0] - g.metal1_width / 2 - 40);
+    // MN1 (420 nm) shares XB or VSS with MN2 (740 nm) in some placements and not in others
+    BOOST_TEST(clashes > 0);
+    BOOST_TEST(clear > 0);
 }
 
 // each pair of gates of one net facing each other across the rows is drawn joined straight, whether it

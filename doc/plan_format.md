@@ -70,12 +70,14 @@ gen/draw_cell.py runs in KLayout with the kit's technology:
       klayout -zz -r gen/draw_cell.py -rd plan=PLAN -rd template=template/sg13g2_row.json -rd out=build/gds/CELL.gds
 
 It places the PCells, flattens them, removes the annotation they carry (Metal1 and GatPoly pin
-boxes on every diffusion stripe and the device name texts), removes the PCells' own Metal1 when the
-plan has a `routing` object (crgen then draws every stripe's Metal1 itself), draws the row from the template, the
+boxes on every diffusion stripe and the device name texts), draws the row from the template, the
 plan's shapes and pins, and the VDD and VSS pins and labels on the rails, merges each drawn layer
-and writes the flat cell. A plan that cannot be read, lacks a field, has an unknown key or PCell,
-or breaks one of the limits above stops the script with exit status 2 and a message naming the
-entry. No GDS is written then.
+and writes the flat cell. When the plan has a `routing` object, crgen has chosen the diffusion
+contacts and drawn their Metal1, so the script deletes the PCells' own Metal1 and every Cont on
+Activ before it draws the plan's shapes. A plan that cannot be read, lacks a field, has an unknown
+key or PCell, holds a Cont on Activ at none of the PCells' contact positions, or breaks one of the
+limits above stops the script with exit status 2 and a message naming the entry. No GDS is written
+then.
 
 ## Placement
 
@@ -111,7 +113,8 @@ stripes from left to right. A device's stripes alternate between its two source 
 
 The kit's nmos and pmos PCells put a contact column on each diffusion stripe, 510 nm apart
 (Gat.a + 2 Cnt.f + Cnt.a), with the Activ 150 nm (Cnt.c + Cnt.a / 2) beyond the outer contact
-columns. Every stripe is contacted. Two neighbours in a row either share a stripe, which must
+columns. The PCells contact every stripe, and in a routed plan the router chooses which of those
+contacts are drawn (Routing). Two neighbours in a row either share a stripe, which must
 carry one net, or are separated by a diffusion break. A break costs exactly one column, because
 the Activ space Act.b plus the two ends (2 Cnt.c + Cnt.a) is 510 nm as well. So a row is a chain
 of devices, device k + 1 starting at column c_k + ng_k when it shares with device k and at
@@ -144,97 +147,164 @@ with its source.
 
 ## Routing
 
-The routing stage wires every net on GatPoly, Cont and Metal1 between the rows, and on Metal2 with
-Via1 where Metal1 cannot finish, and records how in a `routing` object. A net is routed when it has
-two or more terminals (stripes in different columns, gates in different columns) or is a port. VDD
-and VSS stripes run straight to their rail.
+The routing stage wires every net over a grid of the whole cell, on GatPoly, Cont and Metal1, and on
+Metal2 with Via1 where Metal1 cannot finish. It also chooses the diffusion contacts of every stripe,
+and records how in a `routing` object. A net is routed when it has two or more terminals (stripes in
+different columns, gates in different columns) or is a port. VDD and VSS stripes are joined to their
+rail up their own column.
 
 | key | type | meaning |
 |---|---|---|
 | generator | string | "crgen" |
 | layers | list | the layers that the wiring may use |
-| tracks | list | y of the three Metal1 tracks: nMOS contacts, middle, pMOS contacts |
-| shift | integer | how far right of the column model's origin the devices were moved, a multiple of 30 nm |
+| tracks | list | y of the horizontal Metal1 tracks, bottom first |
+| shift | integer | how far right of the column model's origin the devices were moved, a multiple of 5 nm |
 | attempts | integer | attempts made before one routed, this one included |
 | rlimit | integer | what was left of the cell's budget after placement |
 | rlimit_used | integer | the resource units that routing took, every attempt included |
 | excluded_rlimit_used | integer | the part of rlimit_used spent on attempts whose placement was excluded |
-| attempt_rlimit | integer | the limit of one attempt |
-| metal1_placements, metal2_placements | integer | placements tried at each width on Metal1 alone, and with Metal2 |
+| attempt_rlimit | integer | the limit of one attempt on Metal1 alone |
+| metal2_attempt_rlimit | integer | the limit of one attempt with Metal2 |
+| width_placements, metal2_placements | integer | placements tried at each width on Metal1 alone, and with Metal2 |
 | islands_excluded | integer | routings refused during the search for a Metal1 island under M1.d |
 | guard_refusals | integer | routed attempts that the shape guard refused |
+| cap_clashes | integer | placements not tried because a gate's end cap lies within Gat.d of another device's Activ |
 | wire_length | integer | the sum over the plan's Metal1 shapes of their length less their width, in nm |
 | metal2_segments | integer | the Metal2 lines: Metal2 rects of one direction and one cross extent that overlap are one line |
 | shortest_on_grid | boolean | true when no routing with fewer Metal2 lines, or as few and shorter Metal1, exists on the grid |
 | placement | integer | index of the routed placement among those crgen tried, 0 being the optimum |
 | rows | object | the routed rows, in the form of `placement.rows` |
+| terminals | list | one record for each diffusion stripe of the routed rows, below |
 
 `placement.rows` keeps the placement optimum, which the plan check compares with CP-SAT, and
-`routing.rows` the placement that was routed, which the devices follow. Diffusion sharing is
-checked on both. `placement.routed_sites` is the width of the routed placement, and `width` equals
-it. Each pin carries `access`, the list of its access points (below).
+`routing.rows` the placement that was routed, which the devices follow. Diffusion sharing is checked
+on both. `placement.routed_sites` is the width of the routed placement, and `width` equals it. Each
+pin carries `access`, the list of its access points (below).
+
+### Terminals
+
+| key | type | meaning |
+|---|---|---|
+| row | string | nmos or pmos |
+| column | integer | the stripe's contact column |
+| net | string | the stripe's net |
+| positions | list of integers | y of the centres of the PCell's contact positions on the stripe, bottom first |
+| contacts | list of integers | indices into `positions` of the contacts drawn |
+| least | integer | the fewest contacts that the stripe must take |
+
+The positions are those of the kit PCell's contactArray on the stripe's finger. A finger of width w
+holds floor((w - 140 + 180) / 340) contacts. The two outer ones sit 70 nm (Cnt.c) inside the Activ,
+the others are spread evenly between them and snapped to the 5 nm grid, and a finger with room for
+one has it centred. A stripe shared by fingers of different widths offers the wider finger's
+positions. The router takes one unbroken run of positions, and the stripe's Metal1 covers the whole
+run. A stripe of a rail or of an output port (direction O in the CDL's `*.PININFO` line) takes at
+least half of its positions, rounded up, and every other routed stripe at least one. A stripe of a
+net with one terminal, such as the node between two devices in series, is not routed and takes none
+(`least` 0). Each contact taken is a Cont shape of the plan, 160 nm square, which gen/draw_cell.py
+draws in place of the PCells' own (Drawing).
 
 ### Routing grid
 
-Nodes lie on the half-column grid, x = 255 k + shift, at three track heights. The nMOS track is
-M1.b plus half a line above the nMOS stripes' Metal1, which ends 20 nm inside the Activ (Cnt.c less
-M1.c1), and the pMOS track likewise below the pMOS stripes, so a line along a track passes over
-any stripe. The middle track lies on the pin grid row between them. Metal1 lines are 160 nm wide.
-Two nodes closer than M1.b must carry one net and be joined by their edge, diagonal neighbours
-through a corner node, so every shape on the grid is legal by construction. Each net is one tree
-over its Metal1 and Metal2 nodes, its stripes and its gates. An internal net keeps within three
-half-columns of its terminals, a port within six.
+With the template of today the grid has five horizontal Metal1 tracks, 340 nm (M1.a + M1.b) apart.
 
-Each gate, or an nMOS and a pMOS gate of one net in one column, takes a poly contact on a track,
-over its own column or jogged in poly up to two half-columns aside, and may take a second one on
-another track. Poly bars join gates of one net in neighbouring gate columns of a row, Gat.d above
-the nMOS Activ or below the pMOS Activ. Poly keeps Gat.b from every other gate's poly and Gat.d
-from the Activ, and half of Gat.b from the cell's sides; a bar leaves no notch under Gat.b beside
-its own gates' contacts. A contact's Metal1 pad is 260 by 160 nm, M1.c1 beyond the contact across
-the line.
+| y (nm) | track | placed by |
+|---|---|---|
+| 1120 | over the nMOS row | a line pitch below the nMOS gap track |
+| 1460 | nMOS gap track | M1.b plus half a line above the nMOS contacts' Metal1, which ends 20 nm inside the Activ (Cnt.c less M1.c1) |
+| 1940 | pMOS gap track | M1.b plus half a line below the pMOS contacts' Metal1 |
+| 2280 | over the pMOS row | a line pitch above the pMOS gap track |
+| 2620 | over the pMOS row | a line pitch above the last |
 
-A stripe reaches its row's track through a Metal1 stub, or Metal2 through a Via1 (the technology
-LEF's Via1_YY, Metal1 landing 210 by 290 nm) on its own Metal1 at y 960 (nMOS) or 2440 (pMOS), M2.b
-plus two landings from the next track. Metal2 runs on the stripe columns only (510 nm apart, so
-lines on neighbouring columns keep M2.b) at five levels: over the nMOS stripes, the three tracks and
-over the pMOS stripes. Lines run vertically, and horizontally over a row for the nets with a stripe
-in that row, 200 nm wide and 145 nm past their last node (the Via1's Metal2 endcap). A Via1 on a
-track (Via1_XY, Metal1 landing 290 by 210 nm) joins a Metal1 node to the Metal2 line above it; its
-landing keeps the diagonal nodes, the stubs beside it and the contacts on the next tracks clear, and
-on the nMOS or pMOS track only a stripe of its own net, with its stub, may lie under it. Pieces of
-two nets keep M2.b; pieces of one net closer than M2.b must be joined by a third that covers the gap.
-A Metal2 line meets M2.d by its length (430 nm between its end nodes), and Via1 cuts keep V1.b.
+The two gap tracks carry the poly contacts (design review DR-15). The pin grid row at y 1680 between
+them is not a track, because a poly contact there comes within Gat.b of a facing nMOS gate (DR-20).
+Over each row the tracks go on at the line pitch as far as a track keeps M1.b from the Metal1 of the
+contact nearest the rail on the row's widest finger, and M1.e plus half a line from the rail
+(DR-22). With 740 nm nMOS fingers that Metal1 ends at y 760, and with 1120 nm pMOS fingers it starts
+at 3020. crgen derives the tracks from the template, and it stops with exit status 2 and "the gap
+between the rows ... cannot hold two poly contact tracks" when the gap tracks are less than a line
+pitch apart, their poly pads less than Gat.b apart, or a pad within Gat.d or its contact within
+Cnt.e of the Activ.
 
-Every signal port has at least two access points: pin grid points inside the cell that its Metal1
-covers and at which one of the technology LEF's single-cut Via1 (the template's `via1`) fits, its
-Metal1 landing M1.b from the Metal1 of other nets and the rails, its cut V1.b from every Via1 of the
-cell, and its Metal2 landing M2.b from the Metal2 of other nets. The pin lists all the net's Metal1
-shapes and is labelled at its first access point. A port whose one terminal is a stripe may take its
-pin on the stripe's own Metal1. A port's stripe may also reach on past its Activ to the pin grid row
-short of its track (y 1260 above the nMOS row, 2100 below the pMOS row), ending 80 nm past that row
-and keeping M1.b from every other net's Metal1, so that a stripe that covers one grid row in its
-Activ gains a second access point without taking the track (a `reach`). A pair of gates of one net
-facing each other across the rows is always drawn joined by a straight poly line, whether it takes a
-contact or is reached through a poly bar. A net with no stripe carries at least 403 nm of line, and a model
-that draws a Metal1 island under M1.d (a net in two Metal1 pieces joined by Metal2 or poly) is
-refused and the search goes on.
+Vertical Metal1 runs on the half-column grid, x = 255 k + shift (stripes at odd k, gates at even k),
+and on the pin grid columns (480 nm apart) that lie further than 80 nm from every half-column, so
+that no half-column's line covers them. Columns closer than 170 nm (half a line and half of M1.b) to
+a cell side are left out. The shift is fixed for each attempt. Of the shifts that the placement's
+slack in the cell width allows, in 5 nm steps, crgen takes the one whose half-columns come within 50
+nm of the most pin grid columns, and of those the one nearest half the slack.
 
-z3 chooses the shift with the wiring and minimises first the Metal2 lines, then the line length
-between nodes. An attempt has its own limit (`attempt_rlimit`, 20,000,000 by default): a search that
+Nodes are Metal1 squares of 160 nm at every track crossing, contact nodes of 160 by 260 nm (the
+contact with M1.c1 beyond it along the column) at every contact position of a routed stripe, and
+rail nodes on the rail under every VDD and VSS stripe. A rail draws on the grid only up its own
+stripes, as far as their contacts. Edges run along each track between neighbouring columns and up
+each column between consecutive nodes, and an edge is drawn only with its two end nodes of the same
+net. Every Metal1 rect of the grid (a node, an edge, a poly contact's pad or a Via1 landing) is a
+site that at most one net draws. Sites that touch carry one net. Two sites closer than M1.b that do
+not touch are drawn together only with a third site that fills the space between them, so the grid
+meets M1.b by construction. Each net is one tree over its Metal1 and Metal2 nodes, its stripes and
+its gates. An internal net keeps within three half-columns of its terminals, a port within six.
+
+Each gate, or a pair of gates of one net facing each other across the rows, takes a poly contact on
+one of the two gap tracks, over its own column or jogged in poly up to two half-columns aside, and
+at most two. The contact's Metal1 pad is 260 by 160 nm, M1.c1 beyond the contact along the line.
+Poly bars join gates of one net in neighbouring gate columns of a row, Gat.d above the nMOS Activ or
+below the pMOS Activ. Poly keeps Gat.b from every other gate's poly and Gat.d from the Activ, and
+half of Gat.b from the cell's sides. Neither a bar nor a second contact of the same gate leaves a
+notch under Gat.b. A pair of gates of one net facing each other across the rows is always drawn
+joined by a straight poly line, whether it takes a contact or is reached through a poly bar.
+
+Metal2 lines are 290 nm wide, the Metal2 landing of the technology LEF's Via1_XY. They lie on the
+stripe columns (510 nm apart) over every track and run vertically between neighbouring tracks and
+horizontally between neighbouring stripe columns. The rails take no Metal2. A Via1 (Via1_XY) joins a
+track node to the Metal2 node above it, and its Metal1 landing (290 by 210 nm) is a site of the
+Metal1 grid. Metal2 keeps M2.b by the same rule as Metal1, Via1 cuts keep V1.b, and no Metal2 node
+is drawn without a line of its net (M2.d). Plans record the Metal2 as straight runs.
+
+Every signal port has at least two access points. An access point is a pin grid point inside the
+cell that a Metal1 site of the net covers, at which one of the technology LEF's single-cut Via1 (the
+template's `via1`) fits with its Metal1 landing M1.b from the Metal1 of other nets and the rails,
+its cut V1.b from every Via1 of the cell, and its Metal2 landing M2.b from the Metal2 of other nets.
+No track lies on a pin grid row, so every access point is on a vertical line (design review F-28).
+The pin lists all the net's Metal1 shapes and is labelled at its first access point. A model that
+draws a Metal1 island under M1.d (a net in two Metal1 pieces joined by Metal2 or poly) is refused
+and the search goes on.
+
+### Search
+
+z3 minimises first the Metal2 lines, each worth 1,000,000 nm of Metal1, then the length of every
+drawn edge and pad. An attempt has its own limit, `attempt_rlimit` on Metal1 alone and
+`metal2_attempt_rlimit` with Metal2 (the defaults are in the table of options below). A search that
 finds no routing within it excludes the placement, and an improvement that is undecided within it
 ends with the best routing found (`shortest_on_grid` false). Widths are tried from the optimum's up
-to four sites wider. At each width the placements of that width (whose breaks leave room between the
-devices) are taken in turn with narrower ones widened: 32 of them on Metal1 alone, then 4 with
-Metal2. The placer offers, after the optimum, further placements at each width, most gates of one net
-facing each other first and within two breaks (plus two for each site wider) of the optimum; their
-enumeration has its own budget (`enumeration_rlimit`, 50,000,000 by default) inside the cell's
-rlimit, shared evenly among the widths still to come, and ends with what it has found when that is
-spent; the count of gates facing their own net starts from the most that can (a matching). Besides the placer's placements, the optimum spread by one or two empty columns wherever no
-device spans the gap is tried. All of it runs within the one rlimit of the cell; a cell that spends
-it, or whose attempts all fail, stops crgen with exit status 2, and no plan is written.
-`--place-only` writes the placement stage's plan alone. Each routed attempt, and the plan again
-before it is written, passes the Boost.Polygon shape guard on the merged shapes of the devices and
-the wiring (M1.a, M1.b, Gat.a, Gat.b, Cnt.a, Cnt.b, Cnt.d, Cnt.e, M1.c1, M1.d, M2.a, M2.b, M2.d,
-V1.a, V1.b, V1.c, V1.c1, M2.c, nets touching, poly over Activ); a space filled by the layer itself,
-as in a step of one line, is shielded, as in the kit's deck. An attempt that the guard refuses
-excludes its placement and is counted.
+to `--wider` sites wider. At each width the placements of that width and the narrower ones widened
+are taken alternately, `width_placements` of them on Metal1 alone and then `metal2_placements` with
+Metal2. A placement in which a narrower finger shares a stripe with a wider one, so that its gate's
+end cap lies within Gat.d of the wider Activ, is not tried and is counted in `cap_clashes` (design
+review F-27).
+
+The placer offers, after the optimum, further placements at each width, most gates of one net facing
+each other first and within two breaks (plus two for each site wider) of the optimum. Their
+enumeration has its own budget (`enumeration_rlimit`) inside the cell's rlimit, shared evenly among
+the widths still to come, and ends with what it has found when that is spent. The count of gates
+facing their own net starts from the most that can (a matching). Besides the placer's placements,
+the optimum spread by one or two empty columns wherever no device spans the gap is tried. All of it
+runs within the one rlimit of the cell. A cell that spends it, or whose attempts all fail, stops
+crgen with exit status 2, and no plan is written.
+
+| option | default | meaning |
+|---|---|---|
+| --wider | 4 | sites beyond the optimum's width that are tried |
+| --attempt-rlimit | 20000000 | the limit of one attempt on Metal1 alone |
+| --metal2-attempt-rlimit | 60000000 | the limit of one attempt with Metal2 |
+| --width-placements | 8 | placements a width on Metal1 alone |
+| --metal2-placements | 2 | placements a width with Metal2 |
+| --alternatives | 31 | further placements that the placer offers at each width |
+| --enumeration-rlimit | 50000000 | the budget of the enumeration of further placements |
+| --verbose | | prints each failed attempt (placement, width, rlimit used and reason) on standard error |
+| --place-only | | writes the placement stage's plan alone |
+
+Each routed attempt, and the plan again before it is written, passes the Boost.Polygon shape guard
+on the merged shapes of the devices and the wiring (M1.a, M1.b, M1.e, Gat.a, Gat.b, Cnt.a, Cnt.b,
+Cnt.c, Cnt.d, Cnt.e, Cnt.f, M1.c1, M1.d, M2.a, M2.b, M2.d, V1.a, V1.b, V1.c, V1.c1, M2.c, nets
+touching, poly over Activ). A space filled by the layer itself, as in a step of one line, is
+shielded, as in the kit's deck. An attempt that the guard refuses excludes its placement and is
+counted.

@@ -55,51 +55,64 @@ test case only; creinvn_2 is drawn from crgen's routed plan (below).
 
 ## Routing
 
-crgen's routing stage (doc/plan_format.md, "Routing") wires a placement on GatPoly, Cont and
-Metal1, and on Metal2 with Via1 where Metal1 cannot finish, with two access points on every signal
-pin. It tries each width from the optimum's up to four sites wider, 32 placements a width on Metal1
-alone and then 4 with Metal2, each attempt within 20,000,000 units, all within the cell's one
-rlimit of 200,000,000 units, seed 1. The placer offers the optimum and up to 31 further placements
-a width, found within the enumeration's own budget of 50,000,000 units; the router adds the
-optimum spread by one or two empty columns.
+crgen's routing stage (doc/plan_format.md, "Routing") wires a placement over a grid of the whole
+cell, five Metal1 tracks high, on GatPoly, Cont and Metal1, and on Metal2 with Via1 where Metal1
+cannot finish. It chooses each stripe's contacts among the PCell's positions and gives every signal
+pin two access points. It tries each width from the optimum's up to four sites wider, 8 placements a
+width on Metal1 alone (20,000,000 units an attempt) and then 2 with Metal2 (60,000,000 units an
+attempt), all within the cell's one rlimit of 200,000,000 units, seed 1. The placer offers the
+optimum and up to 31 further placements a width, found within the enumeration's own budget of
+50,000,000 units, and the router adds the optimum spread by one or two empty columns. Placements
+whose gate end caps lie within Gat.d of a wider finger's Activ are not tried (design review F-27).
 
-The table of the five central cells comes from the sources of the commit that updates it for
-design review F-26, on 2026-12-23 (eight cores): creinvn_2 and crmux2_pt_1 from `make plans`
-(build/plan/routed/), the other three from `make route-attempts` (build/route/attempts.txt, whose
-message now carries the placement's figures), and the CP-SAT time from `make solver-table` (above).
+The figures of the routed cells and cases come from `make plans` on the working tree of 2026-12-23,
+eight cores (build/plan/routed/), and the CP-SAT time from `make solver-table` (above).
+crmux2_cmos_1 and crmux2_tg_1 do not route and have no plan. Their placement figures are those of
+crgen's message when it stops, and their attempts and routing rlimit are given by
+`make route-attempts`.
 
-| cell | placement (sites) | routed (sites) | kit counterpart (sites) | Metal2 lines | wire length (nm) | least access points | attempts (fallbacks) | placements offered | rlimit used: placement (of which enumeration) / routing (of which excluded attempts) | CP-SAT time (s) | outcome |
+| cell | placement (sites) | routed (sites) | kit counterpart (sites) | Metal2 lines | wire length (nm) | least access points | contacts taken of offered | attempts | placements offered | rlimit used: placement (of which enumeration) / routing (of which excluded attempts) | Gat.d clashes excluded | CP-SAT time (s) | outcome |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| creinvn_2 | 8 | 10 | 9 | 6 | 19,430 | 2 | 14/21 | 30 | 160 | 1,344,466 (1,315,096) / 101,918,022 (41,918,022) | 0 | 0.0005 | routed; improvement undecided at the attempt's limit, so not claimed shortest |
+| crmux2_pt_1 | 6 | 9 | 10 | 0 | 17,460 | 2 | 14/26 | 21 | 160 | 1,438,742 (1,419,209) / 85,836,801 (65,836,801) | 40 | 0.0006 | routed; improvement undecided at the attempt's limit |
+| crmux2_cmos_1 | 8 | none | 10 | | | | | see `make route-attempts` | 6 | 50,747,259 (50,000,304, ended early) / see `make route-attempts` | 25 of 26 | 0.0052 | no route, stopped by the Gat.d exclusions and the rlimit (F-23) |
+| crmux2_tg_1 | 8 | none | 10 | | | | | see `make route-attempts` | 1 | 51,239,971 (50,000,304, ended early) / see `make route-attempts` | 15 of 21 | 0.0082 | no route, stopped by the Gat.d exclusions and the rlimit (F-23) |
+| crfa14_1 | 20 | none | 26 | | | | | 0 | | | | 0.0063 | refused before routing: its 0.15 um fingers are dog bones that the column model does not route (F-14) |
+
+The routed cases, from the same `make plans`:
+
+| case | placement (sites) | routed (sites) | Metal2 lines | wire length (nm) | least access points | contacts taken of offered | attempts | placements offered | rlimit used, placement / routing (excluded) | Gat.d clashes excluded | outcome |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| creinvn_2 | 8 | 9 | 9 | 4 | 16,760 | 2 | 70 (69) | 160 | 1,344,466 (1,315,096) / 56,698,234 (36,698,234) | 0.0005 | routed; improvement undecided at the attempt's limit, so not claimed shortest |
-| crmux2_pt_1 | 6 | 7 | 10 | 3 | 14,215 | 2 | 71 (70) | 160 | 1,438,742 (1,419,209) / 30,230,098 (14,483,380) | 0.0006 | routed, shortest on the grid; the 34th placement tried; 1 model refused for a Metal1 island |
-| crmux2_cmos_1 | 8 | none | 10 | | | | 107 | 6 | 50,747,259 (50,000,304, ended early) / 85,494,091 | 0.0052 | no route at 8 to 12 sites (F-23) |
-| crmux2_tg_1 | 8 | none | 10 | | | | 87 | 1 | 51,239,971 (50,000,304, ended early) / 26,726,144 | 0.0082 | no route at 8 to 12 sites (F-23) |
-| crfa14_1 | 20 | none | 26 | | | | 0 | 69 | 138,345,302 (50,000,748, ended early) / none | 0.0063 | refused before routing: its 0.15 um fingers are dog bones that the column model does not route (F-14) |
+| inverter | 3 | 3 | 0 | 4,460 | 2 | 4/6 | 1 | 4 | 3,042 / 387,273 (0) | 0 | routed at its optimum, shortest on the grid |
+| nand2 | 4 | 4 | 0 | 7,365 | 2 | 5/12 | 1 | 60 | 258,374 / 602,010 (0) | 0 | routed at its optimum, shortest on the grid |
+| mirror_ab | 4 | 4 | 0 | 5,750 | 2 | 4/7 | 1 | 10 | 23,727 / 1,034,362 (0) | 0 | routed at its optimum, shortest on the grid |
+| buffer | 4 | 5 | 0 | 8,930 | 2 | 10/16 | 1 | 50 | 255,085 / 20,000,000 (0) | 18 | routed; improvement undecided at the attempt's limit |
+| facing | 4 | 5 | 0 | 8,100 | 2 | 6/9 | 7 | 4 | 1,888 / 3,235,676 (1,490,081) | 0 | routed, shortest on the grid |
+| pass_pair | 3 | 5 | 0 | 8,995 | 2 | 5/10 | 13 | 4 | 3,042 / 27,330,256 (7,330,256) | 0 | routed; improvement undecided at the attempt's limit; the fallback case |
+| tg_pair | 3 | 5 | 0 | 8,130 | 2 | 5/10 | 13 | 4 | 1,888 / 18,558,274 (4,696,312) | 0 | routed, shortest on the grid |
+| nand3 | 5 | 6 | 0 | 8,900 | 2 | 6/16 | 14 | 140 | 1,209,657 / 33,838,414 (13,838,414) | 0 | routed; improvement undecided at the attempt's limit |
+| aoi21 | 5 | 7 | 0 | 13,930 | 2 | 15/30 | 21 | 140 | 1,476,782 / 54,679,718 (46,292,830) | 0 | routed, shortest on the grid |
 
-The routed cases, from the same `make plans` and `make route-attempts`:
+The wire length is the sum of length less width over the plan's Metal1 shapes, with contact runs,
+rail straps, poly contact pads and Via1 landings included. A Metal2 line is a straight run of Metal2
+on one column or along one track. The kit's cells use no Metal2 (sg13g2_mux2_1, sg13g2_einvn_2,
+sg13g2_xor2_1 and sg13g2_mux4_1 carry no Via1 or Metal2), so every Metal2 line above is one more
+than the kit draws. "Contacts taken of offered" counts the diffusion contacts drawn against the
+PCell positions of every stripe, series nodes included. "Gat.d clashes excluded" counts the
+placements set aside before routing (F-27), and for the two muxes it is given out of every placement
+offered or spread.
 
-| case | placement (sites) | routed (sites) | Metal2 lines | wire length (nm) | least access points | attempts | rlimit used, placement / routing (excluded) | outcome |
-|---|---|---|---|---|---|---|---|---|
-| inverter | 3 | 4 | 0 | 5,250 | 2 | 12 | 3,042 / 1,456,327 (697,071) | routed, shortest on the grid; the fallback case |
-| buffer | 4 | 7 | 4 | 10,795 | 2 | 111 | 255,085 / 43,722,323 (23,722,323) | routed; improvement undecided at the attempt's limit |
-| facing | 4 | 6 | 3 | 8,350 | 2 | 22 | 1,888 / 39,995,534 (19,995,534) | routed; improvement undecided at the attempt's limit |
-| pass_pair | 3 | 4 | 0 | 4,670 | 2 | 12 | 3,042 / 1,597,363 (1,271,508) | routed, shortest on the grid; D1's second access point is its stripe's reach |
-| nand2 | 4 | 6 | 3 | 6,935 | 2 | 77 | 258,374 / 41,227,838 (21,227,838) | routed; improvement undecided at the attempt's limit |
-| mirror_ab | 4 | none | | | | 60 | 23,727 / 125,696,177 | no route at 4 to 8 sites; a listed miss |
+With the old router (the plans of commit 0308b36), creinvn_2 routed at 9 sites with 4 Metal2 lines
+and crmux2_pt_1 at 7 with 3. Both cells are now wider. creinvn_2 at 10 sites (18.144 um2) no longer
+meets its area goal of 16.330 um2, the area of sg13g2_einvn_2, and crmux2_pt_1 at 9 sites (16.330
+um2) still meets its goal of 18.144 um2, the area of sg13g2_mux2_1. nand2 routes at the 4 sites of
+sg13g2_nand2_1. Of the routing goals (crmux2_pt_1 at 6 sites, creinvn_2, crmux2_tg_1 and
+crmux2_cmos_1 at 8, all with no Metal2, and nand2 at 4), only nand2's is met. What widens the cells
+is pin access (F-28), and what stops crmux2_cmos_1 and crmux2_tg_1 is the Gat.d exclusion (F-27)
+with the rlimit spent on the few placements left.
 
-The wire length is the sum over the plan's Metal1 shapes of length less width, stripes, rail straps,
-reaches and Via1 landings included. A Metal2 line is a straight run of Metal2 on one column or over
-one row. The kit's cells use no Metal2 (sg13g2_mux2_1, sg13g2_einvn_2, sg13g2_xor2_1 and
-sg13g2_mux4_1 carry no Via1 or Metal2), so every Metal2 line above is one more than the kit draws.
-"Attempts (fallbacks)" counts every routing attempt, and the fallbacks are those before the one that
-routed.
-
-creinvn_2 routes at 9 sites, 16.330 um2 as signoff measured, equal to sg13g2_einvn_2 and within its
-area goal; crmux2_pt_1 at 7 sites, 12.701 um2 against 18.144 um2 for sg13g2_mux2_1, within its goal
-(signoff run of the clean clone of this commit, doc/ci.md). Two access points a pin (design review
-DR-16) are what widen the cells: between the rows only the middle track lies on a pin grid row
-(F-17). A port's stripe now reaches the grid row short of its track, which routes crmux2_pt_1 and
-pass_pair one site narrower than before. The enumeration of crmux2_cmos_1, crmux2_tg_1 and
-crfa14_1 ends at its budget (F-24), so their rlimit now reaches routing; crmux2_cmos_1 and
-crmux2_tg_1 still route at no width (F-23). The routed cases pass both of the kit's DRC decks
-(tests/test_routed_drc.py) and creinvn_2 and crmux2_pt_1 pass signoff's drc.
+pass_pair is the fallback's live case (DR-23). Its 3-site optimum cannot route, because its four
+ports need two access points each and a 3-site cell has two interior pin grid columns, both over
+stripes. The inverter, the fallback case of the old router, now routes at its 3-site optimum, and
+mirror_ab, a listed miss before, routes at 4. The routed cases and both routed cells pass both of
+the kit's DRC decks, drawn from these plans and run as tests/test_routed_drc.py runs them.

@@ -20,7 +20,7 @@ with y = 0 on the centre of the VSS rail.
 | psd | side (extension beyond each cell side), bands (list of [y0, y1], bottom first) |
 | boundary | layer (a rectangle equal to the LEF SIZE) |
 | pin_grid | x_pitch, x_offset (Metal2 of the technology LEF), y_pitch, y_offset (Metal1), row_tracks (height / y_pitch) |
-| rules | rule name (as in the kit's design-rule manual, e.g. "M1.b") to {value, text}; value in nm, or nm2 for an area rule |
+| rules | rule name (as in the kit's design-rule manual, e.g. "M1.b") to {value, text}; value in nm, or nm2 for an area rule. The wide-line spacing rules M1.e and M2.e also hold width and run (nm), the line width and parallel run that the value applies beyond |
 
 ## How the figures are found
 

@@ -57,10 +57,11 @@ by a second method (a pending row).
 ## Layout
 
 crgen draws the cell from its CDL (build/plan/routed/creinvn_2.json). The placement optimum is
-8 sites with two breaks, as CP-SAT proves; no 8-site placement routes with two access points on
-every pin, and crgen routes at 9 sites (4.32 um, 16.330 um2, the area of sg13g2_einvn_2). It uses
-four Metal2 lines with Via1 where Metal1 cannot finish, which the kit's own cell does not (figures
-and the run in doc/solver.md). A, TE_B and Z each cover at least two pin grid points at which the
+8 sites with two breaks, as CP-SAT proves. No placement of 8 or 9 sites routes with two access
+points on every pin (design review F-28), and the whole-cell router routes at 10 sites (4.80 um,
+18.144 um2, against 16.330 um2 for sg13g2_einvn_2, so the cell is over its area goal). It uses six
+Metal2 lines with Via1 where Metal1 cannot finish, which the kit's own cell does not (figures and
+the run in doc/solver.md). A, TE_B and Z each cover at least two pin grid points at which the
 technology LEF's Via1 fits clear of the other nets; the plan lists them under each pin.
 
 The plan written directly before crgen routed, 7 sites wide, stays in

@@ -67,21 +67,22 @@ none.
 
 The layout is drawn from crgen's routed plan alone (build/plan/routed/crmux2_pt_1.json, `make
 CELL=crmux2_pt_1 gds`), so a fault planted in the CDL reaches it. The least width, 6 sites, does
-not route with two access points on every pin; the 34th placement tried routes at 7 sites
-(3.36 x 3.78 um, 12.701 um2 against 18.144 um2 for sg13g2_mux2_1), with every gate pair on one
-column:
+not route with two access points on every pin, and 40 of the placements offered put the 0.42 um
+MN1 or the 0.64 um MP1 beside a wider finger on a shared stripe, where its gate's end cap breaks
+Gat.d (design review F-27), so they are not tried. The whole-cell router routes the 33rd placement
+at 9 sites (4.32 x 3.78 um, 16.330 um2 against 18.144 um2 for sg13g2_mux2_1) on Metal1 alone,
+with each inverter apart from the pass pair:
 
 | row | left to right |
 |---|---|
 | nMOS | D1, S, X, break, VSS, X, XB, break, VSS, XB, Y |
-| pMOS | D0, S, X, break, VDD, X, XB, break, Y, XB, VDD |
+| pMOS | D0, S, X, break, VDD, X, XB, break, VDD, XB, Y |
 
-It uses three Metal2 lines with Via1, which the kit's own cell does not (doc/solver.md). Each pin
-covers at least two pin grid points at which the technology LEF's Via1 fits clear of the other
-nets: D0 on its own pMOS stripe (y 2.52 and 2.94 um), D1 on its nMOS stripe and the stripe's reach
-above the Activ (y 0.84 and 1.26 um), S on a middle-track line (y 1.68 um, two points 0.48 um
-apart) and Y on its pMOS stripe and reach. The faults d0_d1_swapped_crmux2_pt_1 and
-select_inverted_crmux2_pt_1 are planted in the CDL by signoff, and crgen places and routes each
-copy again. In a signoff run of 2026-12-23 on this layout (after design review F-26) the cell
-passed drc, lvs, pex (2.819 fF of wiring), lef, original, abutment, logic at tt and ss, and rebuilt. Its
-Liberty, specify block and mismatch bench are not built yet.
+Each pin covers two pin grid points at which the technology LEF's Via1 fits clear of the other
+nets: D0 on its pMOS stripe's contacts (x 0.96 um, y 2.52 and 2.94 um), D1 on its nMOS stripe
+(y 0.84 and 1.26 um), S on a vertical line at x 0.48 um (y 2.10 and 2.52 um) and Y at (3.84, 1.68)
+and (3.36, 2.94) um. The faults d0_d1_swapped_crmux2_pt_1 and select_inverted_crmux2_pt_1 are
+planted in the CDL by signoff, and crgen places and routes each copy again. In the signoff run of
+2026-12-23 on this layout the cell passed drc, lvs, pex, lef, original, abutment, logic at tt and
+ss, and rebuilt, and its area goal. Its Liberty, specify block and mismatch bench are not built
+yet.

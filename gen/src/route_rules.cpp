@@ -20,12 +20,11 @@ Rect gap_between(const Rect& a, const Rect& b) {
 
 }
 
-// M1.b between all Metal1 sites: touching sites carry one net; sites closer than M1.b that do not touch
-// are drawn together only with a site of their net that fills the space between them
-void add_metal1_rules(Model& model) {
-    long space2 = model.geometry.metal1_space * model.geometry.metal1_space;
+// one layer's spacing: touching sites carry one net; sites closer than the rule that do not touch are
+// drawn together only with a site of their net that fills the space between them
+void spacing(Model& model, const std::vector<Site>& grid, long space) {
+    long space2 = space * space;
     int count = int(model.nets.size());
-    auto& grid = model.grid;
     for (size_t a = 0; a < grid.size(); ++a)
         for (size_t b = a + 1; b < grid.size(); ++b) {
             if (grid[a].occupied.is_false() || grid[b].occupied.is_false()) continue;
@@ -47,32 +46,15 @@ void add_metal1_rules(Model& model) {
         }
 }
 
-// M2.b as M1.b on the Metal2 grid, V1.b between the vias' cuts, and M2.d by a line's length: a line that
-// starts at a node runs up until it is long enough; the lines are counted where they start
+void add_metal1_rules(Model& model) { spacing(model, model.grid, model.geometry.metal1_space); }
+
+// M2.b as M1.b on the Metal2 grid, V1.b between the vias' cuts, and M2.d: no Metal2 node is drawn alone
 void add_metal2_rules(Model& model) {
     if (!model.metal2) return;
     const auto& g = model.geometry;
-    long space2 = g.metal2_space * g.metal2_space;
     int count = int(model.nets.size());
     auto& grid = model.grid2;
-    for (size_t a = 0; a < grid.size(); ++a)
-        for (size_t b = a + 1; b < grid.size(); ++b) {
-            if (grid[a].occupied.is_false() || grid[b].occupied.is_false()) continue;
-            long apart = distance2(grid[a].rect, grid[b].rect);
-            if (apart >= space2) continue;
-            if (apart == 0) {
-                for (int n = 0; n < count; ++n) {
-                    if (!grid[a].net[n].is_false()) model.solver.add(z3::implies(grid[a].net[n] && grid[b].occupied, grid[b].net[n]));
-                    if (!grid[b].net[n].is_false()) model.solver.add(z3::implies(grid[b].net[n] && grid[a].occupied, grid[a].net[n]));
-                }
-                continue;
-            }
-            Rect gap = gap_between(grid[a].rect, grid[b].rect);
-            std::vector<z3::expr> fillers;
-            for (size_t c = 0; c < grid.size(); ++c)
-                if (c != a && c != b && contains(grid[c].rect, gap) && !grid[c].occupied.is_false()) fillers.push_back(grid[c].occupied);
-            model.solver.add(z3::implies(grid[a].occupied && grid[b].occupied, model.any_of(fillers)));
-        }
+    spacing(model, grid, g.metal2_space);
 
     long via_space2 = g.via_space * g.via_space;
     for (size_t a = 0; a < model.vias.size(); ++a)

@@ -568,11 +568,13 @@ pending row that holds it open.
      - Pin access needs vertical lines. No track lies on a pin grid row, so every access point is on
        a vertical line, and its Via1 landing (about 1535 to 1825 nm in y at the pin row 1680) comes
        within M1.b of both neighbouring tracks. Each access point therefore holds both tracks near
-       it. With the pin access rule skipped (a debugging run outside the product, 2026-12-23)
-       creinvn_2 routed at 8 sites with 7 Metal2 lines, crmux2_cmos_1 at 9 sites with 10, and
-       crmux2_pt_1 at 6 with none.
+       it. With the pin access rule skipped (debugging runs outside the product on 2026-12-23,
+       before the Gat.d exclusion of F-27) creinvn_2 routed at 8 sites with 7 Metal2 lines,
+       crmux2_cmos_1 at 9 sites with 10, and crmux2_pt_1 at 6 with none.
      - high
      - None yet. creinvn_2 routes at 10 sites and crmux2_pt_1 at 9 with two access points a pin
        (doc/solver.md).
      - Nothing covers a fix yet. doc/solver.md gives the widths that it costs. Pending:
-       ``crimux-brief:cell:crmux2_tg_1``, ``crimux-brief:cell:crmux2_cmos_1``.
+       ``crimux:goals:creinvn_2.area_um2``, ``crimux-brief:route:crmux2_pt_1_width``,
+       ``crimux-brief:route:creinvn_2_width``, ``crimux-brief:cell:crmux2_tg_1``,
+       ``crimux-brief:cell:crmux2_cmos_1``.

@@ -559,7 +559,10 @@ pending row that holds it open.
        them in ``routing.cap_clashes``. This excludes 40 placements of crmux2_pt_1, 25 of
        crmux2_cmos_1's 26 and 15 of crmux2_tg_1's 21, which is what now stops the two muxes. A notch
        in the wider Activ (30 nm, with only the positions inside the narrower finger contacted)
-       would keep such placements, but it is not built.
+       would keep such placements. It was tried on a working copy on 2026-12-23: every placement was
+       then tried, crmux2_tg_1 and crmux2_cmos_1 still routed at no width from 8 to 12 sites within
+       the rlimit, and crmux2_pt_1 spent its rlimit at 10 sites without a route, so it is not
+       built.
      - The crgen unit test ``gate_end_cap_beside_a_wider_activ`` (buffer.cdl, whose placements
        include some with the clash and some without); both of the kit's decks on the routed plans
        (tests/test_routed_drc.py). Pending: ``crimux-brief:cell:crmux2_tg_1``,

@@ -67,16 +67,16 @@ whose gate end caps lie within Gat.d of a wider finger's Activ are not tried (de
 
 The figures of the routed cells and cases come from `make plans` on the working tree of 2026-12-23,
 eight cores (build/plan/routed/), and the CP-SAT time from `make solver-table` (above).
-crmux2_cmos_1 and crmux2_tg_1 do not route and have no plan. Their placement figures are those of
-crgen's message when it stops, and their attempts and routing rlimit are given by
-`make route-attempts`.
+crmux2_cmos_1 and crmux2_tg_1 do not route and have no plan. Their figures are crgen's message when
+it stops, as `make route-attempts` recorded it in the clean-clone run of e48ac1b pinned to two
+cores (doc/ci.md).
 
 | cell | placement (sites) | routed (sites) | kit counterpart (sites) | Metal2 lines | wire length (nm) | least access points | contacts taken of offered | attempts | placements offered | rlimit used: placement (of which enumeration) / routing (of which excluded attempts) | Gat.d clashes excluded | CP-SAT time (s) | outcome |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | creinvn_2 | 8 | 10 | 9 | 6 | 19,430 | 2 | 14/21 | 30 | 160 | 1,344,466 (1,315,096) / 101,918,022 (41,918,022) | 0 | 0.0005 | routed; improvement undecided at the attempt's limit, so not claimed shortest |
 | crmux2_pt_1 | 6 | 9 | 10 | 0 | 17,460 | 2 | 14/26 | 21 | 160 | 1,438,742 (1,419,209) / 85,836,801 (65,836,801) | 40 | 0.0006 | routed; improvement undecided at the attempt's limit |
-| crmux2_cmos_1 | 8 | none | 10 | | | | | see `make route-attempts` | 6 | 50,747,259 (50,000,304, ended early) / see `make route-attempts` | 25 of 26 | 0.0052 | no route, stopped by the Gat.d exclusions and the rlimit (F-23) |
-| crmux2_tg_1 | 8 | none | 10 | | | | | see `make route-attempts` | 1 | 51,239,971 (50,000,304, ended early) / see `make route-attempts` | 15 of 21 | 0.0082 | no route, stopped by the Gat.d exclusions and the rlimit (F-23) |
+| crmux2_cmos_1 | 8 | none | 10 | | | | | 6 | 6 | 50,747,259 (50,000,304, ended early) / 45,037,475 | 25 of 26 | 0.0052 | no route at 8 to 12 sites on the one placement free of the Gat.d clash; every attempt proved unroutable (F-23, F-27) |
+| crmux2_tg_1 | 8 | none | 10 | | | | | 26 | 1 | 51,239,971 (50,000,304, ended early) / 57,065,203 | 15 of 21 | 0.0082 | no route at 8 to 12 sites on the 6 placements free of the Gat.d clash; every attempt proved unroutable (F-23, F-27) |
 | crfa14_1 | 20 | none | 26 | | | | | 0 | | | | 0.0063 | refused before routing: its 0.15 um fingers are dog bones that the column model does not route (F-14) |
 
 The routed cases, from the same `make plans`:

@@ -1,50 +1,45 @@
 # CI times
 
-.ci/run prints the wall time of each stage. The figures below are from runs of .ci/run on a clean
-clone with ../shared beside it, an empty HOME and LC_ALL=C, pinned to two cores
-(`taskset -c 0,1 bash .ci/run`), on 2026-12-23; each run was green (exit status 0). Core-minutes
-are taken as twice the wall time, which is the most two cores can spend. The main column is the
-run of 2777d2e, with nothing else running on the machine; the commits after it change documents
-and signoff/pending only. The run of b129d87 is given beside it: the same stages took up to 20 %
-less there, which is how far two runs on this machine differ.
+.ci/run prints the wall time of each stage. The figures below are from a run of .ci/run on a clean
+clone of e48ac1b (the whole-cell router) with ../shared beside it, an empty HOME and LC_ALL=C,
+pinned to two cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-23; it was green (exit status 0,
+SIGNOFF OPEN with 10 checks passed). Core-minutes are taken as twice the wall time, which is the
+most two cores can spend. Other work ran on the machine's other six cores during the run, and a
+few crgen runs of a separate check were not pinned and may have shared cores 0 and 1 for about a
+minute of the generator stage. The run of 2777d2e, with the router of before, is given beside it.
 
-| stage | wall time, 2777d2e (s) | core-minutes, at most | wall time, b129d87 (s) | budget (core-minutes) |
+| stage | wall time, e48ac1b (s) | core-minutes, at most | wall time, 2777d2e (s) | budget (core-minutes) |
 |---|---|---|---|---|
-| install (virtual environment, tool and kit checks) | 22 | 0.7 | 17 | not budgeted |
-| generator: crgen build, five placed cells, creinvn_2, crmux2_pt_1 and five cases routed | 109 | 3.6 | 89 | 10, with the GDS and route attempts |
-| route attempts: routing of crmux2_cmos_1, crmux2_tg_1, crfa14_1 and mirror_ab, each ending with exit status 2 | 205 | 6.8 | 201 | (in the 10 above) |
-| cells: GDS and LEF of creinvn_2 and crmux2_pt_1 | 2 | 0.1 | 2 | (in the 10 above) |
+| install (virtual environment, tool and kit checks) | 24 | 0.8 | 22 | not budgeted |
+| generator: crgen build, five placed cells, creinvn_2, crmux2_pt_1 and nine cases routed | 182 | 6.1 | 109 | 10, with the GDS and route attempts |
+| route attempts: routing of crmux2_cmos_1, crmux2_tg_1 and crfa14_1, each ending with exit status 2 | 136 | 4.5 | 205 | (in the 10 above) |
+| cells: GDS and LEF of creinvn_2 and crmux2_pt_1 | 4 | 0.1 | 2 | (in the 10 above) |
 | extraction (signoff extract) | 1 | 0.1 | 1 | 45, with characterisation |
-| unit tests (24 ctest, 257 pytest and one listed miss) | 160 | 5.3 | 147 | 5 |
-| plan check with CP-SAT | 6 | 0.2 | 6 | (in the 10 of the generator) |
-| pre-layout truth tables, four cells at tt and ss | 12 | 0.4 | 12 | not budgeted |
+| unit tests (24 ctest, 308 pytest) | 286 | 9.5 | 160 | 5 |
+| plan check with CP-SAT | 17 | 0.6 | 6 | (in the 10 of the generator) |
+| pre-layout truth tables, four cells at tt and ss | 23 | 0.8 | 12 | not budgeted |
 | block flow | not built | | | 8 |
-| signoff run, whole, with four faults (three of them in a CDL) | 111 | 3.7 | 113 | 32 |
-| total | 628 | 20.9 | 588 | 100 |
+| signoff run, whole, with four faults (three of them in a CDL) | 333 | 11.1 | 111 | 32 |
+| total | 1006 | 33.5 | 628 | 100 |
 
-Two stages are over their budget in the run of 2777d2e, written down here plainly; in the run of
-b129d87 both were just within it:
-- crgen's stages (generator, route attempts, cells and plan check) take 322 s, at most 10.7
-  core-minutes against the generator's 10 (298 s, 9.9 core-minutes, for b129d87). The route
-  attempts are most of it: crmux2_cmos_1 and crmux2_tg_1 try every width to 12 sites and fail
-  (design review F-23), and mirror_ab fails every attempt. Before this issue they took 375 s
-  (pinned run of 2ec6d84), when crmux2_cmos_1, crmux2_tg_1 and crfa14_1 spent their whole rlimit
-  on enumerating placements; the enumeration now ends at its own budget (F-24).
-- The unit tests take 160 s, at most 5.3 core-minutes against 5 (147 s, 4.9 core-minutes, for
-  b129d87; 214 s for d125a2d, before tests/test_routed_drc.py drew the plans that `make plans`
-  routed instead of routing the five cases again). It still routes mirror_ab, a listed miss, to its
-  end.
+Two stages are over their budget, written down here plainly:
+- crgen's stages (generator, route attempts, cells and plan check) take 339 s, at most 11.3
+  core-minutes against the generator's 10. The whole-cell router spends about 100 s on creinvn_2
+  and 85 s on crmux2_pt_1 (runs on eight cores, doc/solver.md), and the route attempts of
+  crmux2_cmos_1, crmux2_tg_1 and crfa14_1 take 46, 48 and 42 s.
+- The unit tests take 286 s, at most 9.5 core-minutes against 5. tests/test_routed_drc.py runs both
+  of the kit's decks on nine routed cases (five before), and tests/test_drawn_contacts.py draws
+  every routed plan again to look for a Cont without Metal1.
 
-The faults check took 96 s of the signoff stage for four faults (99 s for b129d87):
+The faults check took 288 s of the signoff stage for four faults (96 s before):
 shared_diffusion_dropped rebuilds crgen and reruns `make check-plans`, which routes creinvn_2,
 crmux2_pt_1 and the cases again; enable_inverted_creinvn_2, d0_d1_swapped_crmux2_pt_1 and
-select_inverted_crmux2_pt_1 each place and route their patched cell again (crgen alone took 22 s for
-crmux2_pt_1 in a run outside CI on 2026-12-23) and draw and extract it. The four CDL faults of
-crmux2_tg_1 and crmux2_cmos_1 are not built, since crgen does not route those cells (design review
-F-23), so the faults check with all seven CDL faults is not measured. Characterisation, the block
-flow, the other planted faults and the 25 mismatch samples are not built yet either, so these
-figures say nothing yet about the 60-minute limit with the whole library. The pre-layout truth
-tables were not in the plan's budget table and are listed apart.
+select_inverted_crmux2_pt_1 each place and route their patched cell again and draw and extract it.
+The four CDL faults of crmux2_tg_1 and crmux2_cmos_1 are not built, since crgen does not route those
+cells (design review F-23, F-27), so the faults check with all seven CDL faults is not measured.
+Characterisation, the block flow, the other planted faults and the 25 mismatch samples are not built
+yet either, so these figures say nothing yet about the 60-minute limit with the whole library. The
+pre-layout truth tables were not in the plan's budget table and are listed apart.
 
 ## Set-up with an operating system's Python
 

@@ -59,7 +59,7 @@ lef: $(LEF)
 extract: $(EXTRACTED)
 
 # placer
-CRGEN_SOURCES := gen/CMakeLists.txt $(wildcard gen/src/*.cpp gen/src/*.hpp gen/tests/*.cpp gen/tests/*.cmake)
+CRGEN_SOURCES := gen/CMakeLists.txt $(wildcard gen/src/*.cpp gen/src/*.hpp gen/tests/*.cpp gen/tests/*.hpp gen/tests/*.cmake)
 
 crgen: $(CRGEN)
 

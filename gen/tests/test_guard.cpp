@@ -2,6 +2,7 @@
 #include "guard.hpp"
 #include "netlist.hpp"
 #include "router.hpp"
+#include "refused.hpp"
 
 #include <boost/test/unit_test.hpp>
 #include <functional>
@@ -9,15 +10,6 @@
 using namespace crgen;
 
 namespace {
-
-bool refused(const std::function<void()>& work, const std::string& words) {
-    try {
-        work();
-    } catch (const InputError& error) {
-        return std::string(error.what()).find(words) != std::string::npos;
-    }
-    return false;
-}
 
 // an nMOS finger 740 nm wide with a 130 nm gate, and a stripe of two contacts on each side of it under
 // Metal1 that passes the end contacts by `endcap`; x figures are left edges

@@ -3,6 +3,7 @@
 #include "netlist.hpp"
 #include "placer.hpp"
 #include "router.hpp"
+#include "refused.hpp"
 
 #include <boost/test/unit_test.hpp>
 #include <functional>
@@ -39,15 +40,6 @@ Routed place_and_route(const std::string& name, int alternatives) {
 }
 
 std::vector<Rect> two(Rect a, Rect b) { return {a, b}; }
-
-bool refused(const std::function<void()>& work, const std::string& words) {
-    try {
-        work();
-    } catch (const InputError& error) {
-        return std::string(error.what()).find(words) != std::string::npos;
-    }
-    return false;
-}
 
 }
 

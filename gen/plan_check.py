@@ -532,7 +532,8 @@ def check_connectivity(plan, cell, problems):
 
 
 def snap(value):
-    return GRID * math.floor(value / GRID + 0.5)
+    # the kit's PCells truncate to the grid (GridFix), they do not round
+    return GRID * math.floor(value / GRID + 1e-9)
 
 
 def contact_bottoms(bottom, finger):

@@ -25,7 +25,9 @@ long rule(const boost::json::object& rules, const char* name, const std::string&
 
 std::vector<long> contact_offsets(const Geometry& geometry, long finger) {
     long enclosure = geometry.activ_enclosure, size = geometry.contact;
-    long space = geometry.rules.count("Cnt.b") ? geometry.rules.at("Cnt.b").value : 0;
+    auto found = geometry.rules.find("Cnt.b");
+    if (found == geometry.rules.end()) throw InputError("template", "no rule Cnt.b for the PCell's contact positions");
+    long space = found->second.value;
     long count = (finger - 2 * enclosure + space) / (size + space);
     std::vector<long> offsets;
     if (count <= 1) {
@@ -102,9 +104,6 @@ Geometry read_geometry(const std::string& path, long nmos_finger, long pmos_fing
     // stripe Metal1 covers the contacts with M1.c1, inside the Activ by Cnt.c less M1.c1
     geometry.stripe_inset = enclosure - rule(table, "M1.c1", path);
 
-    geometry.nmos_finger = nmos_finger;
-    geometry.pmos_finger = pmos_finger;
-    long pitch_y = integer("pin_grid", "y_pitch");
     geometry.contact = contact;
     geometry.activ_enclosure = enclosure;
     geometry.metal1_area = rule(table, "M1.d", path);
@@ -191,7 +190,6 @@ Geometry read_geometry(const std::string& path, long nmos_finger, long pmos_fing
     geometry.gap_track[1] = int(geometry.tracks.size());
     geometry.tracks.push_back(upper);
     geometry.tracks.insert(geometry.tracks.end(), above.begin(), above.end());
-    (void)pitch_y;
 
     // a break must cost exactly one column, or the model's chain rule does not hold
     long break_width = 2 * geometry.stripe_edge + activ_space;

@@ -37,7 +37,6 @@ struct Geometry {
     // routing over the whole cell
     std::vector<long> tracks;  // Metal1 track centres, bottom to top
     int gap_track[2] = {0, 0};  // the two tracks between the rows that carry poly contacts
-    long nmos_finger = 0, pmos_finger = 0;  // widest fingers of each row
     long metal1_width = 0;
     long metal1_space = 0;
     long contact = 0;

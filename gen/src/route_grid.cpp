@@ -1,7 +1,6 @@
 #include "route_model.hpp"
 
 #include <algorithm>
-#include <set>
 
 namespace crgen::routing {
 
@@ -39,8 +38,7 @@ long best_shift(const Geometry& geometry, long width, long slack) {
 
 Model::Model(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites, bool metal2)
     : netlist(netlist), geometry(geometry), placement(placement), sites(sites), width(sites * geometry.site_width),
-      metal2(metal2), solver(context), no(context.bool_val(false)), yes(context.bool_val(true)), lines(context.int_val(0)),
-      wire(context.int_val(0)) {
+      metal2(metal2), solver(context), no(context.bool_val(false)), yes(context.bool_val(true)), lines(context.int_val(0)) {
     long slack = width - geometry.width_nm(placement.columns);
     if (slack < 0) throw InputError(netlist.path, "placement wider than " + std::to_string(sites) + " sites");
     shift = best_shift(geometry, width, slack);

@@ -119,7 +119,6 @@ struct Model {
     std::vector<Bar> bars;
     std::vector<Shape> joins;
 
-    z3::expr wire;
     z3::expr one(const z3::expr& literal);
     z3::expr any_of(const std::vector<z3::expr>& parts);
     std::string name(const std::string& kind, int a, int b = 0, int c = 0) const;

@@ -184,16 +184,21 @@ void add_trees(Model& model) {
     // every drawn node has a parent nearer its root: a neighbour by an edge, a stripe by a contact, a gate by a pad
     std::map<int, std::vector<z3::expr>> parents;  // (site * count + n) -> choices
     auto key = [&](int id, int n) { return id * count + n; };
-    for (const auto& site : model.grid) {
-        if (site.from < 0) continue;
-        for (int n = 0; n < count; ++n) {
-            if (site.net[n].is_false()) continue;
-            const auto& a = depth.at({site.from, n});
-            const auto& b = depth.at({site.to, n});
-            parents[key(site.to, n)].push_back(site.net[n] && a < b);
-            parents[key(site.from, n)].push_back(site.net[n] && b < a);
+    // an edge drawn by a net makes either end the other's parent
+    auto edge_parents = [&](const std::vector<Site>& grid, const std::map<std::pair<int, int>, z3::expr>& depths,
+                            std::map<int, std::vector<z3::expr>>& choices) {
+        for (const auto& site : grid) {
+            if (site.from < 0) continue;
+            for (int n = 0; n < count; ++n) {
+                if (site.net[n].is_false()) continue;
+                const auto& a = depths.at({site.from, n});
+                const auto& b = depths.at({site.to, n});
+                choices[key(site.to, n)].push_back(site.net[n] && a < b);
+                choices[key(site.from, n)].push_back(site.net[n] && b < a);
+            }
         }
-    }
+    };
+    edge_parents(model.grid, depth, parents);
     for (const auto& stripe : model.stripes)
         for (size_t j = 0; j < stripe.nodes.size(); ++j)
             parents[key(stripe.nodes[j], stripe.n)].push_back(stripe.contact[j] && stripe.depth < depth.at({stripe.nodes[j], stripe.n}));
@@ -215,16 +220,7 @@ void add_trees(Model& model) {
             depth2.emplace(std::make_pair(id, n), d);
         }
     }
-    for (const auto& site : model.grid2) {
-        if (site.from < 0) continue;
-        for (int n = 0; n < count; ++n) {
-            if (site.net[n].is_false()) continue;
-            const auto& a = depth2.at({site.from, n});
-            const auto& b = depth2.at({site.to, n});
-            parents2[key(site.to, n)].push_back(site.net[n] && a < b);
-            parents2[key(site.from, n)].push_back(site.net[n] && b < a);
-        }
-    }
+    edge_parents(model.grid2, depth2, parents2);
     for (const auto& via : model.vias)
         for (int n = 0; n < count; ++n) {
             const auto& drawn = model.grid[via.landing].net[n];

@@ -99,6 +99,7 @@ std::string plan_json(const Netlist& netlist, const Geometry& geometry, const So
         out << "    \"islands_excluded\": " << routing->islands_excluded << ",\n";
         out << "    \"guard_refusals\": " << routing->guard_refusals << ",\n";
         out << "    \"cap_clashes\": " << routing->cap_clashes << ",\n";
+        out << "    \"walls\": " << routing->walls << ",\n";
         out << "    \"wire_length\": " << routing->wire_length << ",\n";
         out << "    \"metal2_segments\": " << routing->metal2_segments << ",\n";
         out << "    \"shortest_on_grid\": " << (routing->proved ? "true" : "false") << ",\n";

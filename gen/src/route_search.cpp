@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <functional>
+#include <map>
 #include <memory>
 #include <set>
 
@@ -160,6 +161,79 @@ std::string gate_cap_clash(const Netlist& netlist, const Geometry& geometry, con
                 if (std::min(cap.y1, area.y1) > std::max(cap.y0, area.y0) && beside >= 0 && beside < poly_to_activ)
                     return "the gate end cap at x " + std::to_string(shape.rect.x0) + " nm lies " + std::to_string(beside) +
                            " nm from a neighbour's Activ (Gat.d)";
+        }
+    }
+    return "";
+}
+
+// whether Metal1 on the grid can pass between a stripe's contact and its rail: a track on the rail side of
+// the contact position nearest the gap, M1.b from that contact's Metal1
+bool passes_railward(const Geometry& geometry, int row, long finger) {
+    long bottom = row == 0 ? geometry.nmos_top - finger : geometry.pmos_bottom;
+    long half = geometry.metal1_width / 2, contact_half = geometry.contact / 2 + geometry.metal1_endcap;
+    std::vector<long> positions;
+    for (long offset : contact_offsets(geometry, finger)) positions.push_back(bottom + offset + geometry.contact / 2);
+    if (positions.empty()) return true;
+    for (long track : geometry.tracks) {
+        if (row == 0 && positions.back() - contact_half - (track + half) >= geometry.metal1_space) return true;
+        if (row == 1 && track - half - (positions.front() + contact_half) >= geometry.metal1_space) return true;
+    }
+    return false;
+}
+
+std::string metal1_wall(const Netlist& netlist, const Geometry& geometry, const Placement& placement) {
+    std::set<std::string> gates;
+    for (const auto& device : netlist.devices) gates.insert(device.gate);
+    // each row's stripes by column, with the widest finger on each
+    std::map<int, std::string> nets[2];
+    std::map<int, long> finger[2];
+    for (int r = 0; r < 2; ++r)
+        for (const auto& slot : placement.rows[r]) {
+            const auto& device = netlist.devices[slot.device];
+            auto names = stripes(device, slot.drain_first);
+            for (int s = 0; s < int(names.size()); ++s) {
+                nets[r][slot.column + s] = names[s];
+                finger[r][slot.column + s] = std::max(finger[r][slot.column + s], device.width / device.fingers);
+            }
+        }
+    // a net that only diffusion terminals join, every stripe of it held to its rail
+    auto walled = [&](const std::string& net) {
+        if (is_rail(net) || gates.count(net)) return false;
+        for (int r = 0; r < 2; ++r)
+            for (const auto& [column, name] : nets[r])
+                if (name == net && passes_railward(geometry, r, finger[r].at(column))) return false;
+        return true;
+    };
+    std::set<std::string> names;
+    for (int r = 0; r < 2; ++r)
+        for (const auto& [column, name] : nets[r]) names.insert(name);
+    for (const auto& crossing : names) {
+        if (!walled(crossing)) continue;
+        for (const auto& [top, top_net] : nets[1]) {
+            if (top_net != crossing) continue;
+            for (const auto& [bottom, bottom_net] : nets[0]) {
+                if (bottom_net != crossing) continue;
+                // the crossing net's Metal1 from its pMOS stripe at `top` to its nMOS stripe at `bottom`, with
+                // both stripes held to their rails, parts the cell into a left and a right side
+                for (const auto& other : names) {
+                    if (other == crossing || !walled(other)) continue;
+                    int left = -1, right = -1, left_row = 0, right_row = 0;
+                    for (int r = 0; r < 2; ++r)
+                        for (const auto& [column, name] : nets[r]) {
+                            if (name != other) continue;
+                            int line = r == 1 ? top : bottom;
+                            if (column < line && left < 0) left = column, left_row = r;
+                            if (column > line && right < 0) right = column, right_row = r;
+                        }
+                    if (left >= 0 && right >= 0) {
+                        const char* row_name[2] = {"nMOS", "pMOS"};
+                        return other + "'s stripes at column " + std::to_string(left) + " of the " + row_name[left_row] +
+                               " row and column " + std::to_string(right) + " of the " + row_name[right_row] +
+                               " row lie either side of " + crossing + ", which joins its pMOS stripe at column " +
+                               std::to_string(top) + " to its nMOS stripe at column " + std::to_string(bottom);
+                    }
+                }
+            }
         }
     }
     return "";
@@ -405,11 +479,14 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
     for (size_t i = placements.size(); i < single; ++i)
         for (int gap = 1; gap < tried[i].columns; ++gap) spread(Placement(tried[i]), gap);
 
-    std::vector<bool> clear;
-    int cap_clashes = 0;
+    std::vector<bool> clear, walled;
+    int cap_clashes = 0, walls = 0;
     for (const auto& placement : tried) {
         clear.push_back(gate_cap_clash(netlist, geometry, placement).empty());
         cap_clashes += !clear.back();
+        // a placement that Metal1 alone cannot route is tried with Metal2 only
+        walled.push_back(clear.back() && !metal1_wall(netlist, geometry, placement).empty());
+        walls += walled.back();
     }
 
     // each width in turn: its placements and the narrower ones widened, width_placements of them on Metal1
@@ -420,7 +497,8 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
       for (bool use_metal2 : {false, true}) {
         std::vector<int> order, exact, narrower;
         for (int p = 0; p < int(tried.size()); ++p)
-            if (tried[p].sites <= sites && clear[p]) (tried[p].sites == sites ? exact : narrower).push_back(p);
+            if (tried[p].sites <= sites && clear[p] && (use_metal2 || !walled[p]))
+                (tried[p].sites == sites ? exact : narrower).push_back(p);
         for (size_t i = 0; i < std::max(exact.size(), narrower.size()); ++i) {
             if (i < exact.size()) order.push_back(exact[i]);
             if (i < narrower.size()) order.push_back(narrower[i]);
@@ -442,6 +520,7 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
                 }
                 routing.guard_refusals = guard_refusals;
                 routing.cap_clashes = cap_clashes;
+                routing.walls = walls;
                 routing.excluded_rlimit_used = used;
                 routing.attempt_rlimit = attempt_rlimit;
                 routing.metal2_attempt_rlimit = metal2_attempt_rlimit;
@@ -466,7 +545,8 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
     }
     throw InputError(netlist.path, "does not route in " + std::to_string(attempts) + " attempts on " +
                                        std::to_string(tried.size() - cap_clashes) + " placements (" +
-                                       std::to_string(cap_clashes) + " more break Gat.d) of " + std::to_string(least) + " to " +
+                                       std::to_string(cap_clashes) + " more break Gat.d; " + std::to_string(walls) +
+                                       " tried with Metal2 only, which Metal1 alone cannot route) of " + std::to_string(least) + " to " +
                                        std::to_string(most) + " sites (rlimit used " + std::to_string(used) + ")");
 }
 

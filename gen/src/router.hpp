@@ -57,6 +57,7 @@ struct Routing {
     int islands_excluded = 0;   // models refused for a Metal1 island under M1.d
     int guard_refusals = 0;     // routed attempts that the shape guard refused
     int cap_clashes = 0;        // placements not tried, whose gate end caps break Gat.d
+    int walls = 0;              // placements not tried on Metal1 alone, which metal1_wall proves unroutable there
     long excluded_rlimit_used = 0;  // spent on the attempts whose placement was excluded
     bool proved = false;
     int attempts = 0;
@@ -87,6 +88,11 @@ bool is_rail(const std::string& net);
 
 // why the placement's gate end caps break Gat.d beside a neighbour's Activ, or nothing
 std::string gate_cap_clash(const Netlist& netlist, const Geometry& geometry, const Placement& placement);
+
+// why Metal1 alone cannot route the placement, or nothing: a net joined only by diffusion has stripes either
+// side of another such net that joins the rows, whose Metal1 (both nets' stripes held to their rails, no
+// track passing between a contact and its rail) parts the cell in two
+std::string metal1_wall(const Netlist& netlist, const Geometry& geometry, const Placement& placement);
 
 // pin grid points inside the cell that the net's Metal1 covers and where one of the template's Via1 fits with
 // its Metal1 landing M1.b from other nets' Metal1 and the rails, its cut V1.b from every Via1, and its

@@ -168,6 +168,60 @@ BOOST_AUTO_TEST_CASE(joined_pairs_drawn_straight) {
     BOOST_TEST(pairs == 2);
 }
 
+// two_outputs placed by hand: MN1, MN2, MP1 and MP2 are devices 0 to 3, each one finger; `crossed` puts X and
+// Y in opposite orders in the two rows, `flipped` mirrors both rows
+Placement two_outputs(bool crossed, bool flipped) {
+    Placement placement;
+    auto row = [&](int r, int left, int right) {
+        placement.rows[r] = {{left, 0, true}, {right, 1, false}};
+    };
+    int x[2] = {0, 2}, y[2] = {1, 3};
+    for (int r = 0; r < 2; ++r) {
+        bool x_first = (r == 1 && crossed) ? flipped : !flipped;
+        if (x_first) row(r, x[r], y[r]);
+        else row(r, y[r], x[r]);
+    }
+    placement.columns = 3;
+    return placement;
+}
+
+// F-29: a net joined only by diffusion whose stripes lie either side of another such net that joins the rows
+BOOST_AUTO_TEST_CASE(metal1_wall_of_crossed_outputs) {
+    auto netlist = read("two_outputs.cdl");
+    auto g = read_geometry(TEMPLATE);
+    BOOST_TEST(metal1_wall(netlist, g, two_outputs(false, false)).empty());
+    BOOST_TEST(metal1_wall(netlist, g, two_outputs(false, true)).empty());
+    auto why = metal1_wall(netlist, g, two_outputs(true, false));
+    BOOST_TEST(why.find("Y's stripes at column 0 of the pMOS row and column 2 of the nMOS row lie either side of X") == 0);
+    why = metal1_wall(netlist, g, two_outputs(true, true));
+    BOOST_TEST(why.find("Y's stripes at column 0 of the nMOS row and column 2 of the pMOS row lie either side of X") == 0);
+}
+
+// poly may carry a net that drives a gate across the rows, so such a net is no wall
+BOOST_AUTO_TEST_CASE(metal1_wall_not_claimed_for_a_gate_net) {
+    auto netlist = read("output_to_gate.cdl");
+    auto g = read_geometry(TEMPLATE);
+    BOOST_TEST(metal1_wall(netlist, g, two_outputs(true, false)).empty());
+}
+
+// a track on a contact's rail side, M1.b from the Metal1 of the contact nearest the gap, lets a net pass
+// between the stripe and its rail, and the claim is dropped; one nm nearer the contact it stands
+BOOST_AUTO_TEST_CASE(metal1_wall_needs_stripes_held_to_their_rails) {
+    auto netlist = read("two_outputs.cdl");
+    auto g = read_geometry(TEMPLATE);
+    long half = g.metal1_width / 2, contact_half = g.contact / 2 + g.metal1_endcap;
+    long nmos_highest = g.nmos_top - 740 + contact_offsets(g, 740).back() + g.contact / 2;
+    long pmos_lowest = g.pmos_bottom + contact_offsets(g, 1120).front() + g.contact / 2;
+    long nmos_track = nmos_highest - contact_half - g.metal1_space - half;
+    long pmos_track = pmos_lowest + contact_half + g.metal1_space + half;
+    for (auto [track, passes] : std::vector<std::pair<long, bool>>{
+             {nmos_track, true}, {nmos_track + 1, false}, {pmos_track, true}, {pmos_track - 1, false}}) {
+        auto moved = g;
+        moved.tracks.push_back(track);
+        BOOST_TEST(metal1_wall(netlist, moved, two_outputs(true, false)).empty() == passes, "track at " << track);
+    }
+}
+
 BOOST_AUTO_TEST_CASE(garbled_placement_is_refused) {
     auto netlist = read("inverter.cdl");
     auto g = read_geometry(TEMPLATE);

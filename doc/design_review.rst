@@ -562,7 +562,9 @@ pending row that holds it open.
        would keep such placements. It was tried on a working copy on 2026-12-23: every placement was
        then tried, crmux2_tg_1 and crmux2_cmos_1 still routed at no width from 8 to 12 sites within
        the rlimit, and crmux2_pt_1 spent its rlimit at 10 sites without a route, so it is not
-       built.
+       built. The kit draws the same step: in sg13g2_mux2_1 the nMOS Activ, read from the kit's GDS,
+       steps from the 0.55 um finger (bottom at 0.78 um) to the 0.74 um ones (bottom at 0.59 um) at x
+       0.835 um, 70 nm from the 0.55 um gate's edge at 0.765 um, which is Gat.d exactly.
      - The crgen unit test ``gate_end_cap_beside_a_wider_activ`` (buffer.cdl, whose placements
        include some with the clash and some without); both of the kit's decks on the routed plans
        (tests/test_routed_drc.py). Pending: ``crimux-brief:cell:crmux2_tg_1``,
@@ -580,4 +582,52 @@ pending row that holds it open.
      - Nothing covers a fix yet. doc/solver.md gives the widths that it costs. Pending:
        ``crimux:goals:creinvn_2.area_um2``, ``crimux-brief:route:crmux2_pt_1_width``,
        ``crimux-brief:route:creinvn_2_width``, ``crimux-brief:cell:crmux2_tg_1``,
+       ``crimux-brief:cell:crmux2_cmos_1``.
+   * - F-29
+     - A net joined only by diffusion (no gate of the cell on it) whose stripes lie either side of
+       another such net that joins the rows cannot be routed on Metal1 alone. On the grid every
+       stripe is held to its rail: no track lies between a contact position and the rail, M1.b from
+       the contact's Metal1, so the second net's Metal1 from its pMOS stripe to its nMOS stripe,
+       with the two rails, parts the cell in two. In crmux2_tg_1 the placer's optimum orders the
+       nMOS row SB VSS D1B YB D0B VSS Y and the pMOS row SB VDD D0B YB D1B VDD Y: D0B joins pMOS
+       column 2 to nMOS column 4, and D1B has a stripe on each side of it. Every one of the six
+       placements that the Gat.d exclusion leaves (the optimum and its spreads) has such a pair.
+       Before the check, crgen spent 30,958,379 of crmux2_tg_1's 57,065,203 units of routing on
+       proving these Metal1 attempts unroutable (``make route-attempts``, 2026-12-23).
+     - medium
+     - Built. ``metal1_wall`` finds such a pair in a placement (each pair of the crossing net's pMOS
+       and nMOS stripes, each other diffusion-only net; both nets' stripes held to their rails,
+       which it checks against the template's tracks) and names it. route_cell does not try such a
+       placement on Metal1 alone, only with Metal2, and the plan counts them in ``routing.walls``.
+       A net that drives a gate is never taken for either net, because poly may carry it across.
+       creinvn_2 keeps the same routing with 6 attempts instead of 30 (165 placements walled);
+       crmux2_pt_1 has none.
+     - The crgen unit tests ``metal1_wall_of_crossed_outputs`` (tests/cases/two_outputs.cdl placed
+       by hand: X and Y in one order in both rows and mirrored, no wall; crossed both ways, a wall
+       that names Y and X), ``metal1_wall_not_claimed_for_a_gate_net``
+       (tests/cases/output_to_gate.cdl, crossed) and ``metal1_wall_needs_stripes_held_to_their_rails``
+       (a track added M1.b from the Metal1 of the contact nearest the gap passes and drops the
+       claim, one nm nearer it stands, in both rows). Pending: ``crimux-brief:cell:crmux2_tg_1``.
+   * - F-30
+     - On the grid a stripe's Metal1 can cross the gap only where neither neighbouring gate column
+       holds a pad of another net: the columns are 255 nm apart and Metal1 needs 160 nm of line and
+       180 nm of space, so a pad on a gap track closes that track to both neighbouring stripe
+       columns, and a column of facing gates of two nets (DR-15) closes both tracks. A placement
+       optimum that shares most stripes leaves few such passages. In crmux2_cmos_1's one placement
+       free of the Gat.d clash (placement 15 at 10 sites), a deletion-minimised unsat core of the
+       Metal1 attempt with pin access dropped holds only YB's pMOS stripe at column 4 and the gate
+       groups S at column 3, D0 and D1 facing at column 4 and SB at column 5: that stripe has no way
+       out. In debugging runs outside the product (2026-12-23: pin access dropped, the Gat.d
+       exclusion dropped, every one of crmux2_cmos_1's 26 placements at each width), no placement
+       routed on Metal1 alone at 8 to 12 sites. With Metal2 on every half-column instead of the
+       stripe columns only, and pin access kept, neither crmux2_cmos_1 nor crmux2_tg_1 routed at 8
+       to 10 sites in the attempts made.
+     - high
+     - None yet. The placer does not see gap passages, and the grid cannot put a line between a pad
+       and its neighbouring stripe. What would change it is a placement model that keeps a passage
+       for each net that joins the rows (and keeps such nets out of F-29's order), or pads that
+       can move off their gate column by poly further than one half-column. Both are architecture
+       work beyond this router.
+     - Nothing covers a fix. The runs above were made on a working copy with debugging switches;
+       their logs are not kept. Pending: ``crimux-brief:cell:crmux2_tg_1``,
        ``crimux-brief:cell:crmux2_cmos_1``.

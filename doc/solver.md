@@ -65,33 +65,34 @@ optimum and up to 31 further placements a width, found within the enumeration's 
 50,000,000 units, and the router adds the optimum spread by one or two empty columns. Placements
 whose gate end caps lie within Gat.d of a wider finger's Activ are not tried (design review F-27).
 
-The figures of the routed cells and cases come from `make plans` on the working tree of 2026-12-23,
-eight cores (build/plan/routed/), and the CP-SAT time from `make solver-table` (above).
+The figures of the routed cells and cases come from `make plans` on the sources of commit 065730f
+(2026-12-23, eight cores; build/plan/routed/), and the CP-SAT time from `make solver-table` (above).
 crmux2_cmos_1 and crmux2_tg_1 do not route and have no plan. Their figures are crgen's message when
-it stops, as `make route-attempts` recorded it in the clean-clone run of e48ac1b pinned to two
-cores (doc/ci.md).
+it stops, as `make route-attempts` recorded it in the same run. The walls of F-29 changed the
+attempts and rlimit of some rows, not a routed width or wire length: creinvn_2 took 30 attempts and
+101,918,022 units before, and crmux2_tg_1 57,065,203 units of routing.
 
-| cell | placement (sites) | routed (sites) | kit counterpart (sites) | Metal2 lines | wire length (nm) | least access points | contacts taken of offered | attempts | placements offered | rlimit used: placement (of which enumeration) / routing (of which excluded attempts) | Gat.d clashes excluded | CP-SAT time (s) | outcome |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| creinvn_2 | 8 | 10 | 9 | 6 | 19,430 | 2 | 14/21 | 30 | 160 | 1,344,466 (1,315,096) / 101,918,022 (41,918,022) | 0 | 0.0005 | routed; improvement undecided at the attempt's limit, so not claimed shortest |
-| crmux2_pt_1 | 6 | 9 | 10 | 0 | 17,460 | 2 | 14/26 | 21 | 160 | 1,438,742 (1,419,209) / 85,836,801 (65,836,801) | 40 | 0.0006 | routed; improvement undecided at the attempt's limit |
-| crmux2_cmos_1 | 8 | none | 10 | | | | | 6 | 6 | 50,747,259 (50,000,304, ended early) / 45,037,475 | 25 of 26 | 0.0052 | no route at 8 to 12 sites on the one placement free of the Gat.d clash; every attempt proved unroutable (F-23, F-27) |
-| crmux2_tg_1 | 8 | none | 10 | | | | | 26 | 1 | 51,239,971 (50,000,304, ended early) / 57,065,203 | 15 of 21 | 0.0082 | no route at 8 to 12 sites on the 6 placements free of the Gat.d clash; every attempt proved unroutable (F-23, F-27) |
-| crfa14_1 | 20 | none | 26 | | | | | 0 | | | | 0.0063 | refused before routing: its 0.15 um fingers are dog bones that the column model does not route (F-14) |
+| cell | placement (sites) | routed (sites) | kit counterpart (sites) | Metal2 lines | wire length (nm) | least access points | contacts taken of offered | attempts | placements offered | rlimit used: placement (of which enumeration) / routing (of which excluded attempts) | Gat.d clashes excluded | Metal2 only (F-29) | CP-SAT time (s) | outcome |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| creinvn_2 | 8 | 10 | 9 | 6 | 19,430 | 2 | 14/21 | 6 | 160 | 1,344,466 (1,315,096) / 82,186,353 (22,186,353) | 0 | 165 | 0.0005 | routed; improvement undecided at the attempt's limit, so not claimed shortest |
+| crmux2_pt_1 | 6 | 9 | 10 | 0 | 17,460 | 2 | 14/26 | 21 | 160 | 1,438,742 (1,419,209) / 85,836,801 (65,836,801) | 40 | 0 | 0.0006 | routed; improvement undecided at the attempt's limit |
+| crmux2_cmos_1 | 8 | none | 10 | | | | | 6 | 6 | 50,747,259 (50,000,304, ended early) / 45,037,475 | 25 of 26 | 0 | 0.0052 | no route at 8 to 12 sites on the one placement free of the Gat.d clash; every attempt proved unroutable (F-23, F-27, F-30) |
+| crmux2_tg_1 | 8 | none | 10 | | | | | 7 | 1 | 51,239,971 (50,000,304, ended early) / 26,106,824 | 15 of 21 | 6 of 6 | 0.0082 | no route at 8 to 12 sites: the 6 placements free of the Gat.d clash are all F-29 walls, and each attempt with Metal2 proved unroutable (F-23, F-27, F-29, F-30) |
+| crfa14_1 | 20 | none | 26 | | | | | 0 | | | | | 0.0063 | refused before routing: its 0.15 um fingers are dog bones that the column model does not route (F-14) |
 
 The routed cases, from the same `make plans`:
 
-| case | placement (sites) | routed (sites) | Metal2 lines | wire length (nm) | least access points | contacts taken of offered | attempts | placements offered | rlimit used, placement / routing (excluded) | Gat.d clashes excluded | outcome |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| inverter | 3 | 3 | 0 | 4,460 | 2 | 4/6 | 1 | 4 | 3,042 / 387,273 (0) | 0 | routed at its optimum, shortest on the grid |
-| nand2 | 4 | 4 | 0 | 7,365 | 2 | 5/12 | 1 | 60 | 258,374 / 602,010 (0) | 0 | routed at its optimum, shortest on the grid |
-| mirror_ab | 4 | 4 | 0 | 5,750 | 2 | 4/7 | 1 | 10 | 23,727 / 1,034,362 (0) | 0 | routed at its optimum, shortest on the grid |
-| buffer | 4 | 5 | 0 | 8,930 | 2 | 10/16 | 1 | 50 | 255,085 / 20,000,000 (0) | 18 | routed; improvement undecided at the attempt's limit |
-| facing | 4 | 5 | 0 | 8,100 | 2 | 6/9 | 7 | 4 | 1,888 / 3,235,676 (1,490,081) | 0 | routed, shortest on the grid |
-| pass_pair | 3 | 5 | 0 | 8,995 | 2 | 5/10 | 13 | 4 | 3,042 / 27,330,256 (7,330,256) | 0 | routed; improvement undecided at the attempt's limit; the fallback case |
-| tg_pair | 3 | 5 | 0 | 8,130 | 2 | 5/10 | 13 | 4 | 1,888 / 18,558,274 (4,696,312) | 0 | routed, shortest on the grid |
-| nand3 | 5 | 6 | 0 | 8,900 | 2 | 6/16 | 14 | 140 | 1,209,657 / 33,838,414 (13,838,414) | 0 | routed; improvement undecided at the attempt's limit |
-| aoi21 | 5 | 7 | 0 | 13,930 | 2 | 15/30 | 21 | 140 | 1,476,782 / 54,679,718 (46,292,830) | 0 | routed, shortest on the grid |
+| case | placement (sites) | routed (sites) | Metal2 lines | wire length (nm) | least access points | contacts taken of offered | attempts | placements offered | rlimit used, placement / routing (excluded) | Gat.d clashes excluded | Metal2 only (F-29) | outcome |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inverter | 3 | 3 | 0 | 4,460 | 2 | 4/6 | 1 | 4 | 3,042 / 387,273 (0) | 0 | 0 | routed at its optimum, shortest on the grid |
+| nand2 | 4 | 4 | 0 | 7,365 | 2 | 5/12 | 1 | 60 | 258,374 / 602,010 (0) | 0 | 24 | routed at its optimum, shortest on the grid |
+| mirror_ab | 4 | 4 | 0 | 5,750 | 2 | 4/7 | 1 | 10 | 23,727 / 1,034,362 (0) | 0 | 4 | routed at its optimum, shortest on the grid |
+| buffer | 4 | 5 | 0 | 8,930 | 2 | 10/16 | 1 | 50 | 255,085 / 20,000,000 (0) | 18 | 0 | routed; improvement undecided at the attempt's limit |
+| facing | 4 | 5 | 0 | 8,100 | 2 | 6/9 | 7 | 4 | 1,888 / 3,235,676 (1,490,081) | 0 | 0 | routed, shortest on the grid |
+| pass_pair | 3 | 5 | 0 | 8,995 | 2 | 5/10 | 13 | 4 | 3,042 / 27,330,256 (7,330,256) | 0 | 0 | routed; improvement undecided at the attempt's limit; the fallback case |
+| tg_pair | 3 | 5 | 0 | 8,130 | 2 | 5/10 | 9 | 4 | 1,888 / 17,029,354 (3,167,392) | 0 | 2 | routed, shortest on the grid |
+| nand3 | 5 | 6 | 0 | 8,900 | 2 | 6/16 | 14 | 140 | 1,209,657 / 34,165,972 (14,165,972) | 0 | 107 | routed; improvement undecided at the attempt's limit |
+| aoi21 | 5 | 7 | 0 | 13,930 | 2 | 15/30 | 21 | 140 | 1,476,782 / 51,420,182 (43,033,294) | 0 | 103 | routed, shortest on the grid |
 
 The wire length is the sum of length less width over the plan's Metal1 shapes, with contact runs,
 rail straps, poly contact pads and Via1 landings included. A Metal2 line is a straight run of Metal2
@@ -100,7 +101,8 @@ sg13g2_xor2_1 and sg13g2_mux4_1 carry no Via1 or Metal2), so every Metal2 line a
 than the kit draws. "Contacts taken of offered" counts the diffusion contacts drawn against the
 PCell positions of every stripe, series nodes included. "Gat.d clashes excluded" counts the
 placements set aside before routing (F-27), and for the two muxes it is given out of every placement
-offered or spread.
+offered or spread. "Metal2 only" counts the placements that F-29 proves Metal1 alone cannot route,
+which are tried with Metal2 only.
 
 With the old router (the plans of commit 0308b36), creinvn_2 routed at 9 sites with 4 Metal2 lines
 and crmux2_pt_1 at 7 with 3. Both cells are now wider. creinvn_2 at 10 sites (18.144 um2) no longer
@@ -108,8 +110,12 @@ meets its area goal of 16.330 um2, the area of sg13g2_einvn_2, and crmux2_pt_1 a
 um2) still meets its goal of 18.144 um2, the area of sg13g2_mux2_1. nand2 routes at the 4 sites of
 sg13g2_nand2_1. Of the routing goals (crmux2_pt_1 at 6 sites, creinvn_2, crmux2_tg_1 and
 crmux2_cmos_1 at 8, all with no Metal2, and nand2 at 4), only nand2's is met. What widens the cells
-is pin access (F-28), and what stops crmux2_cmos_1 and crmux2_tg_1 is the Gat.d exclusion (F-27)
-with the rlimit spent on the few placements left.
+is pin access (F-28). What stops crmux2_cmos_1 and crmux2_tg_1 is that the grid gives a net few
+ways across the gap: a pad on a gap track closes that track to both neighbouring stripe columns, and
+a column of facing gates closes both (F-30). crmux2_tg_1's placements are also F-29 walls, which
+need Metal2. The Gat.d exclusion (F-27) narrows the placements further, but dropping it, dropping
+pin access, or allowing Metal2 on every half-column did not make either mux route in the debugging
+runs of F-30.
 
 pass_pair is the fallback's live case (DR-23). Its 3-site optimum cannot route, because its four
 ports need two access points each and a 3-site cell has two interior pin grid columns, both over

@@ -600,14 +600,22 @@ pending row that holds it open.
        which it checks against the template's tracks) and names it. route_cell does not try such a
        placement on Metal1 alone, only with Metal2, and the plan counts them in ``routing.walls``.
        A net that drives a gate is never taken for either net, because poly may carry it across.
-       creinvn_2 keeps the same routing with 6 attempts instead of 30 (165 placements walled);
-       crmux2_pt_1 has none.
+       The same holds for a stripe closed in: a stripe of a net that has a stripe in the other row,
+       lying between two stripes of a diffusion-only net, whose Metal1 between them closes it in
+       with the rail. There the enclosed net may drive gates, as long as none lies within a column
+       of the span, where a pad's jog or a join could carry it out in poly. crmux2_cmos_1's one
+       placement free of the Gat.d clash is such a case: YB's pMOS stripe at column 4 lies between
+       n3's stripes at columns 3 and 5. creinvn_2 keeps the same routing with 6 attempts instead of
+       30 (165 placements walled); crmux2_pt_1 has none.
      - The crgen unit tests ``metal1_wall_of_crossed_outputs`` (tests/cases/two_outputs.cdl placed
        by hand: X and Y in one order in both rows and mirrored, no wall; crossed both ways, a wall
        that names Y and X), ``metal1_wall_not_claimed_for_a_gate_net``
        (tests/cases/output_to_gate.cdl, crossed) and ``metal1_wall_needs_stripes_held_to_their_rails``
        (a track added M1.b from the Metal1 of the contact nearest the gap passes and drops the
-       claim, one nm nearer it stands, in both rows). Pending: ``crimux-brief:cell:crmux2_tg_1``.
+       claim, one nm nearer it stands, in both rows) and ``metal1_wall_of_a_closed_in_stripe``
+       (tests/cases/pocket.cdl placed by hand: the enclosed net's gate two columns past the span
+       leaves the claim standing, one column past drops it). Pending:
+       ``crimux-brief:cell:crmux2_tg_1``, ``crimux-brief:cell:crmux2_cmos_1``.
    * - F-30
      - On the grid a stripe's Metal1 can cross the gap only where neither neighbouring gate column
        holds a pad of another net: the columns are 255 nm apart and Metal1 needs 160 nm of line and

@@ -207,6 +207,41 @@ std::string metal1_wall(const Netlist& netlist, const Geometry& geometry, const 
     std::set<std::string> names;
     for (int r = 0; r < 2; ++r)
         for (const auto& [column, name] : nets[r]) names.insert(name);
+    std::map<std::string, std::vector<int>> gate_columns;  // gate column c lies between stripes c and c + 1
+    for (int r = 0; r < 2; ++r)
+        for (const auto& slot : placement.rows[r]) {
+            const auto& device = netlist.devices[slot.device];
+            for (int f = 0; f < device.fingers; ++f) gate_columns[device.gate].push_back(slot.column + f);
+        }
+    const char* row_name[2] = {"nMOS", "pMOS"};
+
+    // a stripe of a net that has a stripe in the other row, between two stripes of a diffusion-only net:
+    // that net's Metal1 between its two stripes, held to the rail, closes the stripe in with the rail, and
+    // no poly of the enclosed net comes within a column of the span, where a jog or a join could carry it out
+    for (int r = 0; r < 2; ++r)
+        for (const auto& [column, enclosed] : nets[r]) {
+            if (is_rail(enclosed) || passes_railward(geometry, r, finger[r].at(column))) continue;
+            bool other_row = false;
+            for (const auto& [c, name] : nets[1 - r]) other_row = other_row || name == enclosed;
+            if (!other_row) continue;
+            for (const auto& around : names) {
+                if (around == enclosed || !walled(around)) continue;
+                int left = -1, right = -1;
+                for (const auto& [c, name] : nets[r]) {
+                    if (name != around) continue;
+                    if (c < column) left = c;
+                    if (c > column && right < 0) right = c;
+                }
+                if (left < 0 || right < 0) continue;
+                bool poly_near = false;
+                for (int g : gate_columns[enclosed]) poly_near = poly_near || (g >= left - 2 && g <= right + 1);
+                if (poly_near) continue;
+                return enclosed + "'s stripe at column " + std::to_string(column) + " of the " + row_name[r] +
+                       " row lies between " + around + "'s stripes at columns " + std::to_string(left) + " and " +
+                       std::to_string(right) + ", and " + enclosed + " has a stripe in the " + row_name[1 - r] + " row";
+            }
+        }
+
     for (const auto& crossing : names) {
         if (!walled(crossing)) continue;
         for (const auto& [top, top_net] : nets[1]) {
@@ -226,7 +261,6 @@ std::string metal1_wall(const Netlist& netlist, const Geometry& geometry, const 
                             if (column > line && right < 0) right = column, right_row = r;
                         }
                     if (left >= 0 && right >= 0) {
-                        const char* row_name[2] = {"nMOS", "pMOS"};
                         return other + "'s stripes at column " + std::to_string(left) + " of the " + row_name[left_row] +
                                " row and column " + std::to_string(right) + " of the " + row_name[right_row] +
                                " row lie either side of " + crossing + ", which joins its pMOS stripe at column " +

@@ -89,9 +89,11 @@ bool is_rail(const std::string& net);
 // why the placement's gate end caps break Gat.d beside a neighbour's Activ, or nothing
 std::string gate_cap_clash(const Netlist& netlist, const Geometry& geometry, const Placement& placement);
 
-// why Metal1 alone cannot route the placement, or nothing: a net joined only by diffusion has stripes either
-// side of another such net that joins the rows, whose Metal1 (both nets' stripes held to their rails, no
-// track passing between a contact and its rail) parts the cell in two
+// why Metal1 alone cannot route the placement, or nothing. Every stripe involved is held to its rail (no track
+// passes between a contact and its rail). Either a net joined only by diffusion has stripes either side of
+// another such net that joins the rows, whose Metal1 parts the cell in two; or a stripe of a net with a stripe
+// in the other row lies between two stripes of a diffusion-only net, whose Metal1 closes it in, with no gate
+// of the enclosed net within a column of the span
 std::string metal1_wall(const Netlist& netlist, const Geometry& geometry, const Placement& placement);
 
 // pin grid points inside the cell that the net's Metal1 covers and where one of the template's Via1 fits with

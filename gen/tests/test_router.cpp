@@ -222,6 +222,27 @@ BOOST_AUTO_TEST_CASE(metal1_wall_needs_stripes_held_to_their_rails) {
     }
 }
 
+// pocket.cdl placed by hand: MP1 and MP2 give the pMOS row Y X Y on columns 0 to 2, MN1 puts X on nMOS column
+// 1, and the inverter on X (MN2, MP3) has its gate on column `inverter`, with a break before it in each row
+Placement pocket(int inverter) {
+    Placement placement;
+    placement.rows[1] = {{0, 0, true}, {1, 1, true}, {4, inverter, true}};
+    placement.rows[0] = {{2, 1, true}, {3, inverter, false}};
+    placement.columns = inverter + 2;
+    return placement;
+}
+
+// F-29: a stripe of a net that joins the rows, closed in by a diffusion-only net's two stripes about it
+BOOST_AUTO_TEST_CASE(metal1_wall_of_a_closed_in_stripe) {
+    auto netlist = read("pocket.cdl");
+    auto g = read_geometry(TEMPLATE);
+    // Y's stripes are on columns 0 and 2; X's gate on column 4 is two columns past the span, on column 3 one
+    auto why = metal1_wall(netlist, g, pocket(4));
+    BOOST_TEST(why == "X's stripe at column 1 of the pMOS row lies between Y's stripes at columns 0 and 2, and X has a "
+                      "stripe in the nMOS row");
+    BOOST_TEST(metal1_wall(netlist, g, pocket(3)).empty());
+}
+
 BOOST_AUTO_TEST_CASE(garbled_placement_is_refused) {
     auto netlist = read("inverter.cdl");
     auto g = read_geometry(TEMPLATE);

@@ -169,7 +169,7 @@ rail up their own column.
 | islands_excluded | integer | routings refused during the search for a Metal1 island under M1.d |
 | guard_refusals | integer | routed attempts that the shape guard refused |
 | cap_clashes | integer | placements not tried because a gate's end cap lies within Gat.d of another device's Activ |
-| walls | integer | placements tried with Metal2 only, because a diffusion-only net has stripes either side of another that joins the rows, which Metal1 alone cannot route (design review F-29) |
+| walls | integer | placements tried with Metal2 only, which Metal1 alone cannot route: a diffusion-only net has stripes either side of another that joins the rows, or closes in a stripe of a net that has one in the other row (design review F-29) |
 | wire_length | integer | the sum over the plan's Metal1 shapes of their length less their width, in nm |
 | metal2_segments | integer | the Metal2 lines: Metal2 rects of one direction and one cross extent that overlap are one line |
 | shortest_on_grid | boolean | true when no routing with fewer Metal2 lines, or as few and shorter Metal1, exists on the grid |
@@ -283,9 +283,12 @@ end cap lies within Gat.d of the wider Activ, is not tried and is counted in `ca
 review F-27). A placement in which a net joined only by diffusion has stripes on both sides of
 another such net that joins the rows is tried with Metal2 only and is counted in `walls` (design
 review F-29): every stripe is held to its rail, since no track passes between a contact position
-and the rail, so the second net's Metal1 from row to row parts the cell in two. crgen checks that
-no track passes there before it makes the claim, and never makes it for a net that drives a gate,
-which poly may carry across.
+and the rail, so the second net's Metal1 from row to row parts the cell in two. The same holds for a
+stripe of a net with a stripe in the other row that lies between two stripes of a diffusion-only
+net, which close it in with the rail. crgen checks that no track passes between a contact and its
+rail before it makes either claim. It never takes a net that drives a gate for the net that parts
+or closes, and an enclosed net's gates must lie more than a column from the span, since poly may
+carry a net across.
 
 The placer offers, after the optimum, further placements at each width, most gates of one net facing
 each other first and within two breaks (plus two for each site wider) of the optimum. Their

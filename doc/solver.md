@@ -65,18 +65,18 @@ optimum and up to 31 further placements a width, found within the enumeration's 
 50,000,000 units, and the router adds the optimum spread by one or two empty columns. Placements
 whose gate end caps lie within Gat.d of a wider finger's Activ are not tried (design review F-27).
 
-The figures of the routed cells and cases come from `make plans` on the sources of commit 065730f
-(2026-12-23, eight cores; build/plan/routed/), and the CP-SAT time from `make solver-table` (above).
+The figures of the routed cells and cases come from `make plans` on the sources of the commit that
+added the closed-in stripe to F-29 (2026-12-23, eight cores; build/plan/routed/), and the CP-SAT time from `make solver-table` (above).
 crmux2_cmos_1 and crmux2_tg_1 do not route and have no plan. Their figures are crgen's message when
 it stops, as `make route-attempts` recorded it in the same run. The walls of F-29 changed the
 attempts and rlimit of some rows, not a routed width or wire length: creinvn_2 took 30 attempts and
-101,918,022 units before, and crmux2_tg_1 57,065,203 units of routing.
+101,918,022 units before, crmux2_tg_1 57,065,203 units of routing and crmux2_cmos_1 45,037,475.
 
 | cell | placement (sites) | routed (sites) | kit counterpart (sites) | Metal2 lines | wire length (nm) | least access points | contacts taken of offered | attempts | placements offered | rlimit used: placement (of which enumeration) / routing (of which excluded attempts) | Gat.d clashes excluded | Metal2 only (F-29) | CP-SAT time (s) | outcome |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | creinvn_2 | 8 | 10 | 9 | 6 | 19,430 | 2 | 14/21 | 6 | 160 | 1,344,466 (1,315,096) / 82,186,353 (22,186,353) | 0 | 165 | 0.0005 | routed; improvement undecided at the attempt's limit, so not claimed shortest |
 | crmux2_pt_1 | 6 | 9 | 10 | 0 | 17,460 | 2 | 14/26 | 21 | 160 | 1,438,742 (1,419,209) / 85,836,801 (65,836,801) | 40 | 0 | 0.0006 | routed; improvement undecided at the attempt's limit |
-| crmux2_cmos_1 | 8 | none | 10 | | | | | 6 | 6 | 50,747,259 (50,000,304, ended early) / 45,037,475 | 25 of 26 | 0 | 0.0052 | no route at 8 to 12 sites on the one placement free of the Gat.d clash; every attempt proved unroutable (F-23, F-27, F-30) |
+| crmux2_cmos_1 | 8 | none | 10 | | | | | 3 | 6 | 50,747,259 (50,000,304, ended early) / 40,076,864 | 25 of 26 | 1 of 1 | 0.0052 | no route at 8 to 12 sites: the one placement free of the Gat.d clash closes YB's pMOS stripe in (F-29), and each attempt with Metal2 proved unroutable (F-23, F-27, F-29, F-30) |
 | crmux2_tg_1 | 8 | none | 10 | | | | | 7 | 1 | 51,239,971 (50,000,304, ended early) / 26,106,824 | 15 of 21 | 6 of 6 | 0.0082 | no route at 8 to 12 sites: the 6 placements free of the Gat.d clash are all F-29 walls, and each attempt with Metal2 proved unroutable (F-23, F-27, F-29, F-30) |
 | crfa14_1 | 20 | none | 26 | | | | | 0 | | | | | 0.0063 | refused before routing: its 0.15 um fingers are dog bones that the column model does not route (F-14) |
 

@@ -225,10 +225,11 @@ pending row that holds it open.
        its cases in tests/test_plan_check.py; the guard ctests ``contact_on_activ_to_gate``,
        ``activ_encloses_contact``, ``contacts_on_activ_spaced`` and
        ``contact_on_activ_size_and_metal1``; tests/cases/nand3.cdl, a series stack whose nodes take
-       no contact and which Metal1 crosses, through both of the kit's decks. Missed: LVS of a series
-       stack crossed by a line is not run on a case (signoff's lvs of creinvn_2 and crmux2_pt_1
-       covers the cells' own), and a stripe shared by 0.55 and 0.74 um fingers cannot be drawn yet
-       (F-27).
+       no contact and which Metal1 crosses, through both of the kit's decks and, with the other
+       eight routed cases, through the kit's LVS deck (sg13g2.lvs, flat) in tests/test_routed_lvs.py.
+       That test also fails a nand3 schematic whose middle nMOS takes A in place of B; a schematic
+       with B and C swapped still matches, because the two inputs are alike and the deck matches by
+       topology. Missed: a stripe shared by 0.55 and 0.74 um fingers cannot be drawn yet (F-27).
    * - DR-22
      - An outer track placed M1.b from a 0.44 um rail gives a line at 0.40 to 0.56 um, 0.18 um from
        the rail. The kit's main deck asks 0.22 um (M1.e) beside a line wider than 0.3 um over a run
@@ -562,7 +563,9 @@ pending row that holds it open.
        would keep such placements. It was tried on a working copy on 2026-12-23: every placement was
        then tried, crmux2_tg_1 and crmux2_cmos_1 still routed at no width from 8 to 12 sites within
        the rlimit, and crmux2_pt_1 spent its rlimit at 10 sites without a route, so it is not
-       built. The kit draws the same step: in sg13g2_mux2_1 the nMOS Activ, read from the kit's GDS,
+       built. Tried again on 2026-12-23 on top of F-29's walls (a working copy with the notch):
+       crmux2_pt_1 again spent its rlimit at 10 sites, every one of crmux2_tg_1's 21 placements is a
+       wall, and crmux2_cmos_1 spent its rlimit at 12 sites without a route. The kit draws the same step: in sg13g2_mux2_1 the nMOS Activ, read from the kit's GDS,
        steps from the 0.55 um finger (bottom at 0.78 um) to the 0.74 um ones (bottom at 0.59 um) at x
        0.835 um, 70 nm from the 0.55 um gate's edge at 0.765 um, which is Gat.d exactly.
      - The crgen unit test ``gate_end_cap_beside_a_wider_activ`` (buffer.cdl, whose placements

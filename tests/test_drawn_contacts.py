@@ -1,14 +1,12 @@
 import glob
 import json
 import os
-import subprocess
 
 import klayout.db as db
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "template", "sg13g2_row.json")
-KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 PLANS = sorted(glob.glob(os.path.join(ROOT, "build", "plan", "routed", "*.json")))
 
 with open(TEMPLATE, encoding="utf-8") as handle:
@@ -26,15 +24,8 @@ def test_routed_plans_exist():
 
 
 @pytest.mark.parametrize("plan", PLANS, ids=lambda path: os.path.basename(path)[:-len(".json")])
-def test_every_contact_is_covered(plan, tmp_path):
-    gds = tmp_path / "cell.gds"
-    # the kit's PCell library writes a fixed name in the temporary folder (review F-21)
-    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_TECH, TMPDIR=str(tmp_path))
-    result = subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "gen", "draw_cell.py"), "-rd", f"plan={plan}",
-                             "-rd", f"template={TEMPLATE}", "-rd", f"out={gds}"],
-                            cwd=ROOT, env=environment, capture_output=True, encoding="utf-8")
-    assert result.returncode == 0, result.stderr[-2000:]
-
+def test_every_contact_is_covered(plan, routed_gds):
+    gds = routed_gds(os.path.basename(plan)[:-len(".json")])
     layout = db.Layout()
     layout.read(str(gds))
     assert uncovered_contacts(layout, layout.top_cell()) == []

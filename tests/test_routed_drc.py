@@ -8,7 +8,6 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CRGEN = os.path.join(ROOT, "build", "crgen", "crgen")
-TEMPLATE = os.path.join(ROOT, "template", "sg13g2_row.json")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_TECH = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
 DECKS = {
@@ -37,20 +36,14 @@ def violations(report):
 # through both decks. facing has two columns where an nMOS gate of A faces a pMOS gate of B, each contacted
 # on its own gap track; nand3 is a series stack whose nodes take no contact and which Metal1 crosses;
 # tg_pair faces S with SB in one column
-@pytest.mark.parametrize("case", [
-    "inverter", "buffer", "facing", "pass_pair", "nand2", "mirror_ab", "nand3", "aoi21", "tg_pair",
-])
-def test_routed_case_is_drc_clean(case, tmp_path):
+CASES = ["inverter", "buffer", "facing", "pass_pair", "nand2", "mirror_ab", "nand3", "aoi21", "tg_pair"]
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_routed_case_is_drc_clean(case, routed_gds, tmp_path):
     assert os.path.exists(CRGEN), "crgen is not built (make crgen)"
     assert shutil.which("klayout"), "klayout is not on PATH"
-    plan = os.path.join(ROOT, "build", "plan", "routed", f"{case}.json")
-    assert os.path.exists(plan), f"no plan {plan} (make plans)"
-
-    gds = tmp_path / f"{case}.gds"
-    # the kit's PCell library writes a fixed name in the temporary folder (review F-21)
-    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_TECH, TMPDIR=str(tmp_path))
-    run(["klayout", "-zz", "-r", os.path.join(ROOT, "gen", "draw_cell.py"), "-rd", f"plan={plan}",
-         "-rd", f"template={TEMPLATE}", "-rd", f"out={gds}"], ROOT, environment)
+    gds = routed_gds(case)
 
     found = {}
     for name, (deck, options) in DECKS.items():

@@ -10,8 +10,8 @@ row (0.48 x 3.78 um) and abut the kit's sg13g2_stdcell cells.
 | cell | function | area (um2) | kit counterpart (um2) | state |
 |---|---|---|---|---|
 | creinvn_2 | Z = !A, high impedance when TE_B = 1 | 18.144 | sg13g2_einvn_2 (16.330) | drawn by crgen at 10 sites (6 Metal2 lines), DRC, LVS and logic clean; over its area goal |
-| crmux2_cmos_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-23, F-27) |
-| crmux2_tg_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-23, F-27) |
+| crmux2_cmos_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-23, F-27, F-29, F-30) |
+| crmux2_tg_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-23, F-27, F-29, F-30) |
 | crmux2_pt_1 | Y = S ? D1 : D0 | 16.330 | sg13g2_mux2_1 (18.144) | drawn by crgen at 9 sites on Metal1 alone, two access points a pin, DRC, LVS and logic clean; guarded by its swap and select faults |
 | crfa14_1 | SUM = A ^ B ^ CIN, COUT = A.B + CIN.(A ^ B) | | 2 x sg13g2_xor2_1 + sg13g2_mux2_1 (47.174) | schematic and placement; not routed (0.15 um fingers) |
 
@@ -42,6 +42,8 @@ and each stripe's contacts (gen/plan_check.py, gen/crosscheck.py). `make route-a
 route every other placed cell and records each
 outcome in build/route/attempts.txt; exit status 2 (no route within the budget) is recorded, any
 other status fails. `make solver-table` prints the widths of doc/solver.md.
+The unit tests draw each routed case once and run it through both of the kit's DRC decks
+(tests/test_routed_drc.py) and the kit's LVS deck against its CDL (tests/test_routed_lvs.py).
 `make CELL=creinvn_2 gds` rebuilds one cell. `make views` copies the built LEF over the committed
 one in cells/CELL/, and signoff's rebuilt check compares the two on every run.
 `make study-einvn` runs creinvn_2 beside sg13g2_einvn_2 in benches/cmp_einvn_2.sp at tt and ss.

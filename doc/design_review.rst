@@ -610,13 +610,13 @@ pending row that holds it open.
        placement free of the Gat.d clash is such a case: YB's pMOS stripe at column 4 lies between
        n3's stripes at columns 3 and 5. creinvn_2 keeps the same routing with 6 attempts instead of
        30 (165 placements walled); crmux2_pt_1 has none.
-     - The crgen unit tests ``metal1_wall_of_crossed_outputs`` (tests/cases/two_outputs.cdl placed
-       by hand: X and Y in one order in both rows and mirrored, no wall; crossed both ways, a wall
+     - The crgen unit tests ``metal1_wall_of_crossed_outputs`` (tests/cases/two_outputs.cdl in
+       placements written in the test: X and Y in one order in both rows and mirrored, no wall; crossed both ways, a wall
        that names Y and X), ``metal1_wall_not_claimed_for_a_gate_net``
        (tests/cases/output_to_gate.cdl, crossed) and ``metal1_wall_needs_stripes_held_to_their_rails``
        (a track added M1.b from the Metal1 of the contact nearest the gap passes and drops the
        claim, one nm nearer it stands, in both rows) and ``metal1_wall_of_a_closed_in_stripe``
-       (tests/cases/pocket.cdl placed by hand: the enclosed net's gate two columns past the span
+       (tests/cases/pocket.cdl given a placement written in the test: the enclosed net's gate two columns past the span
        leaves the claim standing, one column past drops it). Pending:
        ``crimux-brief:cell:crmux2_tg_1``, ``crimux-brief:cell:crmux2_cmos_1``.
    * - F-30

@@ -1,6 +1,4 @@
-"""The routed test cases, drawn from their plans and compared with their CDL by the kit's KLayout LVS
-deck (sg13g2.lvs, flat), as signoff's lvs check compares the drawn cells. A case passes only when the
-deck's database holds a cross-reference whose every circuit pair matches."""
+"""Routed cases against their CDL in the kit's KLayout LVS deck."""
 import os
 import shutil
 import subprocess

@@ -168,7 +168,7 @@ BOOST_AUTO_TEST_CASE(joined_pairs_drawn_straight) {
     BOOST_TEST(pairs == 2);
 }
 
-// two_outputs placed by hand: MN1, MN2, MP1 and MP2 are devices 0 to 3, each one finger; `crossed` puts X and
+// two_outputs in a placement written here: MN1, MN2, MP1 and MP2 are devices 0 to 3, each one finger; `crossed` puts X and
 // Y in opposite orders in the two rows, `flipped` mirrors both rows
 Placement two_outputs(bool crossed, bool flipped) {
     Placement placement;
@@ -222,7 +222,7 @@ BOOST_AUTO_TEST_CASE(metal1_wall_needs_stripes_held_to_their_rails) {
     }
 }
 
-// pocket.cdl placed by hand: MP1 and MP2 give the pMOS row Y X Y on columns 0 to 2, MN1 puts X on nMOS column
+// pocket.cdl in a placement written here: MP1 and MP2 give the pMOS row Y X Y on columns 0 to 2, MN1 puts X on nMOS column
 // 1, and the inverter on X (MN2, MP3) has its gate on column `inverter`, with a break before it in each row
 Placement pocket(int inverter) {
     Placement placement;

@@ -1,5 +1,5 @@
 * pocket: MP1 and MP2 put X's pMOS stripe between two stripes of Y, which only diffusion joins, and X has a
-* stripe in the nMOS row and drives the inverter MN2/MP3; the tests place it by hand (design review F-29)
+* stripe in the nMOS row and drives the inverter MN2/MP3; the tests give its placements (design review F-29)
 
 .SUBCKT pocket A B C X Y Z VDD VSS
 *.PININFO A:I B:I C:I X:O Y:O Z:O VDD:B VSS:B

@@ -1,5 +1,5 @@
-* two_outputs: two inverters whose outputs X and Y are joined only by diffusion; the tests place them by
-* hand, with X and Y in the same order in both rows or crossed (design review F-29)
+* two_outputs: two inverters whose outputs X and Y are joined only by diffusion; the tests give their
+* placements, with X and Y in the same order in both rows or crossed (design review F-29)
 
 .SUBCKT two_outputs A B X Y VDD VSS
 *.PININFO A:I B:I X:O Y:O VDD:B VSS:B

@@ -632,7 +632,9 @@ pending row that holds it open.
        exclusion dropped, every one of crmux2_cmos_1's 26 placements at each width), no placement
        routed on Metal1 alone at 8 to 12 sites. With Metal2 on every half-column instead of the
        stripe columns only, and pin access kept, neither crmux2_cmos_1 nor crmux2_tg_1 routed at 8
-       to 10 sites in the attempts made.
+       to 10 sites in the attempts made. With the optimum spread by up to four empty columns instead
+       of two (the Gat.d exclusion dropped, pin access kept), neither routed in its first 230 and
+       216 attempts, which reached 12 sites; the runs were stopped there.
      - high
      - None yet. The placer does not see gap passages, and the grid cannot put a line between a pad
        and its neighbouring stripe. What would change it is a placement model that keeps a passage

@@ -631,8 +631,8 @@ pending row that holds it open.
        out. In debugging runs outside the product (2026-12-23: pin access dropped, the Gat.d
        exclusion dropped, every one of crmux2_cmos_1's 26 placements at each width), no placement
        routed on Metal1 alone at 8 to 12 sites. With Metal2 on every half-column instead of the
-       stripe columns only, and pin access kept, neither crmux2_cmos_1 nor crmux2_tg_1 routed at 8
-       to 10 sites in the attempts made. With the optimum spread by up to four empty columns instead
+       stripe columns only, and pin access kept, crmux2_cmos_1 did not route up to 11 sites nor
+       crmux2_tg_1 up to 12 in the attempts made. With the optimum spread by up to four empty columns instead
        of two (the Gat.d exclusion dropped, pin access kept), neither routed in its first 230 and
        216 attempts, which reached 12 sites; the runs were stopped there.
      - high

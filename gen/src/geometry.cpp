@@ -40,6 +40,13 @@ std::vector<long> contact_offsets(const Geometry& geometry, long finger) {
     return offsets;
 }
 
+std::vector<long> contact_positions(const Geometry& geometry, int row, long finger) {
+    long bottom = row == 0 ? geometry.nmos_top - finger : geometry.pmos_bottom;
+    std::vector<long> positions;
+    for (long offset : contact_offsets(geometry, finger)) positions.push_back(bottom + offset + geometry.contact / 2);
+    return positions;
+}
+
 Geometry read_geometry(const std::string& path) {
     FoldLimits limits;
     return read_geometry(path, limits.nmos_finger, limits.pmos_finger);

@@ -71,6 +71,9 @@ struct Geometry {
 // bottoms of the kit PCell's contacts on a finger, from the finger's Activ edge, as its contactArray spaces them
 std::vector<long> contact_offsets(const Geometry& geometry, long finger);
 
+// centres of those contacts in the cell, on a finger of row 0 (nMOS, top-aligned) or 1 (pMOS, bottom-aligned)
+std::vector<long> contact_positions(const Geometry& geometry, int row, long finger);
+
 Geometry read_geometry(const std::string& template_path);
 Geometry read_geometry(const std::string& template_path, long nmos_finger, long pmos_finger);
 

@@ -78,9 +78,7 @@ void choose_nets(Model& model) {
             stripe.net = net;
             stripe.n = n;
             stripe.x = stripe_x(column);
-            long finger = model.finger_of[r].at(column);
-            long bottom = r == 0 ? g.nmos_top - finger : g.pmos_bottom;
-            for (long offset : contact_offsets(g, finger)) stripe.positions.push_back(bottom + offset + g.contact / 2);
+            stripe.positions = contact_positions(g, r, model.finger_of[r].at(column));
             // a rail or an output drives current through its contacts: half of them at least, rounded up
             bool strong = model.rail[n] || listed(netlist.outputs, net);
             stripe.least = strong ? int((stripe.positions.size() + 1) / 2) : 1;

@@ -169,10 +169,8 @@ std::string gate_cap_clash(const Netlist& netlist, const Geometry& geometry, con
 // whether Metal1 on the grid can pass between a stripe's contact and its rail: a track on the rail side of
 // the contact position nearest the gap, M1.b from that contact's Metal1
 bool passes_railward(const Geometry& geometry, int row, long finger) {
-    long bottom = row == 0 ? geometry.nmos_top - finger : geometry.pmos_bottom;
     long half = geometry.metal1_width / 2, contact_half = geometry.contact / 2 + geometry.metal1_endcap;
-    std::vector<long> positions;
-    for (long offset : contact_offsets(geometry, finger)) positions.push_back(bottom + offset + geometry.contact / 2);
+    auto positions = contact_positions(geometry, row, finger);
     if (positions.empty()) return true;
     for (long track : geometry.tracks) {
         if (row == 0 && positions.back() - contact_half - (track + half) >= geometry.metal1_space) return true;
@@ -428,9 +426,7 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
             terminal.row = r;
             terminal.column = column;
             terminal.net = net;
-            long finger = model.finger_of[r].at(column);
-            long bottom = r == 0 ? geometry.nmos_top - finger : geometry.pmos_bottom;
-            for (long offset : contact_offsets(geometry, finger)) terminal.positions.push_back(bottom + offset + geometry.contact / 2);
+            terminal.positions = contact_positions(geometry, r, model.finger_of[r].at(column));
             result.terminals.push_back(terminal);
         }
     for (const auto& stripe : model.stripes) {

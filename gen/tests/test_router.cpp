@@ -210,8 +210,8 @@ BOOST_AUTO_TEST_CASE(metal1_wall_needs_stripes_held_to_their_rails) {
     auto netlist = read("two_outputs.cdl");
     auto g = read_geometry(TEMPLATE);
     long half = g.metal1_width / 2, contact_half = g.contact / 2 + g.metal1_endcap;
-    long nmos_highest = g.nmos_top - 740 + contact_offsets(g, 740).back() + g.contact / 2;
-    long pmos_lowest = g.pmos_bottom + contact_offsets(g, 1120).front() + g.contact / 2;
+    long nmos_highest = contact_positions(g, 0, 740).back();
+    long pmos_lowest = contact_positions(g, 1, 1120).front();
     long nmos_track = nmos_highest - contact_half - g.metal1_space - half;
     long pmos_track = pmos_lowest + contact_half + g.metal1_space + half;
     for (auto [track, passes] : std::vector<std::pair<long, bool>>{

@@ -18,8 +18,10 @@ CELL ?= $(CELLS)
 PLACED := creinvn_2 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1 crfa14_1
 ROUTED := creinvn_2 crmux2_pt_1
 UNROUTED := $(filter-out $(ROUTED),$(PLACED))
-# cases that crgen does not route within their rlimit, recorded by route-attempts beside the cells
-UNROUTED_CASES :=
+# cases that crgen does not route within their rlimit, recorded by route-attempts beside the cells, each
+# with the crgen options it is tried with (WIDER_case: sites beyond the placement optimum, default 4)
+UNROUTED_CASES := tg_select
+WIDER_tg_select := 1
 PLACED_CASES := no_sharing
 ROUTED_CASES := inverter buffer facing pass_pair nand2 mirror_ab nand3 aoi21 tg_pair
 RLIMIT := 200000000
@@ -90,7 +92,9 @@ route-attempts: $(CRGEN)
 	@mkdir -p build/route; start=$$SECONDS; status=0; : > build/route/attempts.txt; \
 	for cell in $(UNROUTED) $(UNROUTED_CASES); do \
 	  cdl=$$(ls cells/$$cell/$$cell.cdl tests/cases/$$cell.cdl 2>/dev/null | head -n 1); \
-	  begin=$$SECONDS; $(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o build/route/$$cell.json $$cdl \
+	  wider=4; for pair in $(foreach case,$(UNROUTED_CASES),$(case):$(or $(WIDER_$(case)),4)); do \
+	    if [ "$${pair%%:*}" = "$$cell" ]; then wider=$${pair#*:}; fi; done; \
+	  begin=$$SECONDS; $(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) --wider $$wider -o build/route/$$cell.json $$cdl \
 	    > build/route/$$cell.log 2>&1; code=$$?; \
 	  echo "$$cell exit $$code in $$((SECONDS - begin)) s: $$(head -n 1 build/route/$$cell.log)" >> build/route/attempts.txt; \
 	  case $$code in 0|2) ;; *) status=1 ;; esac; \

@@ -644,3 +644,46 @@ pending row that holds it open.
      - Nothing covers a fix. The runs above were made on a working copy with debugging switches;
        their logs are not kept. Pending: ``crimux-brief:cell:crmux2_tg_1``,
        ``crimux-brief:cell:crmux2_cmos_1``.
+   * - F-31
+     - The select stage of a transmission-gate mux alone does not route. tests/cases/tg_select.cdl
+       holds two transmission gates onto one output (MN0 Y SB A, MP0 Y S A, MN1 Y S B, MP1 Y SB B).
+       ``make route-attempts`` (working tree of fefcff5 with the case added, 2026-12-23) records 7
+       attempts on 3 placements at 4 and 5 sites, 1 of them tried with Metal2 only, using 9,117,786
+       units. Each attempt was proved unroutable. With the default four sites wider, the run spends
+       the cell's 200,000,000 units at 8 sites (126 s), after an attempt with Metal2 at 7 sites is
+       undecided within its 60,000,000. Its optimum faces SB with SB and S with S, so A and B cross
+       between the rows, which is F-29's wall, and they need Metal2. Facing S with SB instead puts
+       two pads in each gate column, and then A, Y and B must join the rows 255 nm beside them
+       (F-30). Debugging runs on a working copy, with switches outside the product and logs not
+       kept (2026-12-23):
+
+       * With pin access dropped, tg_select routes at 7 sites with Metal2.
+       * With pin access dropped and the pMOS tracks moved to the contact centres (2330 and 2740
+         nm, the nMOS track to 1070), tg_select routes at 4 sites with 3 Metal2 lines. S and SB
+         are then joined by their straight poly alone and draw no Metal1, so they have no pin.
+         The grid is not what stops that placement: pin access beside the cell's Metal2 is.
+         With pin access kept, the same tracks give no route from 4 to 8 sites, and the budget is
+         spent at 8 sites, as it is today.
+       * crmux2_tg_1 was also routed from placements given to crgen. One had D0B and D1B each in
+         one column of both rows, at 8 sites. Its Metal1 attempt has an unsat core of 59
+         assertions. In it, MP3's gate S has one pad position, on the pMOS gap track between
+         D0B's and YB's stripes, and both of those stripes must join the rows there. VDD's
+         stripe at column 1 closes both pMOS tracks to the left.
+       * Spread by breaks on both sides of the transmission gates to 9, 10 and 11 sites, with pin
+         access dropped, crmux2_tg_1 routed at no width up to 12. This held on Metal1 and with
+         Metal2, and each attempt was proved.
+       * The contact-centre tracks with the Activ notch of F-27 were tried on the muxes. Over 8 to
+         12 sites, crmux2_tg_1 made 40 attempts on 21 placements and crmux2_cmos_1 made 42 on 26;
+         neither routed.
+       * With the contact-centre tracks alone, crmux2_pt_1 routes at 9 sites with 15,840 nm of
+         wire (17,460 today). creinvn_2 routes at 10 sites with 6 Metal2 lines and 21,560 nm
+         (19,430 today), and its routing uses 135,980,235 units (82,186,353 today). With the
+         notch as well, crmux2_pt_1 routes at 10 sites with 9 Metal2 lines.
+     - high
+     - None yet. The contact-centre tracks are not taken: they route neither mux, and they
+       lengthen creinvn_2's wiring. The runs show what a transmission gate's select pair needs:
+       either Metal2 for the crossing data nets, with pin access kept beside that Metal2, or a gap
+       that holds a crossing beside a column of two pads. The grid has neither.
+     - tests/cases/tg_select.cdl in ``make route-attempts``, tried one site wider than its
+       optimum. CI prints its line, and its exit status 2 is recorded, not failed. It is a listed
+       miss until a grid routes it. Pending: ``crimux-brief:cell:crmux2_tg_1``.

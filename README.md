@@ -39,8 +39,8 @@ mirror_ab, nand3, aoi21, tg_pair) into build/plan/routed/, and
 `make check-plans` checks each plan against its CDL and against OR-Tools CP-SAT's proved optimum,
 and recounts a routed plan's connectivity, wire length, Metal2 lines, pins and their access points
 and each stripe's contacts (gen/plan_check.py, gen/crosscheck.py). `make route-attempts` tries to
-route every other placed cell and records each
-outcome in build/route/attempts.txt; exit status 2 (no route within the budget) is recorded, any
+route every other placed cell, and the case tests/cases/tg_select.cdl that does not route (a listed
+miss, design review F-31), and records each outcome in build/route/attempts.txt; exit status 2 (no route within the budget) is recorded, any
 other status fails. `make solver-table` prints the widths of doc/solver.md.
 The unit tests draw each routed case once and run it through both of the kit's DRC decks
 (tests/test_routed_drc.py) and the kit's LVS deck against its CDL (tests/test_routed_lvs.py).

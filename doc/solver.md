@@ -94,6 +94,13 @@ The routed cases, from the same `make plans`:
 | nand3 | 5 | 6 | 0 | 8,900 | 2 | 6/16 | 14 | 140 | 1,209,657 / 34,165,972 (14,165,972) | 0 | 107 | routed; improvement undecided at the attempt's limit |
 | aoi21 | 5 | 7 | 0 | 13,930 | 2 | 15/30 | 21 | 140 | 1,476,782 / 51,420,182 (43,033,294) | 0 | 103 | routed, shortest on the grid |
 
+tests/cases/tg_select.cdl (two transmission gates onto one output, the select stage of crmux2_tg_1
+alone) does not route (design review F-31). `make route-attempts` tries it one site wider than its
+placement optimum only. On the working tree of fefcff5 with the case added (2026-12-23, eight cores)
+it recorded "does not route in 7 attempts on 3 placements (0 more break Gat.d; 1 tried with Metal2
+only, which Metal1 alone cannot route) of 4 to 5 sites (rlimit used 9117786)", in 5 s. With the
+default four sites wider, the cell's 200,000,000 units are spent at 8 sites, in 126 s.
+
 The wire length is the sum of length less width over the plan's Metal1 shapes, with contact runs,
 rail straps, poly contact pads and Via1 landings included. A Metal2 line is a straight run of Metal2
 on one column or along one track. The kit's cells use no Metal2 (sg13g2_mux2_1, sg13g2_einvn_2,

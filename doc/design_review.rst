@@ -674,7 +674,10 @@ pending row that holds it open.
          Metal2, and each attempt was proved.
        * The contact-centre tracks with the Activ notch of F-27 were tried on the muxes. Over 8 to
          12 sites, crmux2_tg_1 made 40 attempts on 21 placements and crmux2_cmos_1 made 42 on 26;
-         neither routed.
+         neither routed. The same runs were repeated with pin access dropped too. crmux2_tg_1 still
+         made 40 attempts on 21 placements up to 12 sites with no route. crmux2_cmos_1 spent its
+         budget at 11 sites after 32 attempts. So for the muxes, unlike tg_select, pin access is
+         not the only thing that stops them.
        * With the contact-centre tracks alone, crmux2_pt_1 routes at 9 sites with 15,840 nm of
          wire (17,460 today). creinvn_2 routes at 10 sites with 6 Metal2 lines and 21,560 nm
          (19,430 today), and its routing uses 135,980,235 units (82,186,353 today). With the

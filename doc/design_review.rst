@@ -244,7 +244,12 @@ pending row that holds it open.
        passes at 0.18 um where one of 1.005 um does not), ``metal1_wide_means_wider_than`` and
        ``wide_spacing_needs_width_and_run``; the template's M1.e width (300 nm) and run (1000 nm) in
        tests/test_template.py. The outer tracks of today lie 0.82 and 0.86 um from the rails, so no
-       routed case draws a line at M1.e from a rail.
+       routed case draws a line at M1.e from a rail. Two routed cases draw along the outer tracks
+       over more than M1.e's run, and both pass both of the kit's decks in tests/test_routed_drc.py.
+       aoi21 draws 1,180 nm on the track beside VSS, and pass_pair 1,180 nm on the track beside VDD;
+       these lengths were measured on the plans of ``make plans`` at 759f356. The test
+       ``test_outer_tracks_carry_a_run_past_m1e_in_the_deck_cases`` fails when no deck case keeps
+       such a run beside either rail.
    * - DR-23
      - On the new grid tests/cases/inverter.cdl routes at its 3-site optimum (A on pin column 0.48
        um by a poly jog, Y on 0.96 um), so the ctests that used it to show the fallback and a budget

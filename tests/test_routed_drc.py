@@ -1,4 +1,5 @@
 """Cells that crgen routes, drawn and run through the kit's KLayout DRC decks, main and maximal."""
+import json
 import os
 import shutil
 import subprocess
@@ -53,3 +54,74 @@ def test_routed_case_is_drc_clean(case, routed_gds, tmp_path):
              "-rd", "no_recommended=false", *options], str(tmp_path))
         found[name] = violations(str(report))
     assert found == {"main": [], "maximal": []}
+
+
+def longest_run(plan, y, width):
+    """The longest Metal1 run of a plan along a track at y: the Metal1 rects that cover the track's line
+    (width / 2 either side of y) and touch or overlap along x make one run. A plan without shapes fails."""
+    assert isinstance(plan.get("shapes"), list), "the plan has no shapes"
+    spans = sorted((shape["rect"][0], shape["rect"][2]) for shape in plan["shapes"]
+                   if shape["layer"] == "Metal1" and shape["rect"][1] <= y - width // 2 and shape["rect"][3] >= y + width // 2)
+    runs = []
+    for left, right in spans:
+        if runs and left <= runs[-1][1]:
+            runs[-1][1] = max(runs[-1][1], right)
+        else:
+            runs.append([left, right])
+    return max((right - left for left, right in runs), default=0)
+
+
+def metal1_rules():
+    with open(os.path.join(ROOT, "template", "sg13g2_row.json"), encoding="utf-8") as handle:
+        rules = json.load(handle)["rules"]
+    return rules["M1.a"]["value"], rules["M1.e"]["run"]
+
+
+def sides_without_long_run(plans, width, run_length):
+    """The rails (VSS, VDD) beside whose outermost track no plan draws Metal1 over more than run_length."""
+    missing = []
+    for side, index in (("VSS", 0), ("VDD", -1)):
+        if not any(longest_run(plan, plan["routing"]["tracks"][index], width) > run_length for plan in plans):
+            missing.append(side)
+    return missing
+
+
+def test_outer_tracks_carry_a_run_past_m1e_in_the_deck_cases():
+    """DR-22: a case run through both decks above draws Metal1 along the outermost track beside each rail
+    over more than M1.e's run, so the decks see M1.e between that line and the rail."""
+    width, run_length = metal1_rules()
+    plans = []
+    for case in CASES:
+        path = os.path.join(ROOT, "build", "plan", "routed", f"{case}.json")
+        assert os.path.exists(path), f"no plan {path} (make plans)"
+        with open(path, encoding="utf-8") as handle:
+            plans.append(json.load(handle))
+    assert sides_without_long_run(plans, width, run_length) == []
+
+
+def line(x0, x1, y0=1040, y1=1200):
+    return {"layer": "Metal1", "rect": [x0, y0, x1, y1]}
+
+
+def test_longest_run_joins_touching_rects_and_takes_the_longest_in_either_order():
+    short, long_ = [line(0, 300)], [line(500, 1000), line(1000, 1505)]
+    assert longest_run({"shapes": short + long_}, 1120, 160) == 1005
+    assert longest_run({"shapes": long_ + short}, 1120, 160) == 1005
+    # a rect that does not cover the track's whole line does not count
+    assert longest_run({"shapes": [line(0, 1500)]}, 1130, 160) == 0
+
+
+def test_a_run_just_past_m1e_counts_and_one_at_it_does_not():
+    tracks = {"routing": {"tracks": [1120, 2620]}}
+    top = line(0, 1005, 2540, 2700)
+    assert sides_without_long_run([dict(tracks, shapes=[line(0, 1005), top])], 160, 1000) == []
+    assert sides_without_long_run([dict(tracks, shapes=[line(0, 1000), top])], 160, 1000) == ["VSS"]
+    # the two sides may come from different plans, in either order
+    plans = [dict(tracks, shapes=[line(0, 1005)]), dict(tracks, shapes=[top])]
+    assert sides_without_long_run(plans, 160, 1000) == []
+    assert sides_without_long_run(plans[::-1], 160, 1000) == []
+
+
+def test_longest_run_fails_on_a_plan_without_shapes():
+    with pytest.raises(AssertionError):
+        longest_run({"cell": "garbled"}, 1120, 160)

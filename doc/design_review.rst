@@ -668,7 +668,10 @@ pending row that holds it open.
          are then joined by their straight poly alone and draw no Metal1, so they have no pin.
          The grid is not what stops that placement: pin access beside the cell's Metal2 is.
          With pin access kept, the same tracks give no route from 4 to 8 sites, and the budget is
-         spent at 8 sites, as it is today.
+         spent at 8 sites, as it is today. This still holds when only the access point's Metal2
+         spacing to the cell's own Metal2 is dropped. So the other access conditions are enough to
+         stop it: S and SB each need a pad and Metal1 that covers two pin grid points, with the
+         Via1's Metal1 landing M1.b clear of A, Y and B.
        * crmux2_tg_1 was also routed from placements given to crgen. One had D0B and D1B each in
          one column of both rows, at 8 sites. Its Metal1 attempt has an unsat core of 59
          assertions. In it, MP3's gate S has one pad position, on the pMOS gap track between

@@ -18,8 +18,8 @@ CELL ?= $(CELLS)
 PLACED := creinvn_2 crmux2_cmos_1 crmux2_tg_1 crmux2_pt_1 crfa14_1
 ROUTED := creinvn_2 crmux2_pt_1
 UNROUTED := $(filter-out $(ROUTED),$(PLACED))
-# cases that crgen does not route within their rlimit, recorded by route-attempts beside the cells, each
-# with the crgen options it is tried with (WIDER_case: sites beyond the placement optimum, default 4)
+# cases that crgen does not route within their rlimit, recorded by route-attempts beside the cells;
+# WIDER_name sets the sites beyond the placement optimum that a cell or case is tried at (crgen's 4 otherwise)
 UNROUTED_CASES := tg_select
 WIDER_tg_select := 1
 PLACED_CASES := no_sharing
@@ -90,10 +90,9 @@ build/plan/routed/%.json: $$(firstword $$(wildcard cells/$$*/$$*.cdl tests/cases
 # routing of every placed cell: exit 2 (no route within the budget) is recorded, anything else fails
 route-attempts: $(CRGEN)
 	@mkdir -p build/route; start=$$SECONDS; status=0; : > build/route/attempts.txt; \
-	for cell in $(UNROUTED) $(UNROUTED_CASES); do \
+	for pair in $(foreach name,$(UNROUTED) $(UNROUTED_CASES),$(name):$(or $(WIDER_$(name)),4)); do \
+	  cell=$${pair%%:*}; wider=$${pair#*:}; \
 	  cdl=$$(ls cells/$$cell/$$cell.cdl tests/cases/$$cell.cdl 2>/dev/null | head -n 1); \
-	  wider=4; for pair in $(foreach case,$(UNROUTED_CASES),$(case):$(or $(WIDER_$(case)),4)); do \
-	    if [ "$${pair%%:*}" = "$$cell" ]; then wider=$${pair#*:}; fi; done; \
 	  begin=$$SECONDS; $(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) --wider $$wider -o build/route/$$cell.json $$cdl \
 	    > build/route/$$cell.log 2>&1; code=$$?; \
 	  echo "$$cell exit $$code in $$((SECONDS - begin)) s: $$(head -n 1 build/route/$$cell.log)" >> build/route/attempts.txt; \

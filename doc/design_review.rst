@@ -4,7 +4,7 @@ Design review
 Each finding against the crimux plan is listed with the case that fails, its severity, the fix
 and the test or run that covers it. DR rows are the findings of the design review of the plan,
 under the same numbers (DR-12 to DR-14 are the second review's cases, DR-15 to DR-19 the third's
-and DR-20 to DR-23 the fourth's), and F rows come from work on the design. Where the part
+DR-20 to DR-23 the fourth's and DR-24 to DR-28 the fifth's), and F rows come from work on the design. Where the part
 concerned is not built yet, the row names the step of the order of work that builds it and the
 pending row that holds it open.
 
@@ -246,10 +246,11 @@ pending row that holds it open.
        tests/test_template.py. The outer tracks of today lie 0.82 and 0.86 um from the rails, so no
        routed case draws a line at M1.e from a rail. Two routed cases draw along the outer tracks
        over more than M1.e's run, and both pass both of the kit's decks in tests/test_routed_drc.py.
-       aoi21 draws 1,180 nm on the track beside VSS, and pass_pair 1,180 nm on the track beside VDD;
-       these lengths were measured on the plans of ``make plans`` at 759f356. The test
-       ``test_outer_tracks_carry_a_run_past_m1e_in_the_deck_cases`` fails when no deck case keeps
-       such a run beside either rail.
+       At 759f356 aoi21 drew 1,180 nm on the track beside VSS, and pass_pair 1,180 nm on the track
+       beside VDD. The test ``test_outer_tracks_carry_a_run_past_m1e_in_the_deck_cases`` fails when
+       no deck case keeps such a run beside either rail. Missed since the solved columns: pass_pair
+       now routes at 4 sites without that run, and no case draws one beside VDD, so the test is a
+       listed miss (xfail, strict; pending ``crimux-brief:route:dr22_outer_track_run``).
    * - DR-23
      - On the new grid tests/cases/inverter.cdl routes at its 3-site optimum (A on pin column 0.48
        um by a poly jog, Y on 0.96 um), so the ctests that used it to show the fallback and a budget
@@ -268,6 +269,58 @@ pending row that holds it open.
        sets of rows included, on pass_pair's fresh plan. The planted sharing fault on
        ``placement.rows`` after a fallback (``placement_rows_share`` in tests/test_plan_check.py)
        still uses the committed tests/cases/inverter.routed.json of the old router.
+   * - DR-24
+     - With vertical Metal1 on device columns only, tests/cases/inverter.cdl cannot give both pins
+       two access points at 3 sites: only the rail column reaches the pin grid column at 0.48 um,
+       and Y then cannot stand at 0.96 um. nand2 at 4 sites fails the same way.
+     - high
+     - Built. Between every two device columns, left of the first and right of the last, the
+       solved model keeps a column for wiring alone, whose x the solver chooses like the others,
+       so any of them may stand exactly on a pin grid column, and a pad may be jogged in poly onto
+       it. The gap's pin row (1.68 um) is a track, so a line on it over two pin grid columns also
+       meets the rule.
+     - The ctests ``inverter_routes_at_its_optimum`` (3 sites, two access points a pin) and
+       ``nand2_routes_at_four_sites``; both plans through the kit's decks and LVS deck in
+       tests/test_routed_drc.py and tests/test_routed_lvs.py.
+   * - DR-25
+     - A folded device is one PCell that draws its fingers 510 nm apart wherever it is placed. A
+       model that moves one of its stripes to clear M1.b puts the plan's contact and Metal1 off the
+       drawn stripe, and a plan check that reads the plan alone passes it.
+     - high
+     - Built. The columns inside one PCell are tied by equalities at its pitch (and an outer stripe
+       used by one device at half of it), and the plan check, given the drawn GDS with ``--gds``,
+       compares each recorded gate and contacted stripe column with the drawing.
+     - The plan check's tests in tests/test_plan_check.py: facing and creinvn_2 against their
+       drawings, a copy of each plan with a folded device's gate column moved by 5 nm failing, and
+       the device rules recomputed from the plan (each at its limit and 5 nm past it).
+   * - DR-26
+     - With columns free to spread and Metal2 available, nearly every placement routes at some
+       width, so the first that routed decided the cell's width.
+     - medium
+     - Built. The search first tries the least width with the first two placements, then finds a
+       routing at the widest width and goes one site narrower at a time while any placement still
+       routes there, on Metal1 alone and then with Metal2, each attempt bounded below the best so
+       far (fewer sites, or as many with fewer Metal2 lines). A placement that Metal1 alone cannot
+       route (F-29) is tried with Metal2 only. The plan records every attempt in ``routing.tried``.
+     - The ctest ``crossed_placement_first_comes_back_uncrossed`` (tests/cases/two_outputs.cdl given
+       its crossed placement first comes back in the uncrossed one with no Metal2). Missed: no test
+       gives a placement that routes one site wider before a narrower one.
+   * - DR-27
+     - Wire length measured from solved x on the 5 nm grid lets each step of the descent save 5 nm,
+       so a cell spends its whole rlimit without a proof.
+     - high
+     - Built. The objective counts each drawn edge at its least length (the columns' least spacing
+       for a horizontal edge), and the descent toward the shortest wiring is run once, on the
+       narrowest routing found, with the larger of the two attempt limits (60,000,000 units);
+       the plan records ``shortest_on_grid``.
+     - The ctests ``inverter_routes_at_its_optimum`` and ``nand2_routes_at_four_sites`` require
+       ``proved`` within the ctest budget of 50,000,000 units. The pinned two-core run of doc/ci.md
+       is not made for this change.
+   * - DR-28
+     - crfa14_1's 0.15 um fingers are dog bones, which the column model does not draw.
+     - high
+     - None yet. crgen still refuses fingers under 0.30 um (F-14).
+     - Pending: ``crimux-brief:cell:crfa14_1``.
    * - F-1
      - The kit's nmos and pmos PCells draw Metal1.pin boxes on every diffusion stripe and a name
        text on layer 63; left in a flattened cell they read as unlabelled pins.
@@ -573,10 +626,14 @@ pending row that holds it open.
        wall, and crmux2_cmos_1 spent its rlimit at 12 sites without a route. The kit draws the same step: in sg13g2_mux2_1 the nMOS Activ, read from the kit's GDS,
        steps from the 0.55 um finger (bottom at 0.78 um) to the 0.74 um ones (bottom at 0.59 um) at x
        0.835 um, 70 nm from the 0.55 um gate's edge at 0.765 um, which is Gat.d exactly.
-     - The crgen unit test ``gate_end_cap_beside_a_wider_activ`` (buffer.cdl, whose placements
-       include some with the clash and some without); both of the kit's decks on the routed plans
-       (tests/test_routed_drc.py). Pending: ``crimux-brief:cell:crmux2_tg_1``,
-       ``crimux-brief:cell:crmux2_cmos_1``.
+       With solved columns (DR-25 to DR-27) the exclusion is gone: a stripe shared by fingers of
+       different widths keeps its contacts on the wider finger's own stripe, and the narrower gate
+       stands 540 nm (405 + 65 + Gat.d) from the wider one, 30 nm more than the PCell pitch. The
+       kit's Activ step, which would keep them 510 nm apart, is not drawn yet.
+     - The crgen unit test ``device_rules_between_columns`` (the Gat.d rule at 540 nm passes and
+       535 fails, with the wider finger on either side); both of the kit's decks on the routed plans
+       (tests/test_routed_drc.py). Pending: ``crimux-brief:route:activ_step``,
+       ``crimux-brief:cell:crmux2_tg_1``, ``crimux-brief:cell:crmux2_cmos_1``.
    * - F-28
      - Pin access needs vertical lines. No track lies on a pin grid row, so every access point is on
        a vertical line, and its Via1 landing (about 1535 to 1825 nm in y at the pin row 1680) comes
@@ -585,8 +642,10 @@ pending row that holds it open.
        before the Gat.d exclusion of F-27) creinvn_2 routed at 8 sites with 7 Metal2 lines,
        crmux2_cmos_1 at 9 sites with 10, and crmux2_pt_1 at 6 with none.
      - high
-     - None yet. creinvn_2 routes at 10 sites and crmux2_pt_1 at 9 with two access points a pin
-       (doc/solver.md).
+     - Partly. The solved columns put the gap's pin row (1.68 um) among the tracks, so a line on it
+       over two pin grid columns meets the pin rule, and any wiring column may stand on a pin grid
+       column. crmux2_pt_1 routes at 8 sites (9 before) with two access points a pin; creinvn_2
+       still takes the fixed grid's 10 sites (F-32).
      - Nothing covers a fix yet. doc/solver.md gives the widths that it costs. Pending:
        ``crimux:goals:creinvn_2.area_um2``, ``crimux-brief:route:crmux2_pt_1_width``,
        ``crimux-brief:route:creinvn_2_width``, ``crimux-brief:cell:crmux2_tg_1``,
@@ -698,3 +757,22 @@ pending row that holds it open.
      - tests/cases/tg_select.cdl in ``make route-attempts``, tried one site wider than its
        optimum. CI prints its line, and its exit status 2 is recorded, not failed. It is a listed
        miss until a grid routes it. Pending: ``crimux-brief:cell:crmux2_tg_1``.
+   * - F-32
+     - The solved columns are slow for z3 where a placement cannot route. Every distance between
+       routed shapes of two columns is a conditional difference constraint, and proving that no
+       routing exists takes far longer than on the fixed grid: tests/cases/tg_select.cdl is
+       undecided at 5 to 8 sites within 20,000,000 units an attempt, and creinvn_2, every one of
+       whose 160 placements is an F-29 wall, is undecided with Metal2 at 12 sites within
+       60,000,000. The pin rule was the largest part of it: written as one nested formula a point,
+       it left crmux2_pt_1 undecided at every width; with a literal of its own for each access
+       point and each Via1 shape at it, whose clauses the solver sees apart, crmux2_pt_1 routes
+       at 8 sites (runs on the working tree, 2026-12-23).
+     - high
+     - Partly. Unused wiring columns are held next to their left neighbour, so the solver does not
+       try their every x, and the search starts where a routing is found soonest. The solved
+       columns take half of the cell's rlimit until they have routed; where they have not, the
+       fixed half-column grid of the previous router (gen/src/fixed_*.cpp, without the pin row)
+       routes the cell with what is left, and the plan says so in ``routing.fixed_grid``.
+       creinvn_2 and aoi21 are routed that way today.
+     - ``make plans`` and signoff on creinvn_2; ``make route-attempts`` on tg_select,
+       crmux2_tg_1 and crmux2_cmos_1. Pending: ``crimux-brief:route:solved_columns_cost``.

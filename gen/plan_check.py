@@ -3,12 +3,14 @@ import json
 import math
 import sys
 
+import klayout.db as db
+
 import crosscheck
 
 ORIGIN_X = 105
 NMOS_TOP = 1220
 PMOS_BOTTOM = 2180
-STRIPE_EDGE = 150
+ROW_SPLIT = (NMOS_TOP + PMOS_BOTTOM) // 2
 CONTACT_SIZE = 160
 CONTACT_HALF = 80
 CONTACT_INSET = 70
@@ -26,6 +28,7 @@ TAP_PCELLS = ("ntap1", "ptap1")
 SHAPE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
 PIN_LAYERS = ("Metal1", "Metal2")
 CUTS = {"Cont": ("GatPoly", "Metal1"), "Via1": ("Metal1", "Metal2")}
+DRAWN_LAYERS = ("Activ", "GatPoly", "Cont")
 
 
 class PlanError(Exception):
@@ -62,6 +65,10 @@ def is_integer_list(value):
 
 def is_integer_or_null(value):
     return value is None or is_integer(value)
+
+
+def is_layer(value):
+    return is_integer_list(value) and len(value) == 2
 
 
 def is_rect(value):
@@ -117,10 +124,22 @@ def read_routing(routing, where):
         "tracks": field(routing, "tracks", is_integer_list, "a list of integers", where),
         "shortest_on_grid": field(routing, "shortest_on_grid", is_boolean, "true or false", where),
     }
-    for key in ("shift", "attempts", "rlimit", "rlimit_used", "wire_length", "metal2_segments", "placement"):
+    for key in ("attempts", "rlimit", "rlimit_used", "wire_length", "metal2_segments", "placement"):
         read[key] = field(routing, key, is_integer, "an integer", where)
+    read["columns"] = read_columns(routing, where)
     read["rows"] = read_rows(routing, where)
     read["terminals"] = read_terminals(routing, where)
+    return read
+
+
+def read_columns(routing, where):
+    read = []
+    for index, column in enumerate(field(routing, "columns", is_list, "a list", where)):
+        where_column = f"{where}.columns[{index}]"
+        read.append({
+            "x": field(column, "x", is_integer, "an integer", where_column),
+            "half": field(column, "half", is_integer_or_null, "an integer or null", where_column),
+        })
     return read
 
 
@@ -218,14 +237,20 @@ def read_plan(path):
 
 
 def read_template(path):
-    """The rules and Via1 definitions that the access and contact recounts need, from the row template."""
+    """The rules and Via1 definitions that the column rules and the access and contact recounts need, and
+    the layers that a drawing is read on, from the row template."""
     template = load_json(path, "template")
     where = f"template {path}"
     rules = field(template, "rules", is_object, "an object", where)
     read = {}
-    for name in ("M1.b", "M1.c1", "M2.b", "V1.b"):
+    for name in ("M1.b", "M1.c1", "M2.b", "V1.b", "Act.b", "Cnt.a", "Cnt.c", "Cnt.f", "Gat.a", "Gat.b", "Gat.d", "pSD.c"):
         rule = field(rules, name, is_object, "an object", f"{where}: rules")
         read[name] = field(rule, "value", is_integer, "an integer", f"{where}: rules.{name}")
+    psd = field(template, "psd", is_object, "an object", where)
+    read["psd side"] = field(psd, "side", is_integer, "an integer", f"{where}: psd")
+    layers = field(template, "layers", is_object, "an object", where)
+    read["layers"] = {name: tuple(field(layers, name, is_layer, "a layer [number, datatype]", f"{where}: layers"))
+                      for name in DRAWN_LAYERS}
     vias = field(template, "via1", is_object, "an object", where)
     if not vias:
         raise PlanError(f"{where}: via1 is empty")
@@ -351,18 +376,296 @@ def check_figures(plan, last_column, breaks, problems):
         problems.append("the plan draws shapes or pins but has no routing object, so its wiring cannot be checked")
 
 
-def check_span(plan, last_column, problems):
-    shift = plan["routing"]["shift"]
-    span = shift + crosscheck.COLUMN_PITCH * (last_column + 1)
-    if shift < 0:
-        problems.append(f"routing.shift is {shift}, which moves the devices left of the column model's origin")
-    if span > plan["width"]:
-        problems.append(
-            f"the routed rows need {span} nm with routing.shift {shift} and {last_column + 1} columns, width is {plan['width']}"
-        )
+def column_rules(template):
+    """Distances between solved columns, from the PCells' contact pitch and the kit's rules."""
+    half = crosscheck.COLUMN_PITCH // 2
+    edge = template["Cnt.c"] + template["Cnt.a"] // 2
+    reach = half + edge
+    return {
+        "pitch": crosscheck.COLUMN_PITCH,
+        "half": half,
+        "edge": edge,
+        "reach": reach,
+        "contact gate": template["Gat.a"] // 2 + template["Cnt.f"] + template["Cnt.a"] // 2,
+        "gates": template["Gat.a"] + template["Gat.b"],
+        "end cap": reach + template["Gat.a"] // 2 + template["Gat.d"],
+        "break": 2 * edge + template["Act.b"],
+        "margin": {
+            "nmos": (template["Act.b"] // 2, "half of Act.b"),
+            "pmos": (template["pSD.c"] - template["psd side"], "pSD.c less the template's pSD side"),
+        },
+    }
 
 
-def check_devices(plan, cell, placed, shift, problems):
+def column_map(plan):
+    """x of each half-column that routing.columns names, the first entry where a half-column repeats."""
+    xs = {}
+    for column in plan["routing"]["columns"]:
+        if column["half"] is not None:
+            xs.setdefault(column["half"], column["x"])
+    return xs
+
+
+def used_halves(rows):
+    halves = set()
+    for row in crosscheck.ROWS:
+        for entry in rows[row]:
+            first = 2 * entry["column"] + 1
+            halves.update(range(first, first + 2 * entry["ng"] + 1))
+    return halves
+
+
+def check_columns(plan, problems):
+    """The column list's own order and entries. Gives the x of every half-column, or None when one that the
+    routed rows use has no column, since nothing placed can be checked then."""
+    columns = plan["routing"]["columns"]
+    used = used_halves(plan["routing"]["rows"])
+    named = set()
+    for index, column in enumerate(columns):
+        x, half = column["x"], column["half"]
+        name = f"routing.columns[{index}]"
+        if x % GRID:
+            problems.append(f"{name} is at x {x}, off the {GRID} nm grid")
+        if index > 0 and x <= columns[index - 1]["x"]:
+            problems.append(f"{name} is at x {x}, not right of routing.columns[{index - 1}] at x {columns[index - 1]['x']}")
+        if half is None:
+            continue
+        if half in named:
+            problems.append(f"{name} repeats half-column {half}")
+        elif half not in used:
+            problems.append(f"{name} names half-column {half}, where the routed rows have neither a stripe nor a gate")
+        named.add(half)
+
+    missing = sorted(used - named)
+    if missing:
+        problems.append(f"routing.columns has no column for half-column{'s' if len(missing) > 1 else ''} "
+                        f"{', '.join(str(half) for half in missing)} of the routed rows")
+        return None
+    return column_map(plan)
+
+
+def check_span(plan, xs, rules, problems):
+    width = plan["width"]
+    for index, column in enumerate(plan["routing"]["columns"]):
+        if not 0 < column["x"] < width:
+            problems.append(f"routing.columns[{index}] is at x {column['x']}, outside the cell's width {width}")
+    if xs is None:
+        return
+
+    # row ends
+    edge = rules["edge"]
+    for row in crosscheck.ROWS:
+        entries = plan["routing"]["rows"][row]
+        if not entries:
+            continue
+        margin, rule = rules["margin"][row]
+        first, last = entries[0], entries[-1]
+        stripe = 2 * first["column"] + 1
+        space = xs[stripe] - edge
+        if space < margin:
+            problems.append(f"row {row}: the Activ of {first['device']} starts {space} nm from the left side, at its stripe "
+                            f"on half-column {stripe} (x {xs[stripe]}), less than {margin} ({rule})")
+        stripe = 2 * (last["column"] + last["ng"]) + 1
+        space = width - xs[stripe] - edge
+        if space < margin:
+            problems.append(f"row {row}: the Activ of {last['device']} ends {space} nm from the right side, at its stripe "
+                            f"on half-column {stripe} (x {xs[stripe]}), less than {margin} ({rule})")
+
+
+def shared_stripe_problems(left, right, stripe, xs, contacted, rules):
+    """What breaks the rules at a stripe shared by two devices, each given as (name, finger width)."""
+    (left_name, left_finger), (right_name, right_finger) = left, right
+    left_gate, right_gate = stripe - 1, stripe + 1
+    span = xs[right_gate] - xs[left_gate]
+    distances = {left_name: xs[stripe] - xs[left_gate], right_name: xs[right_gate] - xs[stripe]}
+    gates = {left_name: left_gate, right_name: right_gate}
+    pair = f"{left_name} and {right_name} share the stripe at half-column {stripe}"
+    between = f"their gates at half-columns {left_gate} and {right_gate} are {span} nm apart"
+    problems = []
+
+    # one Activ
+    if span > 2 * rules["reach"]:
+        problems.append(f"{pair}, and {between}, more than {2 * rules['reach']}, where the PCells' Activs no longer meet")
+
+    # gates
+    if left_finger != right_finger:
+        if span < rules["end cap"]:
+            problems.append(f"{pair} with fingers of {left_finger} and {right_finger} nm, and {between}, less than "
+                            f"{rules['end cap']}, so the narrower gate's end cap comes within Gat.d of the wider Activ")
+    elif not contacted and span < rules["gates"]:
+        problems.append(f"{pair} without contacts, and {between}, less than {rules['gates']} (Gat.b)")
+    if not contacted:
+        return problems
+
+    # contacts
+    for name in (left_name, right_name):
+        if distances[name] < rules["contact gate"]:
+            problems.append(f"{pair}, whose contacts lie {distances[name]} nm from the gate of {name} at half-column "
+                            f"{gates[name]}, less than {rules['contact gate']} (Cnt.f)")
+    half = rules["half"]
+    if left_finger == right_finger:
+        if half not in distances.values():
+            problems.append(f"{pair}, which lies {distances[left_name]} and {distances[right_name]} nm from their gates at "
+                            f"half-columns {left_gate} and {right_gate}, so its contacts are on neither PCell's contact column "
+                            f"{half} nm from a gate")
+    else:
+        wider = left_name if left_finger > right_finger else right_name
+        if distances[wider] != half:
+            problems.append(f"{pair}, which lies {distances[wider]} nm from the gate of the wider {wider} at half-column "
+                            f"{gates[wider]}, so its contacts are not on that PCell's contact column {half} nm from the gate")
+    return problems
+
+
+def check_device_columns(plan, cell, xs, rules, problems):
+    known = {device.name: device for device in cell.devices}
+    contacted = {(record["row"], record["column"]) for record in plan["routing"]["terminals"] if record["contacts"]}
+    pitch, half = rules["pitch"], rules["half"]
+
+    for row in crosscheck.ROWS:
+        entries = plan["routing"]["rows"][row]
+
+        # neighbours
+        shared = set()
+        for previous, entry in zip(entries, entries[1:]):
+            end = previous["column"] + previous["ng"]
+            stripe, start = 2 * end + 1, 2 * entry["column"] + 1
+            if start == stripe:
+                shared.add(stripe)
+                left, right = known.get(previous["device"]), known.get(entry["device"])
+                if left is not None and right is not None and stripe - 1 in xs and stripe + 1 in xs:
+                    found = shared_stripe_problems((left.name, left.w // left.ng), (right.name, right.w // right.ng),
+                                                   stripe, xs, (row, end) in contacted, rules)
+                    problems += [f"row {row}: {problem}" for problem in found]
+            elif start > stripe and xs[start] - xs[stripe] < rules["break"]:
+                problems.append(f"row {row}: {previous['device']} and {entry['device']} have a break between their stripes at "
+                                f"half-columns {stripe} and {start}, {xs[start] - xs[stripe]} nm apart, less than "
+                                f"{rules['break']} (Act.b between their Activs)")
+
+        # fingers
+        for entry in entries:
+            name = entry["device"]
+            first = 2 * entry["column"] + 1
+            last = first + 2 * entry["ng"]
+            for gate in range(first + 1, last - 2, 2):
+                apart = xs[gate + 2] - xs[gate]
+                if apart != pitch:
+                    problems.append(f"row {row}: {name} has its gates at half-columns {gate} and {gate + 2} {apart} nm apart, "
+                                    f"where its PCell draws them {pitch} apart")
+            for stripe in range(first, last + 1, 2):
+                if stripe in shared:
+                    continue
+                for gate in (stripe - 1, stripe + 1):
+                    if not first < gate < last:
+                        continue
+                    distance = xs[gate] - xs[stripe] if gate > stripe else xs[stripe] - xs[gate]
+                    if distance != half:
+                        problems.append(f"row {row}: {name} has its stripe at half-column {stripe} {distance} nm from its gate "
+                                        f"at half-column {gate}, where its PCell draws it {half} away")
+
+
+def half_nm(value):
+    # a box of odd width has its centre half a nanometre off the grid
+    halves = round(2 * value)
+    return halves // 2 if halves % 2 == 0 else halves / 2
+
+
+def read_drawing(path, cell_name, layers):
+    """Centres (x, y) of the drawn gates, GatPoly over Activ, and of the Cont on the devices' Activ."""
+    # open it once first, because KLayout names a missing file by its errno alone
+    try:
+        with open(path, "rb"):
+            pass
+    except OSError as e:
+        raise PlanError(f"cannot read GDS {path}: {e.strerror}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as e:
+        raise PlanError(f"cannot read GDS {path}: {str(e).removesuffix(' in Layout.read')}")
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise PlanError(f"GDS {path} holds no cell {cell_name}")
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*layers[name])))
+
+    def centres(found):
+        scale = layout.dbu * 1000
+        return [(half_nm(scale * (box.left + box.right) / 2), half_nm(scale * (box.bottom + box.top) / 2))
+                for box in (polygon.bbox() for polygon in found.each())]
+
+    # the tap strips carry Cont on Activ as well, but no gate
+    activ, poly = region("Activ"), region("GatPoly")
+    return {"gates": centres(poly & activ), "contacts": centres(region("Cont").interacting(activ.interacting(poly)))}
+
+
+def row_at(y):
+    return "nmos" if y < ROW_SPLIT else "pmos"
+
+
+def nearest_halves(drawn, halves, xs):
+    """Each drawn x under the half-column whose recorded x is nearest, the left one on a tie."""
+    found = {half: [] for half in halves}
+    for x in drawn:
+        if halves:
+            found[min(halves, key=lambda half: (abs(xs[half] - x), half))].append(x)
+    return found
+
+
+def check_drawing(plan, drawing, xs, problems):
+    contacted = {(record["row"], record["column"]) for record in plan["routing"]["terminals"] if record["contacts"]}
+    for row in crosscheck.ROWS:
+        entries = plan["routing"]["rows"][row]
+        stripes = sorted({2 * (entry["column"] + s) + 1 for entry in entries for s in range(entry["ng"] + 1)})
+        gates = sorted({2 * (entry["column"] + s) + 2 for entry in entries for s in range(entry["ng"])})
+        drawn_gates = sorted(x for x, y in drawing["gates"] if row_at(y) == row)
+        drawn_contacts = sorted({x for x, y in drawing["contacts"] if row_at(y) == row})
+
+        # gates
+        unexplained = []
+        for half, drawn in nearest_halves(drawn_gates, gates, xs).items():
+            drawn.sort(key=lambda x: abs(x - xs[half]))
+            if not drawn:
+                problems.append(f"row {row}: the GDS draws no gate for half-column {half}, which routing.columns records "
+                                f"at x {xs[half]}")
+            elif drawn[0] != xs[half]:
+                problems.append(f"row {row}: the GDS draws the gate of half-column {half} at x {drawn[0]}, where "
+                                f"routing.columns records x {xs[half]}")
+            unexplained += [(x, half) for x in drawn[1:]]
+        if not gates:
+            unexplained = [(x, None) for x in drawn_gates]
+        for x, half in sorted(unexplained):
+            nearest = "" if half is None else f", the nearest being half-column {half} at x {xs[half]}"
+            problems.append(f"row {row}: the GDS draws a gate at x {x}, which no gate half-column of the row records{nearest}")
+
+        # stripe contacts
+        for half, drawn in nearest_halves(drawn_contacts, stripes, xs).items():
+            for x in drawn:
+                if x != xs[half]:
+                    problems.append(f"row {row}: the GDS draws contacts of the stripe on half-column {half} at x {x}, "
+                                    f"where routing.columns records x {xs[half]}")
+            if not drawn and (row, (half - 1) // 2) in contacted:
+                problems.append(f"row {row}: the GDS draws no contact on the stripe of half-column {half}, which "
+                                f"routing.terminals contacts and routing.columns records at x {xs[half]}")
+        if not stripes:
+            problems += [f"row {row}: the GDS draws a contact on Activ at x {x}, in a row without stripes" for x in drawn_contacts]
+
+
+def placed_origins(placed):
+    return {name: (ORIGIN_X + crosscheck.COLUMN_PITCH * entry["column"], f"column {entry['column']} puts")
+            for name, entry in placed.items()}
+
+
+def routed_origins(placed, xs, rules):
+    origins = {}
+    for name, entry in placed.items():
+        gate = 2 * entry["column"] + 2
+        if gate in xs:
+            origins[name] = (xs[gate] - rules["reach"], f"its first gate at half-column {gate} (x {xs[gate]}) puts")
+    return origins
+
+
+def check_devices(plan, cell, origins, problems):
     known = {device.name: device for device in cell.devices}
     listed = set()
     for entry in plan["devices"]:
@@ -388,11 +691,9 @@ def check_devices(plan, cell, placed, shift, problems):
             problems.append(f"{name} has model {entry['model']} in devices, the CDL has {device.model}")
 
         # origin
-        if name in placed:
-            column = placed[name]["column"]
-            x = ORIGIN_X + crosscheck.COLUMN_PITCH * column + shift
+        if name in origins:
+            x, cause = origins[name]
             if entry["x"] != x:
-                cause = f"column {column} puts" if plan["routing"] is None else f"column {column} and routing.shift {shift} put"
                 problems.append(f"{name} has x {entry['x']} in devices, {cause} it at {x}")
         y = NMOS_TOP - device.w // device.ng if device.row == "nmos" else PMOS_BOTTOM
         if entry["y"] != y:
@@ -419,7 +720,7 @@ def check_baseline(plan, cell, problems):
 
 def routed_stripes(plan, cell):
     known = {device.name: device for device in cell.devices}
-    shift = plan["routing"]["shift"]
+    xs = column_map(plan)
     for row in crosscheck.ROWS:
         for entry in plan["routing"]["rows"][row]:
             device = known.get(entry["device"])
@@ -429,17 +730,18 @@ def routed_stripes(plan, cell):
             bottom = NMOS_TOP - finger if row == "nmos" else PMOS_BOTTOM
             for s, net in enumerate(entry["stripes"]):
                 column = entry["column"] + s
-                x = ORIGIN_X + shift + STRIPE_EDGE + crosscheck.COLUMN_PITCH * column
-                yield device, column, net, x, (bottom, bottom + finger), s + 1 < len(entry["stripes"])
+                if 2 * column + 1 not in xs:
+                    continue
+                gate = xs.get(2 * column + 2) if s + 1 < len(entry["stripes"]) else None
+                yield device, column, net, xs[2 * column + 1], (bottom, bottom + finger), gate
 
 
 def device_items(plan, cell):
     # a routed plan carries the diffusion contacts and their Metal1 in its shapes, the PCells draw neither
     items = []
-    for device, _, _, x, (bottom, top), gate in routed_stripes(plan, cell):
-        if gate:
-            g = x + crosscheck.COLUMN_PITCH // 2
-            items.append(("GatPoly", device.gate, (g - GATE_HALF, bottom - GATE_EXTENSION, g + GATE_HALF, top + GATE_EXTENSION)))
+    for device, _, _, _, (bottom, top), gate in routed_stripes(plan, cell):
+        if gate is not None:
+            items.append(("GatPoly", device.gate, (gate - GATE_HALF, bottom - GATE_EXTENSION, gate + GATE_HALF, top + GATE_EXTENSION)))
 
     # rails
     items.append(("Metal1", "VSS", (0, -RAIL_HALF, plan["width"], RAIL_HALF)))
@@ -812,9 +1114,10 @@ def check_pins(plan, cell, problems):
             problems.append(f"port {port} has no pin")
 
 
-def check(plan_path, cdl_path, time_limit, template_path):
+def check(plan_path, cdl_path, time_limit, template_path, gds_path=None):
     plan = read_plan(plan_path)
     template = read_template(template_path)
+    drawing = None if gds_path is None else read_drawing(gds_path, plan["cell"], template["layers"])
     cell = crosscheck.read_cdl(cdl_path)
     outputs = read_outputs(cdl_path)
     problems = []
@@ -825,15 +1128,23 @@ def check(plan_path, cdl_path, time_limit, template_path):
     check_figures(plan, last_column, breaks, problems)
     check_baseline(plan, cell, problems)
     if plan["routing"] is None:
-        check_devices(plan, cell, placed, 0, problems)
+        check_devices(plan, cell, placed_origins(placed), problems)
+        if drawing is not None:
+            problems.append("the plan has no routing.columns to compare with the GDS")
     else:
         found = []
-        routed, routed_last_column, _ = check_rows(plan["routing"]["rows"], cell, found)
+        routed, _, _ = check_rows(plan["routing"]["rows"], cell, found)
         problems += [f"routing.rows: {problem}" for problem in found]
-        check_span(plan, routed_last_column, problems)
-        check_devices(plan, cell, routed, plan["routing"]["shift"], problems)
-        check_connectivity(plan, cell, problems)
-        check_terminals(plan, cell, outputs, problems)
+        rules = column_rules(template)
+        xs = check_columns(plan, problems)
+        check_span(plan, xs, rules, problems)
+        check_devices(plan, cell, {} if xs is None else routed_origins(routed, xs, rules), problems)
+        if xs is not None:
+            check_device_columns(plan, cell, xs, rules, problems)
+            check_connectivity(plan, cell, problems)
+            check_terminals(plan, cell, outputs, problems)
+            if drawing is not None:
+                check_drawing(plan, drawing, xs, problems)
         check_contact_metal(plan, template, problems)
         check_records(plan, problems)
         check_pins(plan, cell, problems)
@@ -859,13 +1170,14 @@ def main(argv=None):
     parser.add_argument("--cdl", required=True)
     parser.add_argument("--template", required=True, help="the row template, for the rules and Via1 of the recounts")
     parser.add_argument("--time", type=float, default=10.0, help="CP-SAT deterministic time limit in seconds")
+    parser.add_argument("--gds", help="a drawing of the plan, whose gates and stripe contacts must lie on the recorded columns")
     options = parser.parse_args(argv)
     if not options.time > 0:
         print("plan check: --time must be positive", file=sys.stderr)
         return 2
 
     try:
-        plan, name, problems, proof = check(options.plan, options.cdl, options.time, options.template)
+        plan, name, problems, proof = check(options.plan, options.cdl, options.time, options.template, options.gds)
     except (PlanError, crosscheck.CrosscheckError) as e:
         print(f"plan check: {e}", file=sys.stderr)
         return 2
@@ -878,6 +1190,8 @@ def main(argv=None):
     routed = ""
     if plan["routing"] is not None:
         routed = f"routed at {plan['routed_sites']} sites, wire length {plan['routing']['wire_length']} nm, "
+        if options.gds is not None:
+            routed += "columns as drawn, "
     print(
         f"plan check {name}: ok (sites {proof['sites']}, breaks {proof['breaks']}, {routed}"
         f"CP-SAT {proof['sites']}/{proof['breaks']} in {proof['deterministic_time']:.6f} s deterministic)"

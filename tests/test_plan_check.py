@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 import plan_check
@@ -355,8 +356,12 @@ INVERTER_TERMINALS = [("nmos", 0, "Y", [920]), ("nmos", 1, "VSS", [920]), ("pmos
 PMOS_1120 = [2330, 2740, 3150]
 
 
+def column_x(plan, half):
+    return only(column["x"] for column in plan["routing"]["columns"] if column["half"] == half)
+
+
 def contact(plan, row, column, net, positions, contacts, least=1):
-    x = device(plan, "MN0")["x"] + 70 + 510 * column
+    x = column_x(plan, 2 * column + 1) - 80
     for index in contacts:
         plan["shapes"].append({"layer": "Cont", "net": net, "rect": [x, positions[index] - 80, x + 160, positions[index] + 80]})
     plan["routing"]["terminals"].append(
@@ -366,7 +371,7 @@ def contact(plan, row, column, net, positions, contacts, least=1):
 
 def routed_inverter():
     # the crgen inverter with every position contacted under its stripes' Metal1
-    plan = load("inverter.routed.json")
+    plan = load("inverter.columns.json")
     plan["routing"]["terminals"] = []
     for row, column, net, positions in INVERTER_TERMINALS:
         contact(plan, row, column, net, positions, range(len(positions)))
@@ -428,11 +433,6 @@ def vss_stripe(plan):
 
 def pin(plan, name):
     return next(p for p in plan["pins"] if p["name"] == name)
-
-
-def columns(plan):
-    rows = plan["routing"]["rows"].values()
-    return max(e["column"] + e["ng"] for row in rows for e in row) + 1
 
 
 # edits of the crgen inverter that break one rule each, returning the words of the problem
@@ -524,16 +524,54 @@ def placement_rows_share(plan):
     return "plan check inverter: MN0 and MP0 in row nmos share a diffusion between Y and VDD"
 
 
-def shift_wrong(plan):
-    plan["routing"]["shift"] = 90
-    x = device(plan, "MN0")["x"]
-    return f"MN0 has x {x} in devices, column 0 and routing.shift 90 put it at {plan_check.ORIGIN_X + 90}"
+def gate_column_moved(plan):
+    plan["routing"]["columns"][1]["x"] += 5
+    return "row nmos: MN0 has its stripe at half-column 1 260 nm from its gate at half-column 2, where its PCell draws it 255 away"
 
 
-def shift_past_width(plan):
-    shift = plan["width"] - 510 * columns(plan) + 1
-    plan["routing"]["shift"] = shift
-    return f"the routed rows need {plan['width'] + 1} nm with routing.shift {shift} and {columns(plan)} columns, width is {plan['width']}"
+def gate_column_moved_origin(plan):
+    plan["routing"]["columns"][1]["x"] += 5
+    return "MP0 has x 345 in devices, its first gate at half-column 2 (x 755) puts it at 350"
+
+
+def stripe_column_moved(plan):
+    plan["routing"]["columns"][2]["x"] -= 5
+    return "row pmos: MP0 has its stripe at half-column 3 250 nm from its gate at half-column 2, where its PCell draws it 255 away"
+
+
+def device_moved(plan):
+    device(plan, "MN0")["x"] += 5
+    return "MN0 has x 350 in devices, its first gate at half-column 2 (x 750) puts it at 345"
+
+
+def half_repeated(plan):
+    plan["routing"]["columns"][3]["half"] = 1
+    return "routing.columns[3] repeats half-column 1"
+
+
+def half_unused(plan):
+    plan["routing"]["columns"][3]["half"] = 4
+    return "routing.columns[3] names half-column 4, where the routed rows have neither a stripe nor a gate"
+
+
+def half_missing(plan):
+    del plan["routing"]["columns"][2]
+    return "routing.columns has no column for half-column 3 of the routed rows"
+
+
+def columns_out_of_order(plan):
+    plan["routing"]["columns"][3]["x"] = 1520
+    return "routing.columns[4] is at x 1515, not right of routing.columns[3] at x 1520"
+
+
+def column_off_grid(plan):
+    plan["routing"]["columns"][4]["x"] = 1517
+    return "routing.columns[4] is at x 1517, off the 5 nm grid"
+
+
+def column_past_width(plan):
+    plan["routing"]["columns"].append({"x": plan["width"], "half": None})
+    return f"routing.columns[5] is at x {plan['width']}, outside the cell's width {plan['width']}"
 
 
 def shape_of_unknown_net(plan):
@@ -562,7 +600,7 @@ def stripe_short(plan):
 
 
 def contact_shape(plan, net, centre, column):
-    x = device(plan, "MN0")["x"] + 70 + 510 * column
+    x = column_x(plan, 2 * column + 1) - 80
     return only(s for s in plan["shapes"] if s["layer"] == "Cont" and s["net"] == net and s["rect"][:2] == [x, centre - 80])
 
 
@@ -612,7 +650,8 @@ def terminal_record_repeated(plan):
 @pytest.mark.parametrize("edit", [
     y_link_deleted, a_poly_moved, y_onto_a, y_abuts_a, wire_length_high, wire_length_low, metal2_wrong,
     label_off_x, label_off_y, pin_missing, routed_sites_wrong, routed_sites_null, routed_rows_share, placement_rows_share,
-    shift_wrong, shift_past_width, shape_of_unknown_net, stripe_deleted, stripe_narrow, stripe_short,
+    gate_column_moved, gate_column_moved_origin, stripe_column_moved, device_moved, half_repeated, half_unused,
+    half_missing, columns_out_of_order, column_off_grid, column_past_width, shape_of_unknown_net, stripe_deleted, stripe_narrow, stripe_short,
     y_without_contact, contact_off_position, contact_of_another_net, least_recorded_wrong, contacts_recorded_wrong,
     positions_recorded_wrong, terminal_record_dropped, terminal_record_repeated,
 ])
@@ -737,7 +776,7 @@ def wide_check(capsys, tmp_path, y_contacts, vdd_contacts):
     # a 1120 nm pMOS offers three positions, of which the output Y and the rail VDD each take at least two
     cdl = tmp_path / "inverter.cdl"
     cdl.write_text(WIDE_INVERTER, encoding="utf-8")
-    plan = load("inverter.routed.json")
+    plan = load("inverter.columns.json")
     device(plan, "MP0")["w"] = 1120
     plan["routing"]["terminals"] = []
     contact(plan, "nmos", 0, "Y", [920], [0])
@@ -782,12 +821,13 @@ def test_least_contacts(net, positions, others, least):
     assert plan_check.least_contacts(net, positions, others, ["A", "Y", "VDD", "VSS"], {"Y"}) == least
 
 
-def test_widest_shift(capsys, tmp_path):
+def test_wiring_columns_at_the_sides(capsys, tmp_path):
     def edit(plan):
-        plan["routing"]["shift"] = plan["width"] - 510 * columns(plan)
+        columns = plan["routing"]["columns"]
+        columns.insert(0, {"x": 5, "half": None})
+        columns.append({"x": plan["width"] - 5, "half": None})
     code, out, err = routed_check(capsys, tmp_path, edit)
-    assert code == 1
-    assert "the routed rows need" not in out
+    assert code == 0, out + err
 
 
 def test_wiring_without_routing_fails(capsys, tmp_path):
@@ -800,7 +840,12 @@ def test_wiring_without_routing_fails(capsys, tmp_path):
 
 @pytest.mark.parametrize("edit, words", [
     (lambda plan: plan["routing"].pop("wire_length"), "routing lacks wire_length"),
-    (lambda plan: plan["routing"].update(shift="75"), "routing.shift is not an integer"),
+    (lambda plan: plan["routing"].pop("columns"), "routing lacks columns"),
+    (lambda plan: plan["routing"].update(columns={}), "routing.columns is not a list"),
+    (lambda plan: plan["routing"]["columns"].__setitem__(1, 750), "routing.columns[1] is not an object"),
+    (lambda plan: plan["routing"]["columns"][1].update(x="750"), "routing.columns[1].x is not an integer"),
+    (lambda plan: plan["routing"]["columns"][1].pop("half"), "routing.columns[1] lacks half"),
+    (lambda plan: plan["routing"]["columns"][1].update(half=2.0), "routing.columns[1].half is not an integer or null"),
     (lambda plan: plan["routing"]["rows"].pop("pmos"), "routing.rows lacks pmos"),
     (lambda plan: plan["shapes"][0].pop("net"), "shapes[0] lacks net"),
     (lambda plan: plan["shapes"][0].update(rect=[410, 0, 250, 620]), "shapes[0].rect is not a rect"),
@@ -835,3 +880,255 @@ def test_template_without_via1(capsys, tmp_path, edit, words):
     assert code == 2
     assert words in captured.err
     assert captured.out == ""
+
+
+# device rules between solved columns
+
+PAIR = """.SUBCKT pair A B Y VDD VSS
+MN0 Y A n1 VSS sg13_lv_nmos w={left}n l=130n ng={fingers}
+MN1 n1 B VSS VSS sg13_lv_nmos w={right}n l=130n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos w=840n l=130n ng=1
+MP1 Y B VDD VDD sg13_lv_pmos w=840n l=130n ng=1
+.ENDS
+"""
+
+
+def at(name, column, ng=1):
+    return {"device": name, "ng": ng, "column": column}
+
+
+def column_problems(tmp_path, nmos, pmos, xs, contacted=(), width=2400, left=640, right=640, fingers=1):
+    cdl = tmp_path / "pair.cdl"
+    cdl.write_text(PAIR.format(left=left * fingers, right=right, fingers=fingers), encoding="utf-8")
+    cell = plan_check.crosscheck.read_cdl(str(cdl))
+    plan = {"width": width, "routing": {
+        "rows": {"nmos": nmos, "pmos": pmos},
+        "columns": [{"x": x, "half": half} for half, x in sorted(xs.items(), key=lambda item: item[1])],
+        "terminals": [{"row": row, "column": column, "contacts": [0]} for row, column in contacted],
+    }}
+    rules = plan_check.column_rules(plan_check.read_template(TEMPLATE))
+    problems = []
+    found = plan_check.check_columns(plan, problems)
+    plan_check.check_span(plan, found, rules, problems)
+    plan_check.check_device_columns(plan, cell, found, rules, problems)
+    return problems
+
+
+def expect(problems, words):
+    if words is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and words in problems[0], problems
+
+
+def test_column_rules_follow_the_template():
+    rules = plan_check.column_rules(plan_check.read_template(TEMPLATE))
+    assert (rules["pitch"], rules["half"], rules["edge"], rules["reach"]) == (510, 255, 150, 405)
+    assert (rules["contact gate"], rules["gates"], rules["end cap"], rules["break"]) == (255, 310, 540, 510)
+    assert {row: margin for row, (margin, _) in rules["margin"].items()} == {"nmos": 105, "pmos": 110}
+
+
+SPAN = "row nmos: MN0 and MN1 share the stripe at half-column 3, and their gates at half-columns 2 and 4 are 815 nm apart, more than 810"
+END_CAP = "their gates at half-columns 2 and 4 are 535 nm apart, less than 540, so the narrower gate's end cap"
+
+
+@pytest.mark.parametrize("left, right, contacted, to_left, to_right, words", [
+    # one Activ
+    (640, 640, True, 255, 555, None),
+    (640, 640, True, 255, 560, SPAN),
+    (640, 640, True, 555, 255, None),
+    (640, 640, True, 560, 255, SPAN),
+    (740, 640, True, 255, 555, None),
+    (740, 640, True, 255, 560, SPAN),
+    (640, 740, True, 555, 255, None),
+    (640, 740, True, 560, 255, SPAN),
+    (640, 640, False, 405, 405, None),
+    (640, 640, False, 405, 410, SPAN),
+    # contacts Cnt.f from both gates
+    (640, 640, True, 255, 255, None),
+    (640, 640, True, 255, 250, "whose contacts lie 250 nm from the gate of MN1 at half-column 4, less than 255 (Cnt.f)"),
+    (640, 640, True, 250, 255, "whose contacts lie 250 nm from the gate of MN0 at half-column 2, less than 255 (Cnt.f)"),
+    # equal fingers: one gate on the PCell's contact column
+    (640, 640, True, 255, 260, None),
+    (640, 640, True, 260, 255, None),
+    (640, 640, True, 260, 260, "which lies 260 and 260 nm from their gates at half-columns 2 and 4, so its contacts are on neither"),
+    # unequal fingers: the wider gate on it, and the narrower gate's end cap Gat.d from the wider Activ
+    (740, 640, True, 255, 285, None),
+    (740, 640, True, 260, 285, "which lies 260 nm from the gate of the wider MN0 at half-column 2"),
+    (740, 640, True, 255, 280, END_CAP),
+    (640, 740, True, 285, 255, None),
+    (640, 740, True, 285, 260, "which lies 260 nm from the gate of the wider MN1 at half-column 4"),
+    (640, 740, True, 280, 255, END_CAP),
+    # no contacts: Gat.b between equal gates, the end cap between unequal ones
+    (640, 640, False, 155, 155, None),
+    (640, 640, False, 150, 155, "without contacts, and their gates at half-columns 2 and 4 are 305 nm apart, less than 310 (Gat.b)"),
+    (740, 640, False, 270, 270, None),
+    (740, 640, False, 270, 265, END_CAP),
+    (640, 740, False, 270, 270, None),
+    (640, 740, False, 265, 270, END_CAP),
+])
+def test_shared_stripe(tmp_path, left, right, contacted, to_left, to_right, words):
+    stripe = 600 + to_left
+    xs = {1: 345, 2: 600, 3: stripe, 4: stripe + to_right, 5: stripe + to_right + 255}
+    problems = column_problems(tmp_path, [at("MN0", 0), at("MN1", 1)], [], xs,
+                               contacted=[("nmos", 1)] if contacted else [], left=left, right=right)
+    expect(problems, words)
+
+
+@pytest.mark.parametrize("moved, words", [
+    ({}, None),
+    ({4: 5, 5: 5}, "row nmos: MN0 has its gates at half-columns 2 and 4 515 nm apart, where its PCell draws them 510 apart"),
+    ({4: -5, 5: -5}, "row nmos: MN0 has its gates at half-columns 2 and 4 505 nm apart"),
+    ({3: 5}, "row nmos: MN0 has its stripe at half-column 3 260 nm from its gate at half-column 2"),
+    ({3: 5}, "row nmos: MN0 has its stripe at half-column 3 250 nm from its gate at half-column 4"),
+    ({1: -5}, "row nmos: MN0 has its stripe at half-column 1 260 nm from its gate at half-column 2"),
+    ({5: 5}, "row nmos: MN0 has its stripe at half-column 5 260 nm from its gate at half-column 4"),
+])
+def test_device_fingers(tmp_path, moved, words):
+    xs = {half: 345 + 255 * (half - 1) + moved.get(half, 0) for half in range(1, 6)}
+    problems = column_problems(tmp_path, [at("MN0", 0, ng=2)], [], xs, fingers=2)
+    if words is None:
+        assert problems == []
+    else:
+        assert any(words in problem for problem in problems), problems
+
+
+@pytest.mark.parametrize("to_right, words", [
+    (0, None),
+    (5, "row nmos: MN1 has its stripe at half-column 5 260 nm from its gate at half-column 4, where its PCell draws it 255 away"),
+    (-5, "row nmos: MN1 has its stripe at half-column 5 250 nm from its gate at half-column 4"),
+])
+def test_outer_stripe_beside_a_shared_one(tmp_path, to_right, words):
+    xs = {1: 345, 2: 600, 3: 855, 4: 1110, 5: 1365 + to_right}
+    expect(column_problems(tmp_path, [at("MN0", 0), at("MN1", 1)], [], xs, contacted=[("nmos", 1)]), words)
+
+
+@pytest.mark.parametrize("space, words", [
+    (510, None),
+    (505, "row nmos: MN0 and MN1 have a break between their stripes at half-columns 3 and 5, 505 nm apart, "
+          "less than 510 (Act.b between their Activs)"),
+])
+def test_break(tmp_path, space, words):
+    start = 855 + space
+    xs = {1: 345, 2: 600, 3: 855, 5: start, 6: start + 255, 7: start + 510}
+    expect(column_problems(tmp_path, [at("MN0", 0), at("MN1", 2)], [], xs), words)
+
+
+@pytest.mark.parametrize("row, side, space, words", [
+    ("nmos", "left", 105, None),
+    ("nmos", "left", 100, "row nmos: the Activ of MN0 starts 100 nm from the left side, at its stripe on half-column 1 (x 250), "
+                          "less than 105 (half of Act.b)"),
+    ("nmos", "right", 105, None),
+    ("nmos", "right", 100, "row nmos: the Activ of MN0 ends 100 nm from the right side, at its stripe on half-column 3 (x 2150), "
+                           "less than 105 (half of Act.b)"),
+    ("pmos", "left", 110, None),
+    ("pmos", "left", 105, "row pmos: the Activ of MP0 starts 105 nm from the left side, at its stripe on half-column 1 (x 255), "
+                          "less than 110 (pSD.c less the template's pSD side)"),
+    ("pmos", "right", 110, None),
+    ("pmos", "right", 105, "row pmos: the Activ of MP0 ends 105 nm from the right side, at its stripe on half-column 3 (x 2145), "
+                           "less than 110 (pSD.c less the template's pSD side)"),
+])
+def test_row_ends(tmp_path, row, side, space, words):
+    width = 2400
+    first = 150 + space if side == "left" else width - 150 - space - 510
+    xs = {1: first, 2: first + 255, 3: first + 510}
+    device = at("MN0" if row == "nmos" else "MP0", 0)
+    rows = ([device], []) if row == "nmos" else ([], [device])
+    expect(column_problems(tmp_path, *rows, xs, width=width), words)
+
+
+# recorded columns against the drawing
+
+DRAWN = {"facing": CASES / "facing.cdl", "creinvn_2": ROOT / "cells" / "creinvn_2" / "creinvn_2.cdl"}
+
+
+def routed_plan(name):
+    return ROOT / "build" / "plan" / "routed" / f"{name}.json"
+
+
+def drawn_check(capsys, plan, cdl, gds):
+    code = plan_check.main(["--template", TEMPLATE, "--plan", str(plan), "--cdl", str(cdl), "--gds", str(gds)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_columns_as_drawn(capsys, routed_gds, name):
+    code, out, err = drawn_check(capsys, routed_plan(name), DRAWN[name], routed_gds(name))
+    assert code == 0, out + err
+    assert "columns as drawn" in out
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_folded_gate_column_moved(capsys, tmp_path, routed_gds, name):
+    # the GDS is drawn from the plan as routed, and the copy checked against it has one gate column 5 nm right
+    plan = json.loads(routed_plan(name).read_text(encoding="utf-8"))
+    row, folded = next((row, entry) for row, entries in plan["routing"]["rows"].items() for entry in entries if entry["ng"] > 1)
+    half = 2 * folded["column"] + 2
+    x = column_x(plan, half)
+    only(column for column in plan["routing"]["columns"] if column["half"] == half)["x"] += 5
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(plan), encoding="utf-8")
+    code, out, err = drawn_check(capsys, path, DRAWN[name], routed_gds(name))
+    assert code == 1, err
+    assert f"row {row}: the GDS draws the gate of half-column {half} at x {x}, where routing.columns records x {x + 5}" in out
+
+
+def inverter_drawing():
+    # gates and contact centres where the columns of the routed inverter put them
+    return {"gates": [(750, 920), (750, 2650)], "contacts": [(495, 920), (1005, 920), (495, 2330), (495, 2970), (1005, 2330), (1005, 2970)]}
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda drawing: None, None),
+    (lambda drawing: drawing["gates"].append((1260, 920)),
+     "row nmos: the GDS draws a gate at x 1260, which no gate half-column of the row records, the nearest being half-column 2 at x 750"),
+    (lambda drawing: drawing["gates"].pop(1), "row pmos: the GDS draws no gate for half-column 2, which routing.columns records at x 750"),
+    (lambda drawing: drawing["gates"].__setitem__(0, (745, 920)),
+     "row nmos: the GDS draws the gate of half-column 2 at x 745, where routing.columns records x 750"),
+    (lambda drawing: drawing["contacts"].__setitem__(1, (1010, 920)),
+     "row nmos: the GDS draws contacts of the stripe on half-column 3 at x 1010, where routing.columns records x 1005"),
+    (lambda drawing: drawing["contacts"].__setitem__(2, (497.5, 2330)),
+     "row pmos: the GDS draws contacts of the stripe on half-column 1 at x 497.5, where routing.columns records x 495"),
+    (lambda drawing: drawing["contacts"].remove((495, 920)),
+     "row nmos: the GDS draws no contact on the stripe of half-column 1, which routing.terminals contacts and routing.columns "
+     "records at x 495"),
+])
+def test_drawing_against_columns(edit, words):
+    plan = routed_inverter()
+    drawing = inverter_drawing()
+    edit(drawing)
+    problems = []
+    plan_check.check_drawing(plan, drawing, plan_check.column_map(plan), problems)
+    expect(problems, words)
+
+
+def write_gds(path, cell):
+    layout = db.Layout()
+    layout.create_cell(cell)
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("gds, words", [
+    (None, "No such file or directory"),
+    (b"not a stream", "Stream has unknown format"),
+    ("other", "holds no cell inverter"),
+])
+def test_unreadable_gds(capsys, tmp_path, gds, words):
+    path = tmp_path / "inverter.gds"
+    if isinstance(gds, bytes):
+        path.write_bytes(gds)
+    elif gds is not None:
+        write_gds(path, gds)
+    code, out, err = drawn_check(capsys, routed_path(tmp_path), CASES / "inverter.cdl", path)
+    assert code == 2
+    assert str(path) in err and words in err
+    assert out == ""
+
+
+def test_unrouted_plan_has_no_columns_to_draw(capsys, tmp_path):
+    path = tmp_path / "nand2.gds"
+    write_gds(path, "nand2")
+    code, out, err = drawn_check(capsys, CASES / "nand2.plan.json", CASES / "nand2.cdl", path)
+    assert code == 1, err
+    assert "the plan has no routing.columns to compare with the GDS" in out

@@ -88,6 +88,10 @@ Geometry read_geometry(const std::string& path, long nmos_finger, long pmos_fing
     geometry.site_width = long(site->as_object().at("width").as_int64());
     geometry.origin_x = (activ_space / 2 + 4) / 5 * 5;
 
+    // half of Act.b for the neighbour, and for the pMOS Activ pSD.c from the pSD that ends past the side
+    geometry.activ_side[0] = geometry.origin_x;
+    geometry.activ_side[1] = std::max(geometry.origin_x, rule(table, "pSD.c", path) - integer("psd", "side"));
+
     // rows: the widest fingers keep M1.b from the rails with their stripes' Metal1, pSD.j from the tap's pSD
     // with an nMOS gate, and pSD.i of the row's pSD around a pMOS gate
     geometry.cell_height = integer("site", "height");
@@ -194,6 +198,13 @@ Geometry read_geometry(const std::string& path, long nmos_finger, long pmos_fing
     geometry.tracks = below;
     geometry.gap_track[0] = int(geometry.tracks.size());
     geometry.tracks.push_back(lower);
+    // the pin grid row between the two, for lines that span two pin grid columns; a column holds either
+    // it or the contact tracks, which the router's spacing keeps
+    long pin_row = (lower / geometry.pin_y_pitch + 1) * geometry.pin_y_pitch;
+    if (pin_row < upper) {
+        geometry.pin_track = int(geometry.tracks.size());
+        geometry.tracks.push_back(pin_row);
+    }
     geometry.gap_track[1] = int(geometry.tracks.size());
     geometry.tracks.push_back(upper);
     geometry.tracks.insert(geometry.tracks.end(), above.begin(), above.end());

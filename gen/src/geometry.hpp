@@ -28,6 +28,7 @@ struct Geometry {
     long stripe_edge = 0;  // contact centre to the end of the Activ
     long site_width = 0;
     long origin_x = 0;     // PCell origin of column 0
+    long activ_side[2] = {0, 0};  // least space from the cell side to the nMOS and the pMOS Activ
     long nmos_top = 0;     // top of the nMOS Activ
     long pmos_bottom = 0;  // bottom of the pMOS Activ
     long cell_height = 0;
@@ -37,6 +38,7 @@ struct Geometry {
     // routing over the whole cell
     std::vector<long> tracks;  // Metal1 track centres, bottom to top
     int gap_track[2] = {0, 0};  // the two tracks between the rows that carry poly contacts
+    int pin_track = -1;         // the pin grid row between them, whose pads stand on straight gates only
     long metal1_width = 0;
     long metal1_space = 0;
     long contact = 0;

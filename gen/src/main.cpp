@@ -92,7 +92,7 @@ int main(int argc, char** argv) {
                                                            (solve.enumeration_ended ? ", ended early" : ", complete"));
             }
             crgen::Guard(geometry.rules)
-                .check(crgen::device_shapes(netlist, geometry, routing->routed, routing->sites, routing->shift), routing->shapes);
+                .check(crgen::device_shapes(netlist, geometry, routing->routed, routing->sites, routing->origins), routing->shapes);
         }
         auto text = crgen::plan_json(netlist, geometry, solve, routing.get(), source);
 

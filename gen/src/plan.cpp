@@ -87,7 +87,14 @@ std::string plan_json(const Netlist& netlist, const Geometry& geometry, const So
         out << "    \"tracks\": [";
         for (size_t t = 0; t < geometry.tracks.size(); ++t) out << (t ? ", " : "") << geometry.tracks[t];
         out << "],\n";
-        out << "    \"shift\": " << routing->shift << ",\n";
+        out << "    \"columns\": [";
+        for (size_t c = 0; c < routing->columns.size(); ++c) {
+            const auto& column = routing->columns[c];
+            out << (c ? ", " : "") << "{\"x\": " << column.x << ", \"half\": ";
+            if (column.half < 0) out << "null}";
+            else out << column.half << "}";
+        }
+        out << "],\n";
         out << "    \"attempts\": " << routing->attempts << ",\n";
         out << "    \"rlimit\": " << routing->rlimit << ",\n";
         out << "    \"rlimit_used\": " << routing->rlimit_used << ",\n";
@@ -98,12 +105,24 @@ std::string plan_json(const Netlist& netlist, const Geometry& geometry, const So
         out << "    \"metal2_placements\": " << routing->metal2_placements << ",\n";
         out << "    \"islands_excluded\": " << routing->islands_excluded << ",\n";
         out << "    \"guard_refusals\": " << routing->guard_refusals << ",\n";
-        out << "    \"cap_clashes\": " << routing->cap_clashes << ",\n";
         out << "    \"walls\": " << routing->walls << ",\n";
         out << "    \"wire_length\": " << routing->wire_length << ",\n";
+        out << "    \"grid_length\": " << routing->grid_length << ",\n";
         out << "    \"metal2_segments\": " << routing->metal2_segments << ",\n";
         out << "    \"shortest_on_grid\": " << (routing->proved ? "true" : "false") << ",\n";
         out << "    \"placement\": " << routing->placement << ",\n";
+        out << "    \"fixed_grid\": " << (routing->fixed_grid ? "true" : "false") << ",\n";
+        out << "    \"tried\": [";
+        for (size_t i = 0; i < routing->tried.size(); ++i) {
+            const auto& record = routing->tried[i];
+            out << (i ? "," : "") << "\n      {\"placement\": " << record.placement << ", \"sites\": " << record.sites
+                << ", \"metal2\": " << (record.metal2 ? "true" : "false") << ", \"rlimit_used\": " << record.rlimit_used
+                << ", \"metal2_segments\": ";
+            if (record.metal2_segments < 0) out << "null";
+            else out << record.metal2_segments;
+            out << ", \"result\": " << quote(record.result) << "}";
+        }
+        out << (routing->tried.empty() ? "],\n" : "\n    ],\n");
         out << "    \"rows\": " << rows_json(netlist, routed, "    ") << ",\n";
         out << "    \"terminals\": [";
         for (size_t i = 0; i < routing->terminals.size(); ++i) {
@@ -122,14 +141,16 @@ std::string plan_json(const Netlist& netlist, const Geometry& geometry, const So
     out << "  \"devices\": [";
     bool any = false;
     for (int r = 0; r < 2; ++r) {
-        for (const auto& slot : routed.rows[r]) {
+        for (size_t i = 0; i < routed.rows[r].size(); ++i) {
+            const auto& slot = routed.rows[r][i];
             const auto& device = netlist.devices[slot.device];
+            long x = routing ? routing->origins[r].at(i) : geometry.device_x(slot.column);
             long finger = device.width / device.fingers;
             long y = device.kind == Kind::nmos ? geometry.nmos_top - finger : geometry.pmos_bottom;
             out << (any ? ",\n    " : "\n    ");
             out << "{\"name\": " << quote(device.name) << ", \"pcell\": " << quote(r == 0 ? "nmos" : "pmos")
                 << ", \"model\": " << quote(model_name(device.kind)) << ", \"w\": " << device.width
-                << ", \"l\": " << device.length << ", \"ng\": " << device.fingers << ", \"x\": " << geometry.device_x(slot.column) + (routing ? routing->shift : 0)
+                << ", \"l\": " << device.length << ", \"ng\": " << device.fingers << ", \"x\": " << x
                 << ", \"y\": " << y << "}";
             any = true;
         }

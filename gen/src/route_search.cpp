@@ -1,5 +1,7 @@
 #include "route_model.hpp"
+#include "route_trees.hpp"
 
+#include "fixed_router.hpp"
 #include "guard.hpp"
 
 #include <algorithm>
@@ -22,7 +24,7 @@ constexpr int metal2_weight = 1000000;  // nm of Metal1 that one Metal2 line is 
 struct Piece {
     std::string layer;
     std::string net;
-    Rect rect;
+    routing::XRect rect;
     z3::expr used;
 };
 
@@ -36,12 +38,14 @@ std::vector<Piece> pieces_of(Model& model) {
     }
     for (const auto& stripe : model.stripes)
         for (size_t j = 0; j < stripe.positions.size(); ++j)
-            pieces.push_back({"Cont", stripe.net, routing::around(stripe.x, stripe.positions[j], g.contact / 2, g.contact / 2),
+            pieces.push_back({"Cont", stripe.net,
+                              routing::at_column(stripe.x_index, g.contact / 2, stripe.positions[j] - g.contact / 2,
+                                                 stripe.positions[j] + g.contact / 2),
                               stripe.contact[j]});
     for (const auto& pad : model.pads) {
         const auto& net = model.groups[pad.group].net;
-        long x = model.xs[pad.x_index], y = g.tracks[pad.track];
-        pieces.push_back({"Cont", net, routing::around(x, y, g.contact / 2, g.contact / 2), pad.chosen});
+        long y = g.tracks[pad.track];
+        pieces.push_back({"Cont", net, routing::at_column(pad.x_index, g.contact / 2, y - g.contact / 2, y + g.contact / 2), pad.chosen});
         for (const auto& rect : pad.poly) pieces.push_back({"GatPoly", net, rect, pad.chosen});
     }
     for (const auto& bar : model.bars) pieces.push_back({"GatPoly", model.groups[bar.a].net, bar.rect, bar.used});
@@ -55,9 +59,19 @@ std::vector<Piece> pieces_of(Model& model) {
     return pieces;
 }
 
+// every column's x in a model
+std::vector<long> column_x(const Model& model, const z3::model& found) {
+    std::vector<long> x;
+    for (const auto& column : model.columns) x.push_back(5 * found.eval(column.unit, true).get_numeral_int64());
+    return x;
+}
+
 // Metal1 islands of a model: the drawn pieces joined where they touch; an island under M1.d gives a clause
 // that it may not be drawn alone
 std::vector<z3::expr> small_islands(Model& model, const std::vector<Piece>& pieces, const z3::model& found) {
+    auto x = column_x(model, found);
+    std::vector<Rect> rect_of(pieces.size());
+    for (size_t i = 0; i < pieces.size(); ++i) rect_of[i] = model.evaluate(pieces[i].rect, x);
     std::vector<int> drawn;
     for (int i = 0; i < int(pieces.size()); ++i)
         if (pieces[i].layer == "Metal1" && found.eval(pieces[i].used, true).is_true()) drawn.push_back(i);
@@ -67,7 +81,7 @@ std::vector<z3::expr> small_islands(Model& model, const std::vector<Piece>& piec
     std::function<int(int)> find = [&](int i) { return parent[i] == i ? i : parent[i] = find(parent[i]); };
     for (size_t i = 0; i < drawn.size(); ++i)
         for (size_t j = 0; j < i; ++j)
-            if (pieces[drawn[i]].net == pieces[drawn[j]].net && touches(pieces[drawn[i]].rect, pieces[drawn[j]].rect))
+            if (pieces[drawn[i]].net == pieces[drawn[j]].net && touches(rect_of[drawn[i]], rect_of[drawn[j]]))
                 parent[find(int(i))] = find(int(j));
     std::map<int, std::vector<int>> members;
     for (size_t i = 0; i < drawn.size(); ++i) members[find(int(i))].push_back(drawn[i]);
@@ -77,11 +91,11 @@ std::vector<z3::expr> small_islands(Model& model, const std::vector<Piece>& piec
         if (is_rail(net)) {
             bool on_rail = false;
             long rail_y = net == "VSS" ? 0 : model.geometry.cell_height;
-            for (int i : island) on_rail = on_rail || (pieces[i].rect.y0 <= rail_y && rail_y <= pieces[i].rect.y1);
+            for (int i : island) on_rail = on_rail || (rect_of[i].y0 <= rail_y && rail_y <= rect_of[i].y1);
             if (on_rail) continue;
         }
         std::vector<Rect> rects;
-        for (int i : island) rects.push_back(pieces[i].rect);
+        for (int i : island) rects.push_back(rect_of[i]);
         if (union_area(rects) >= model.geometry.metal1_area) continue;
         std::vector<z3::expr> alone, grown;
         std::set<int> inside(island.begin(), island.end());
@@ -89,7 +103,7 @@ std::vector<z3::expr> small_islands(Model& model, const std::vector<Piece>& piec
         for (int j = 0; j < int(pieces.size()); ++j) {
             if (inside.count(j) || pieces[j].layer != "Metal1" || pieces[j].net != net) continue;
             for (int i : island)
-                if (touches(pieces[i].rect, pieces[j].rect)) {
+                if (touches(rect_of[i], rect_of[j])) {
                     grown.push_back(pieces[j].used);
                     break;
                 }
@@ -100,6 +114,11 @@ std::vector<z3::expr> small_islands(Model& model, const std::vector<Piece>& piec
     }
     return clauses;
 }
+
+
+}
+
+bool is_rail(const std::string& net) { return net == "VDD" || net == "VSS"; }
 
 // Metal2 edges of one net, one direction and one cross extent that overlap are drawn as one line
 std::vector<Shape> straight_metal2(const std::vector<Shape>& shapes) {
@@ -141,30 +160,6 @@ bool grid_point(const Rect& rect, const Geometry& geometry, long width, long& x,
     return false;
 }
 
-}
-
-bool is_rail(const std::string& net) { return net == "VDD" || net == "VSS"; }
-
-std::string gate_cap_clash(const Netlist& netlist, const Geometry& geometry, const Placement& placement) {
-    auto devices = device_shapes(netlist, geometry, placement, placement.sites, 0);
-    long poly_to_activ = geometry.rules.at("Gat.d").value;
-    std::vector<Rect> activ;
-    for (const auto& shape : devices)
-        if (shape.layer == "Activ") activ.push_back(shape.rect);
-    for (const auto& shape : devices) {
-        if (shape.layer != "GatPoly") continue;
-        Rect caps[2] = {{shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y0 + geometry.gate_extension},
-                        {shape.rect.x0, shape.rect.y1 - geometry.gate_extension, shape.rect.x1, shape.rect.y1}};
-        for (const auto& area : activ) {
-            long beside = std::max(area.x0 - shape.rect.x1, shape.rect.x0 - area.x1);
-            for (const auto& cap : caps)
-                if (std::min(cap.y1, area.y1) > std::max(cap.y0, area.y0) && beside >= 0 && beside < poly_to_activ)
-                    return "the gate end cap at x " + std::to_string(shape.rect.x0) + " nm lies " + std::to_string(beside) +
-                           " nm from a neighbour's Activ (Gat.d)";
-        }
-    }
-    return "";
-}
 
 // whether Metal1 on the grid can pass between a stripe's contact and its rail: a track on the rail side of
 // the contact position nearest the gap, M1.b from that contact's Metal1
@@ -314,18 +309,19 @@ long wire_length(const std::vector<Shape>& shapes) {
 }
 
 std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites,
-                                 long shift) {
+                                 const std::vector<long> (&origins)[2]) {
     std::vector<Shape> shapes;
     long width = sites * geometry.site_width;
     for (int r = 0; r < 2; ++r)
-        for (const auto& slot : placement.rows[r]) {
+        for (size_t i = 0; i < placement.rows[r].size(); ++i) {
+            const auto& slot = placement.rows[r][i];
             const auto& device = netlist.devices[slot.device];
             long finger = device.width / device.fingers;
             long y0 = r == 0 ? geometry.nmos_top - finger : geometry.pmos_bottom;
-            long x0 = geometry.device_x(slot.column) + shift;
+            long x0 = i < origins[r].size() ? origins[r][i] : geometry.device_x(slot.column);
             shapes.push_back({"Activ", "", {x0, y0, x0 + 2 * geometry.stripe_edge + geometry.pitch * device.fingers, y0 + finger}});
             for (int s = 0; s < device.fingers; ++s) {
-                long g = geometry.gate_x(slot.column + s) + shift;
+                long g = x0 + geometry.stripe_edge + geometry.pitch / 2 + geometry.pitch * s;
                 shapes.push_back({"GatPoly", device.gate,
                                   {g - geometry.gate_width / 2, y0 - geometry.gate_extension, g + geometry.gate_width / 2,
                                    y0 + finger + geometry.gate_extension}});
@@ -337,22 +333,26 @@ std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometr
 }
 
 Routing route(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites, long rlimit,
-              unsigned seed, bool use_metal2) {
+              unsigned seed, bool use_metal2, int lines_below, bool shortest) {
     if (rlimit <= 0) throw InputError(netlist.path, "rlimit spent before routing");
     Routing result;
     result.sites = sites;
     result.rlimit = rlimit;
 
     Model model(netlist, geometry, placement, sites, use_metal2);
+    routing::build_columns(model);
     routing::choose_nets(model);
+    routing::add_device_rules(model);
     routing::build_grid(model);
     routing::add_poly(model);
     routing::add_metal1_rules(model);
     routing::add_metal2_rules(model);
-    routing::add_terminals(model);
-    routing::add_trees(model);
+    trees::add_terminals(model);
+    trees::add_trees(model);
     routing::add_access(model);
-    // the objective: Metal2 lines first, then the length of every drawn edge and pad
+    if (lines_below >= 0) model.solver.add(model.lines < lines_below);
+
+    // the objective: Metal2 lines first, then the least length of every drawn edge and pad
     z3::expr_vector lengths(model.context);
     if (model.metal2) lengths.push_back(model.lines * metal2_weight);
     for (const auto& site : model.grid)
@@ -397,6 +397,10 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
             ++result.islands_excluded;
             continue;
         }
+        if (answer == z3::sat && result.rlimit_used <= rlimit && !shortest) {
+            proved = false;
+            break;
+        }
         if (answer == z3::sat && result.rlimit_used <= rlimit) continue;
         if (answer == z3::unsat && result.rlimit_used <= rlimit) break;
         if (!best)
@@ -408,25 +412,33 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
     }
     if (!best) throw Unroutable(netlist.path, "does not route at " + std::to_string(sites) + " sites", result.rlimit_used);
     result.proved = proved;
-    result.shift = model.shift;
     result.metal2_segments = int(best->eval(model.lines, true).get_numeral_int64());
 
+    // the solved columns and the devices' origins
+    auto x = column_x(model, *best);
+    for (size_t c = 0; c < model.columns.size(); ++c)
+        if (!model.columns[c].side) result.columns.push_back({model.columns[c].half, x[c]});
+    long reach = geometry.pitch / 2 + geometry.stripe_edge;
+    for (int r = 0; r < 2; ++r)
+        for (const auto& slot : placement.rows[r]) result.origins[r].push_back(x[model.column_of_half.at(2 * slot.column + 2)] - reach);
+
     for (const auto& piece : pieces)
-        if (best->eval(piece.used, true).is_true()) result.shapes.push_back({piece.layer, piece.net, piece.rect});
+        if (best->eval(piece.used, true).is_true()) result.shapes.push_back({piece.layer, piece.net, model.evaluate(piece.rect, x)});
     result.shapes = straight_metal2(result.shapes);
     result.wire_length = wire_length(result.shapes);
+    result.grid_length = best_total - (model.metal2 ? long(result.metal2_segments) * metal2_weight : 0);
     // every stripe has a record; one of a net that is not routed, such as a node between two devices in
     // series, takes no contact
     for (int r = 0; r < 2; ++r)
-        for (const auto& [column, net] : model.row_stripes[r]) {
+        for (const auto& [half, net] : model.row_stripes[r]) {
             bool routed = false;
-            for (const auto& stripe : model.stripes) routed = routed || (stripe.row == r && stripe.column == column);
+            for (const auto& stripe : model.stripes) routed = routed || (stripe.row == r && stripe.column == (half - 1) / 2);
             if (routed) continue;
             Terminal terminal;
             terminal.row = r;
-            terminal.column = column;
+            terminal.column = (half - 1) / 2;
             terminal.net = net;
-            terminal.positions = contact_positions(geometry, r, model.finger_of[r].at(column));
+            terminal.positions = contact_positions(geometry, r, model.finger_of[r].at(half));
             result.terminals.push_back(terminal);
         }
     for (const auto& stripe : model.stripes) {
@@ -451,8 +463,8 @@ Routing route(const Netlist& netlist, const Geometry& geometry, const Placement&
         for (const auto& shape : result.shapes) {
             if (shape.layer != "Metal1" || shape.net != port) continue;
             pin.rects.push_back(shape.rect);
-            long x, y;
-            if (!labelled && grid_point(shape.rect, geometry, width, x, y)) labelled = true;
+            long px, py;
+            if (!labelled && grid_point(shape.rect, geometry, width, px, py)) labelled = true;
         }
         if (!labelled) throw InputError(netlist.path, "port " + port + " was routed off the pin grid");
         pin.access = access_points(result.shapes, geometry, width, port);
@@ -477,105 +489,163 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
     }
     most = std::max(most, least + wider);
 
-    // the placer's placements, then the optimum spread by one or two empty columns wherever no device
-    // spans the gap, which leaves room between the devices for access points and crossings
-    std::vector<Placement> tried = placements;
-    std::set<std::string> seen;
-    auto signature = [&](const Placement& placement) {
-        std::string text;
-        for (const auto& row : placement.rows)
-            for (const auto& slot : row)
-                text += std::to_string(slot.device) + ":" + std::to_string(slot.column) + (slot.drain_first ? "d;" : "s;");
-        return text;
-    };
-    for (const auto& placement : placements) seen.insert(signature(placement));
-
-    // a narrower finger sharing a stripe with a wider one leaves its gate's end cap beside the wider Activ,
-    // which breaks Gat.d; such placements are not tried
-    auto spread = [&](const Placement& base, int gap) {
-        for (const auto& row : base.rows)
-            for (const auto& slot : row)
-                if (slot.column < gap && gap < slot.column + netlist.devices[slot.device].fingers) return;
-        Placement wide = base;
-        for (auto& row : wide.rows)
-            for (auto& slot : row)
-                if (slot.column >= gap) ++slot.column;
-        measure(netlist, geometry, wide);
-        if (wide.sites > most || !seen.insert(signature(wide)).second) return;
-        tried.push_back(wide);
-    };
-    for (int gap = 1; gap < placements.front().columns; ++gap) spread(placements.front(), gap);
-    size_t single = tried.size();
-    for (size_t i = placements.size(); i < single; ++i)
-        for (int gap = 1; gap < tried[i].columns; ++gap) spread(Placement(tried[i]), gap);
-
-    std::vector<bool> clear, walled;
-    int cap_clashes = 0, walls = 0;
-    for (const auto& placement : tried) {
-        clear.push_back(gate_cap_clash(netlist, geometry, placement).empty());
-        cap_clashes += !clear.back();
+    std::vector<bool> walled;
+    int walls = 0;
+    for (const auto& placement : placements) {
         // a placement that Metal1 alone cannot route is tried with Metal2 only
-        walled.push_back(clear.back() && !metal1_wall(netlist, geometry, placement).empty());
+        walled.push_back(!metal1_wall(netlist, geometry, placement).empty());
         walls += walled.back();
     }
 
-    // each width in turn: its placements and the narrower ones widened, width_placements of them on Metal1
-    // alone, then metal2_placements of them with Metal2, whose attempts cost far more
+    // one attempt within what is left of the budget; a routing that the shape guard refuses excludes its
+    // placement too, and is counted
     long used = 0;
     int attempts = 0, guard_refusals = 0;
-    for (int sites = least; sites <= most; ++sites)
-      for (bool use_metal2 : {false, true}) {
+    std::vector<Tried> tried;
+    std::unique_ptr<Routing> best;
+    long ceiling = rlimit / 2;  // the solved columns' share until they have routed, the fixed grid's after
+    auto attempt = [&](int p, int sites, bool use_metal2, bool shortest) {
+        ++attempts;
+        Tried record{p, sites, use_metal2, 0, -1, ""};
+        bool narrower = best && sites < best->sites;
+        try {
+            // the search for the shortest wiring takes the larger of the two limits
+            long limit = use_metal2 || shortest ? std::max(metal2_attempt_rlimit, attempt_rlimit) : attempt_rlimit;
+            auto routing = route(netlist, geometry, placements[p], sites, std::min(ceiling - used, limit), seed, use_metal2,
+                                 best && !narrower ? best->metal2_segments : -1, shortest);
+            try {
+                Guard(geometry.rules).check(device_shapes(netlist, geometry, placements[p], sites, routing.origins), routing.shapes);
+            } catch (const InputError& refused) {
+                ++guard_refusals;
+                throw Unroutable(netlist.path, std::string("shape guard refused the routing: ") + refused.what(), routing.rlimit_used);
+            }
+            used += routing.rlimit_used;
+            record.rlimit_used = routing.rlimit_used;
+            record.metal2_segments = routing.metal2_segments;
+            record.result = "routed";
+            tried.push_back(record);
+            routing.placement = p;
+            routing.routed = placements[p];
+            best = std::make_unique<Routing>(routing);
+        } catch (const Unroutable& failed) {
+            used += failed.used;
+            record.rlimit_used = failed.used;
+            record.result = failed.what();
+            tried.push_back(record);
+            if (log)
+                *log << "attempt " << attempts << ": placement " << p << " at " << sites << " sites" << (use_metal2 ? " with Metal2" : "")
+                     << ", rlimit used " << failed.used << ": " << failed.what() << "\n";
+        }
+    };
+    auto finish = [&]() {
+        best->guard_refusals = guard_refusals;
+        best->walls = walls;
+        best->attempt_rlimit = attempt_rlimit;
+        best->metal2_attempt_rlimit = metal2_attempt_rlimit;
+        best->width_placements = width_placements;
+        best->metal2_placements = metal2_placements;
+        best->rlimit_used = used;
+        best->rlimit = rlimit;
+        best->attempts = attempts;
+        best->tried = tried;
+        long excluded = 0;
+        for (const auto& record : tried)
+            if (record.result != "routed") excluded += record.rlimit_used;
+        best->excluded_rlimit_used = excluded;
+        return *best;
+    };
+
+    // placements at a width: its own and the narrower ones widened, alternately, at most `tries` of them
+    auto order_at = [&](int sites, bool use_metal2, int tries) {
         std::vector<int> order, exact, narrower;
-        for (int p = 0; p < int(tried.size()); ++p)
-            if (tried[p].sites <= sites && clear[p] && (use_metal2 || !walled[p]))
-                (tried[p].sites == sites ? exact : narrower).push_back(p);
+        for (int p = 0; p < int(placements.size()); ++p)
+            if (placements[p].sites <= sites && (use_metal2 || !walled[p])) (placements[p].sites == sites ? exact : narrower).push_back(p);
         for (size_t i = 0; i < std::max(exact.size(), narrower.size()); ++i) {
             if (i < exact.size()) order.push_back(exact[i]);
             if (i < narrower.size()) order.push_back(narrower[i]);
         }
-        int tries = use_metal2 ? metal2_placements : width_placements;
         if (int(order.size()) > tries) order.resize(tries);
-        for (int p : order) {
-            ++attempts;
-            try {
-                long limit = use_metal2 ? metal2_attempt_rlimit : attempt_rlimit;
-                auto routing = route(netlist, geometry, tried[p], sites, std::min(rlimit - used, limit), seed, use_metal2);
-                // a routing that the shape guard refuses excludes its placement too, and is counted
-                try {
-                    Guard(geometry.rules).check(device_shapes(netlist, geometry, tried[p], sites, routing.shift), routing.shapes);
-                } catch (const InputError& refused) {
-                    ++guard_refusals;
-                    throw Unroutable(netlist.path, std::string("shape guard refused the routing: ") + refused.what(),
-                                     routing.rlimit_used);
-                }
-                routing.guard_refusals = guard_refusals;
-                routing.cap_clashes = cap_clashes;
-                routing.walls = walls;
-                routing.excluded_rlimit_used = used;
-                routing.attempt_rlimit = attempt_rlimit;
-                routing.metal2_attempt_rlimit = metal2_attempt_rlimit;
-                routing.width_placements = width_placements;
-                routing.metal2_placements = metal2_placements;
-                routing.rlimit_used += used;
-                routing.rlimit = rlimit;
-                routing.attempts = attempts;
-                routing.placement = p;
-                routing.routed = tried[p];
-                return routing;
-            } catch (const Unroutable& failed) {
-                used += failed.used;
-                if (log)
-                    *log << "attempt " << attempts << ": placement " << p << " at " << sites << " sites"
-                         << (use_metal2 ? " with Metal2" : "") << ", rlimit used " << failed.used << ": " << failed.what() << "\n";
-                if (used >= rlimit)
-                    throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " spent on routing after " +
-                                                       std::to_string(attempts) + " attempts (last: " + failed.what() + ")");
+        return order;
+    };
+
+    // the least width with its first two placements, which routes the simple cells at once; then the widest
+    // width, where a routing is found soonest, and one site narrower at a time while a placement still
+    // routes there: on Metal1 alone, and failing that with Metal2, whose lines count after the width; a
+    // width where nothing routes ends the search
+    for (int p : order_at(least, false, 2)) {
+        if (best || used >= ceiling) break;
+        attempt(p, least, false, false);
+    }
+    for (int p : order_at(most, false, width_placements)) {
+        if (best || used >= ceiling) break;
+        attempt(p, most, false, false);
+    }
+    for (int p : order_at(most, true, metal2_placements)) {
+        if (best || used >= ceiling) break;
+        attempt(p, most, true, false);
+    }
+    if (best) ceiling = rlimit;
+    while (best && best->sites > least && used < rlimit) {
+        int sites = best->sites - 1;
+        for (bool use_metal2 : {false, true})
+            for (int p : order_at(sites, use_metal2, use_metal2 ? metal2_placements : width_placements)) {
+                if (used >= rlimit || best->sites == sites) break;
+                attempt(p, sites, use_metal2, false);
             }
+        if (best->sites != sites) break;
+    }
+
+    // the narrowest routing found, again with the shortest wiring sought
+    if (best && used < rlimit) {
+        auto found = std::move(best);
+        attempt(found->placement, found->sites, found->metal2_segments > 0, true);
+        if (!best || best->sites != found->sites) best = std::move(found);
+    }
+    if (best) return finish();
+
+    // the fixed half-column grid with what is left, where the solved columns found no routing
+    if (used < rlimit) {
+        Geometry grid = fixed::without_pin_row(geometry);
+        try {
+            auto found = fixed::route_cell(netlist, grid, placements, rlimit - used, seed, wider, attempt_rlimit, metal2_attempt_rlimit,
+                                           width_placements, metal2_placements, log);
+            Routing routing;
+            routing.shapes = found.shapes;
+            routing.terminals = found.terminals;
+            routing.pins = found.pins;
+            routing.sites = found.sites;
+            routing.wire_length = found.wire_length;
+            routing.grid_length = found.wire_length;
+            routing.metal2_segments = found.metal2_segments;
+            routing.proved = found.proved;
+            routing.placement = -1;
+            routing.routed = found.routed;
+            routing.fixed_grid = true;
+            std::set<int> halves;
+            for (int r = 0; r < 2; ++r)
+                for (const auto& slot : found.routed.rows[r]) {
+                    const auto& device = netlist.devices[slot.device];
+                    for (int k = 2 * slot.column + 1; k <= 2 * (slot.column + device.fingers) + 1; ++k) halves.insert(k);
+                    routing.origins[r].push_back(geometry.device_x(slot.column) + found.shift);
+                }
+            for (int k : halves) routing.columns.push_back({k, geometry.pitch / 2 * k + found.shift});
+            Tried record{-1, found.sites, found.metal2_segments > 0, found.rlimit_used, found.metal2_segments,
+                         "routed on the fixed half-column grid, placement " + std::to_string(found.placement) + " of its own list"};
+            tried.push_back(record);
+            used += found.rlimit_used;
+            attempts += found.attempts;
+            best = std::make_unique<Routing>(routing);
+            return finish();
+        } catch (const InputError& failed) {
+            throw InputError(netlist.path, std::string("no routing on solved columns in ") + std::to_string(attempts) +
+                                               " attempts, and none on the fixed grid: " + failed.what());
         }
     }
+    if (used >= rlimit)
+        throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " spent on routing after " + std::to_string(attempts) +
+                                           " attempts (last: " + tried.back().result + ")");
     throw InputError(netlist.path, "does not route in " + std::to_string(attempts) + " attempts on " +
-                                       std::to_string(tried.size() - cap_clashes) + " placements (" +
-                                       std::to_string(cap_clashes) + " more break Gat.d; " + std::to_string(walls) +
+                                       std::to_string(placements.size()) + " placements (" + std::to_string(walls) +
                                        " tried with Metal2 only, which Metal1 alone cannot route) of " + std::to_string(least) + " to " +
                                        std::to_string(most) + " sites (rlimit used " + std::to_string(used) + ")");
 }

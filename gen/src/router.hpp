@@ -10,7 +10,7 @@
 
 namespace crgen {
 
-// a placement that has no routing on the grid; the next shift or placement may
+// a placement that has no routing at a width; a wider one or the next placement may
 class Unroutable : public InputError {
 public:
     Unroutable(const std::string& where, const std::string& what, long used) : InputError(where, what), used(used) {}
@@ -40,13 +40,31 @@ struct Terminal {
     int least = 0;
 };
 
+// a column's solved x, and the half-column of the placement that it carries, or -1
+struct ColumnX {
+    int half = -1;
+    long x = 0;
+};
+
+// one routing attempt: the placement, its width, whether Metal2 was offered, and how it ended
+struct Tried {
+    int placement = 0;
+    int sites = 0;
+    bool metal2 = false;
+    long rlimit_used = 0;
+    int metal2_segments = -1;
+    std::string result;
+};
+
 struct Routing {
     std::vector<Shape> shapes;
     std::vector<Terminal> terminals;
     std::vector<Pin> pins;
     int sites = 0;
-    long shift = 0;  // devices moved right of the column model's origin
+    std::vector<ColumnX> columns;
+    std::vector<long> origins[2];  // each row's devices' x, in the placement's order
     long wire_length = 0;
+    long grid_length = 0;  // the objective's length: every drawn edge and pad at its least length
     int metal2_segments = 0;
     long rlimit = 0;
     long rlimit_used = 0;
@@ -56,14 +74,21 @@ struct Routing {
     int metal2_placements = 0;  // and with Metal2
     int islands_excluded = 0;   // models refused for a Metal1 island under M1.d
     int guard_refusals = 0;     // routed attempts that the shape guard refused
-    int cap_clashes = 0;        // placements not tried, whose gate end caps break Gat.d
     int walls = 0;              // placements not tried on Metal1 alone, which metal1_wall proves unroutable there
     long excluded_rlimit_used = 0;  // spent on the attempts whose placement was excluded
     bool proved = false;
     int attempts = 0;
     int placement = 0;  // index of the routed placement among those tried
     Placement routed;   // the routed placement
+    std::vector<Tried> tried;
+    bool fixed_grid = false;  // routed on the fixed half-column grid, the solved columns having found nothing
 };
+
+// Metal2 rects of one net, one direction and one cross extent that overlap, drawn as one line
+std::vector<Shape> straight_metal2(const std::vector<Shape>& shapes);
+
+// a pin grid point inside the rect and the cell, lowest first
+bool grid_point(const Rect& rect, const Geometry& geometry, long width, long& x, long& y);
 
 // sum over the Metal1 shapes of length less width
 long wire_length(const std::vector<Shape>& shapes);
@@ -71,11 +96,11 @@ long wire_length(const std::vector<Shape>& shapes);
 // the PCells' Activ and gate poly and the rails, beside which the guard checks the routed shapes; the
 // stripes' Metal1 is drawn by the router, so the guard sees it among the routed shapes
 std::vector<Shape> device_shapes(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites,
-                                 long shift);
+                                 const std::vector<long> (&origins)[2]);
 
 // one placement at a width of `sites`
 Routing route(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites, long rlimit,
-              unsigned seed, bool use_metal2 = true);
+              unsigned seed, bool use_metal2 = true, int lines_below = -1, bool shortest = true);
 
 // the cell's routing, all within one rlimit: each width from the least to `wider` sites more in turn, its
 // placements and the narrower ones widened, width_placements of them on Metal1 alone, then metal2_placements
@@ -85,9 +110,6 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
                    int width_placements = 8, int metal2_placements = 2, std::ostream* log = nullptr);
 
 bool is_rail(const std::string& net);
-
-// why the placement's gate end caps break Gat.d beside a neighbour's Activ, or nothing
-std::string gate_cap_clash(const Netlist& netlist, const Geometry& geometry, const Placement& placement);
 
 // why Metal1 alone cannot route the placement, or nothing. Every stripe involved is held to its rail (no track
 // passes between a contact and its rail). Either a net joined only by diffusion has stripes either side of

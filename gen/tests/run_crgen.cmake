@@ -22,18 +22,13 @@ if(RLIMIT STREQUAL "JUST_SHORT")
 endif()
 
 if(RLIMIT STREQUAL "FALLBACK_SHORT")
-  # placement and the excluded attempts, and one unit for the attempt that routed: spent during the fallback
+  # placement and one unit: the budget is spent while routing, before any attempt has routed
   string(REGEX MATCH "\"rlimit_used\": [0-9]+" placed "${plan}")
-  string(REGEX MATCH "\"excluded_rlimit_used\": [0-9]+" excluded "${plan}")
-  if(NOT placed OR NOT excluded)
-    message(FATAL_ERROR "the plan records no rlimit_used or no excluded_rlimit_used")
+  if(NOT placed)
+    message(FATAL_ERROR "the plan records no rlimit_used")
   endif()
   string(REGEX REPLACE ".*: " "" placed "${placed}")
-  string(REGEX REPLACE ".*: " "" excluded "${excluded}")
-  if(excluded EQUAL 0)
-    message(FATAL_ERROR "the first attempt routed, so there was no fallback to spend the budget in")
-  endif()
-  math(EXPR short "${placed} + ${excluded} + 1")
+  math(EXPR short "${placed} + 1")
   set(extra --rlimit ${short})
 endif()
 

@@ -2,6 +2,7 @@
 #include "guard.hpp"
 #include "netlist.hpp"
 #include "placer.hpp"
+#include "route_model.hpp"
 #include "router.hpp"
 #include "refused.hpp"
 
@@ -48,12 +49,13 @@ BOOST_AUTO_TEST_CASE(tracks_from_the_template) {
     // nMOS: pSD band top 180 + pSD.j 300 + 740 finger; pMOS: pSD band top 3600 - pSD.i 300 - 1120 finger
     BOOST_TEST(g.nmos_top == 1220);
     BOOST_TEST(g.pmos_bottom == 2180);
-    // the gap's contact tracks: M1.b plus half a line from a contact's Metal1, 20 nm inside the Activ; no
-    // track on the pin row 1680 between them; over each row a line pitch (340) from the gap's, M1.b clear
-    // of the contact nearest the rail on a 740 nm finger (Metal1 to 760) and a 1120 nm one (from 3020)
-    BOOST_TEST(g.tracks == (std::vector<long>{1120, 1460, 1940, 2280, 2620}), boost::test_tools::per_element());
+    // the gap's contact tracks: M1.b plus half a line from a contact's Metal1, 20 nm inside the Activ, and
+    // the pin row 1680 between them; over each row a line pitch (340) from the gap's, M1.b clear of the
+    // contact nearest the rail on a 740 nm finger (Metal1 to 760) and a 1120 nm one (from 3020)
+    BOOST_TEST(g.tracks == (std::vector<long>{1120, 1460, 1680, 1940, 2280, 2620}), boost::test_tools::per_element());
     BOOST_TEST(g.gap_track[0] == 1);
-    BOOST_TEST(g.gap_track[1] == 2);
+    BOOST_TEST(g.pin_track == 2);
+    BOOST_TEST(g.gap_track[1] == 3);
 }
 
 BOOST_AUTO_TEST_CASE(gap_too_narrow_for_two_contact_tracks) {
@@ -76,8 +78,8 @@ BOOST_AUTO_TEST_CASE(inverter_routes_at_its_optimum) {
     auto [netlist, g, solve, routing] = place_and_route("inverter.cdl", 8);
     BOOST_TEST(solve.best.sites == 3);
     BOOST_TEST(routing.sites == 3);
-    BOOST_TEST(routing.attempts == 1);
     BOOST_TEST(routing.metal2_segments == 0);
+    BOOST_TEST(routing.proved);
     BOOST_TEST(routing.wire_length == wire_length(routing.shapes));
     for (const auto& pin : routing.pins) BOOST_TEST(pin.access.size() >= 2u);
 }
@@ -87,6 +89,8 @@ BOOST_AUTO_TEST_CASE(nand2_routes_at_four_sites) {
     auto [netlist, g, solve, routing] = place_and_route("nand2.cdl", 8);
     BOOST_TEST(routing.sites == 4);
     BOOST_TEST(routing.metal2_segments == 0);
+    BOOST_TEST(routing.proved);
+    for (const auto& pin : routing.pins) BOOST_TEST(pin.access.size() >= 2u);
     int series = 0;
     for (const auto& terminal : routing.terminals) {
         BOOST_TEST(int(terminal.contacts.size()) >= terminal.least);
@@ -133,20 +137,122 @@ BOOST_AUTO_TEST_CASE(pass_pair_falls_back) {
     for (const auto& pin : routing.pins) BOOST_TEST(pin.access.size() >= 2u);
 }
 
-// a narrower finger on a stripe shared with a wider one puts its gate's end cap beside the wider Activ
-BOOST_AUTO_TEST_CASE(gate_end_cap_beside_a_wider_activ) {
-    auto netlist = read("buffer.cdl");
-    auto g = read_geometry(TEMPLATE);
-    auto solve = place(netlist, g, budget, 1, 31, 2);
-    int clashes = 0, clear = 0;
-    for (const auto& placement : solve.placements) {
-        auto why = gate_cap_clash(netlist, g, placement);
-        (why.empty() ? clear : clashes) += 1;
-        if (!why.empty()) BOOST_TEST(why.find("Gat.d") != std::string::npos);
+// a placement's device rules alone, with two of its half-columns held `distance` apart
+bool columns_allow(const std::string& name, const Placement& placement, int sites, int left_half, int right_half, long distance) {
+    auto netlist = read(name);
+    // the ports that the placed devices reach, so that the others are not asked for
+    std::vector<std::string> ports;
+    for (const auto& port : netlist.ports) {
+        bool reached = is_rail(port);
+        for (int r = 0; r < 2; ++r)
+            for (const auto& slot : placement.rows[r]) {
+                const auto& device = netlist.devices[slot.device];
+                reached = reached || device.drain == port || device.gate == port || device.source == port;
+            }
+        if (reached) ports.push_back(port);
     }
-    // MN1 (420 nm) shares XB or VSS with MN2 (740 nm) in some placements and not in others
-    BOOST_TEST(clashes > 0);
-    BOOST_TEST(clear > 0);
+    netlist.ports = ports;
+    auto g = read_geometry(TEMPLATE);
+    routing::Model model(netlist, g, placement, sites, false);
+    routing::build_columns(model);
+    routing::choose_nets(model);
+    routing::add_device_rules(model);
+    int left = model.column_of_half.at(left_half), right = model.column_of_half.at(right_half);
+    model.solver.add(model.exactly(left, right, distance));
+    return model.solver.check() == z3::sat;
+}
+
+// one row of two single-finger devices, the right one `gap` columns on, each given by device index
+Placement pair(int row, int left, int right, bool left_drain_first, bool right_drain_first, int gap) {
+    Placement placement;
+    placement.rows[row] = {{left, 0, left_drain_first}, {right, gap, right_drain_first}};
+    placement.columns = gap + 2;
+    return placement;
+}
+
+// device rules between columns at their limits and one 5 nm step inside, in both orders of the devices;
+// columns.cdl: MN1 and MN2 in series on n1 (no contact), MN3 beside MN2 on Y, MN4 of 420 nm beside MN3 on Z
+BOOST_AUTO_TEST_CASE(device_rules_between_columns) {
+    // Cnt.f: a contacted stripe shared by fingers of one width lies at least 255 from each gate
+    auto shared = pair(0, 1, 2, true, true, 1);  // MN2 then MN3 on Y
+    BOOST_TEST(columns_allow("columns.cdl", shared, 6, 2, 3, 255));
+    BOOST_TEST(!columns_allow("columns.cdl", shared, 6, 2, 3, 250));
+    BOOST_TEST(columns_allow("columns.cdl", shared, 6, 3, 4, 255));
+    BOOST_TEST(!columns_allow("columns.cdl", shared, 6, 3, 4, 250));
+    // Gat.b: gates over a stripe that takes no contact stand Gat.a + Gat.b apart, in either order
+    auto series = pair(0, 0, 1, true, true, 1);  // MN1 then MN2 on n1
+    BOOST_TEST(columns_allow("columns.cdl", series, 6, 2, 4, 310));
+    BOOST_TEST(!columns_allow("columns.cdl", series, 6, 2, 4, 305));
+    auto reversed = pair(0, 1, 0, false, false, 1);  // MN2 then MN1 on n1
+    BOOST_TEST(columns_allow("columns.cdl", reversed, 6, 2, 4, 310));
+    BOOST_TEST(!columns_allow("columns.cdl", reversed, 6, 2, 4, 305));
+    // Act.b: across a break the stripes stand 2 x 150 + 210 apart
+    auto apart = pair(0, 2, 3, true, true, 2);  // MN3, a break, MN4
+    BOOST_TEST(columns_allow("columns.cdl", apart, 6, 3, 5, 510));
+    BOOST_TEST(!columns_allow("columns.cdl", apart, 6, 3, 5, 505));
+    // Gat.d: a 420 nm finger sharing Z with a 740 nm one keeps its end cap 70 from the wider Activ, so
+    // the gates stand 405 + 65 + 70 apart, the wider one on the left or on the right
+    auto step = pair(0, 2, 3, true, true, 1);  // MN3 (740) then MN4 (420) on Z
+    BOOST_TEST(columns_allow("columns.cdl", step, 6, 2, 4, 540));
+    BOOST_TEST(!columns_allow("columns.cdl", step, 6, 2, 4, 535));
+    auto mirrored = pair(0, 3, 2, false, false, 1);  // MN4 then MN3 on Z
+    BOOST_TEST(columns_allow("columns.cdl", mirrored, 6, 2, 4, 540));
+    BOOST_TEST(!columns_allow("columns.cdl", mirrored, 6, 2, 4, 535));
+}
+
+// the pin row holds pads of straight gates only: facing.cdl's columns of facing gates of two nets
+// get pads on the two contact tracks alone, the inverter's straight gate on all three
+int pin_row_pads(const std::string& name) {
+    auto netlist = read(name);
+    auto g = read_geometry(TEMPLATE);
+    auto solve = place(netlist, g, budget, 1);
+    routing::Model model(netlist, g, solve.best, solve.best.sites + 1, false);
+    routing::build_columns(model);
+    routing::choose_nets(model);
+    routing::add_device_rules(model);
+    routing::build_grid(model);
+    routing::add_poly(model);
+    int pads = 0;
+    for (const auto& pad : model.pads) {
+        const auto& group = model.groups[pad.group];
+        if (pad.track == g.pin_track) {
+            BOOST_TEST((group.nmos && group.pmos), group.net << " has a pad on the pin row over facing gates");
+            ++pads;
+        }
+    }
+    return pads;
+}
+
+BOOST_AUTO_TEST_CASE(pin_row_pads_on_straight_gates_only) {
+    BOOST_TEST(pin_row_pads("facing.cdl") == 0);
+    BOOST_TEST(pin_row_pads("inverter.cdl") > 0);
+}
+
+// a rule between routed shapes of different columns is a distance between the columns: two vertical
+// lines at exactly M1.b are legal, 5 nm closer they are not, and the same two columns apart across an
+// empty one
+BOOST_AUTO_TEST_CASE(routed_rules_across_columns) {
+    auto netlist = read("inverter.cdl");
+    auto g = read_geometry(TEMPLATE);
+    auto solve = place(netlist, g, budget, 1);
+    routing::Model model(netlist, g, solve.best, 4, false);
+    routing::build_columns(model);
+    routing::choose_nets(model);
+    routing::add_device_rules(model);
+    long half = g.metal1_width / 2;
+    auto line = [&](int column) { return routing::at_column(column, half, 1000, 2000); };
+    for (int right : {2, 3}) {
+        auto kept = model.kept_apart(line(1), line(right), g.metal1_space);
+        for (auto [distance, legal] : std::vector<std::pair<long, bool>>{{340, true}, {335, false}}) {
+            model.solver.push();
+            model.solver.add(kept && model.exactly(1, right, distance));
+            BOOST_TEST((model.solver.check() == z3::sat) == legal, "columns 1 and " << right << " at " << distance);
+            model.solver.pop();
+        }
+    }
+    auto check = guard();
+    check.space(two({0, 1000, 160, 2000}, {340, 1000, 500, 2000}), "M1.b");
+    BOOST_TEST(refused([&] { check.space(two({0, 1000, 160, 2000}, {335, 1000, 495, 2000}), "M1.b"); }, "M1.b"));
 }
 
 // each pair of gates of one net facing each other across the rows is drawn joined straight, whether it
@@ -154,9 +260,9 @@ BOOST_AUTO_TEST_CASE(gate_end_cap_beside_a_wider_activ) {
 BOOST_AUTO_TEST_CASE(joined_pairs_drawn_straight) {
     auto [netlist, g, solve, routing] = place_and_route("inverter_2.cdl", 8);
     int pairs = 0;
-    for (const auto& slot : routing.routed.rows[0])
-        for (int f = 0; f < netlist.devices[slot.device].fingers; ++f) {
-            long x = g.gate_x(slot.column + f) + routing.shift;
+    for (size_t i = 0; i < routing.routed.rows[0].size(); ++i)
+        for (int f = 0; f < netlist.devices[routing.routed.rows[0][i].device].fingers; ++f) {
+            long x = routing.origins[0][i] + g.stripe_edge + g.pitch / 2 + g.pitch * f;
             bool straight = false;
             for (const auto& shape : routing.shapes)
                 straight = straight || (shape.layer == "GatPoly" && shape.rect.x0 <= x - g.gate_width / 2 &&
@@ -195,6 +301,18 @@ BOOST_AUTO_TEST_CASE(metal1_wall_of_crossed_outputs) {
     BOOST_TEST(why.find("Y's stripes at column 0 of the pMOS row and column 2 of the nMOS row lie either side of X") == 0);
     why = metal1_wall(netlist, g, two_outputs(true, true));
     BOOST_TEST(why.find("Y's stripes at column 0 of the nMOS row and column 2 of the pMOS row lie either side of X") == 0);
+}
+
+// DR-26: given its crossed placement first, two_outputs comes back in the uncrossed one with no Metal2,
+// because a placement that Metal1 alone cannot route is tried after the others at the same width
+BOOST_AUTO_TEST_CASE(crossed_placement_first_comes_back_uncrossed) {
+    auto netlist = read("two_outputs.cdl");
+    auto g = read_geometry(TEMPLATE);
+    std::vector<Placement> placements = {two_outputs(true, false), two_outputs(false, false)};
+    for (auto& placement : placements) measure(netlist, g, placement);
+    auto routing = route_cell(netlist, g, placements, budget, 1);
+    BOOST_TEST(routing.placement == 1);
+    BOOST_TEST(routing.metal2_segments == 0);
 }
 
 // poly may carry a net that drives a gate across the rows, so such a net is no wall

@@ -9,15 +9,16 @@ row (0.48 x 3.78 um) and abut the kit's sg13g2_stdcell cells.
 
 | cell | function | area (um2) | kit counterpart (um2) | state |
 |---|---|---|---|---|
-| creinvn_2 | Z = !A, high impedance when TE_B = 1 | 18.144 | sg13g2_einvn_2 (16.330) | drawn by crgen at 10 sites (6 Metal2 lines), DRC, LVS and logic clean; over its area goal |
-| crmux2_cmos_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-23, F-27, F-29, F-30) |
-| crmux2_tg_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-23, F-27, F-29, F-30) |
-| crmux2_pt_1 | Y = S ? D1 : D0 | 16.330 | sg13g2_mux2_1 (18.144) | drawn by crgen at 9 sites on Metal1 alone, two access points a pin, DRC, LVS and logic clean; guarded by its swap and select faults |
+| creinvn_2 | Z = !A, high impedance when TE_B = 1 | 18.144 | sg13g2_einvn_2 (16.330) | drawn by crgen at 10 sites (6 Metal2 lines) on the fixed half-column grid, DRC, LVS and logic clean; over its area goal |
+| crmux2_cmos_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-30, F-32) |
+| crmux2_tg_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-29, F-31, F-32) |
+| crmux2_pt_1 | Y = S ? D1 : D0 | 14.515 | sg13g2_mux2_1 (18.144) | drawn by crgen on solved columns at 8 sites on Metal1 alone, two access points a pin, DRC, LVS and logic clean; guarded by its swap and select faults |
 | crfa14_1 | SUM = A ^ B ^ CIN, COUT = A.B + CIN.(A ^ B) | | 2 x sg13g2_xor2_1 + sg13g2_mux2_1 (47.174) | schematic and placement; not routed (0.15 um fingers) |
 
-The area is signoff's figure from the run of 2026-12-23 on the whole-cell router. A cell with a schematic and a placement
-has its CDL and sizes in cells/CELL/ and a plan placed by crgen, but no wiring or layout yet:
-crgen finds no route for it within its budget (doc/solver.md, "Routing"). creinvn_2 and
+The area is the routed width in sites times the site's 1.8144 um2, as signoff measures it, from
+`make plans` on solved columns (2026-12-23). A cell with a schematic and a placement has its CDL and
+sizes in cells/CELL/ and a plan placed by crgen, but no wiring or layout yet: crgen finds no route
+for it within its budget (doc/solver.md, "Routing"). creinvn_2 and
 crmux2_pt_1 are drawn from crgen's routed plans alone, so a fault planted in their CDL reaches
 their layout.
 Every missing cell, view, study and fault is listed in signoff/pending.
@@ -35,7 +36,10 @@ installs (PEP 668) works as well as any other. build/setup.done records the set-
 
 `make plans` builds crgen, places every cell with a schematic into build/plan/CELL.json and routes
 creinvn_2, crmux2_pt_1 and the test cases of tests/cases (inverter, buffer, facing, pass_pair, nand2,
-mirror_ab, nand3, aoi21, tg_pair) into build/plan/routed/, and
+mirror_ab, nand3, aoi21, tg_pair) into build/plan/routed/. crgen routes on solved columns, every
+column's x chosen by z3 with the wiring; where that finds nothing within half of the cell's rlimit,
+the fixed half-column grid of the previous router routes the cell with the rest (design review
+F-32), and the plan says which in `routing.fixed_grid`.
 `make check-plans` checks each plan against its CDL and against OR-Tools CP-SAT's proved optimum,
 and recounts a routed plan's connectivity, wire length, Metal2 lines, pins and their access points
 and each stripe's contacts (gen/plan_check.py, gen/crosscheck.py). `make route-attempts` tries to

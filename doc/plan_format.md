@@ -122,8 +122,8 @@ c_k + ng_k + 1 after a break, and the first device starts at column 0.
 
 With E the last column used in either row, the Activ of both rows fits in 510 (E + 1) nm, half an
 Act.b being left at each cell side for the neighbour, so the width is
-ceil(510 (E + 1) / 480) sites. Device origins are x = 105 + 510 c, moved right by the routing's
-shift in a routed plan.
+ceil(510 (E + 1) / 480) sites. In the placement stage's plan the device origins are x = 105 + 510 c.
+The routing stage gives every column an x of its own (Solved columns).
 
 The rows are set by the widest fingers and the kit's implant rules. nMOS devices sit with the top of
 their Activ at y = 1220: a 740 nm finger then starts 300 nm (pSD.j) above the tap's pSD band, which
@@ -158,8 +158,8 @@ rail up their own column.
 | generator | string | "crgen" |
 | layers | list | the layers that the wiring may use |
 | tracks | list | y of the horizontal Metal1 tracks, bottom first |
-| shift | integer | how far right of the column model's origin the devices were moved, a multiple of 5 nm |
-| attempts | integer | attempts made before one routed, this one included |
+| columns | list | the solved columns, left to right, below |
+| attempts | integer | every attempt made, the fixed grid's included |
 | rlimit | integer | what was left of the cell's budget after placement |
 | rlimit_used | integer | the resource units that routing took, every attempt included |
 | excluded_rlimit_used | integer | the part of rlimit_used spent on attempts whose placement was excluded |
@@ -167,13 +167,15 @@ rail up their own column.
 | metal2_attempt_rlimit | integer | the limit of one attempt with Metal2 |
 | width_placements, metal2_placements | integer | placements tried at each width on Metal1 alone, and with Metal2 |
 | islands_excluded | integer | routings refused during the search for a Metal1 island under M1.d |
+| fixed_grid | boolean | true when the fixed half-column grid routed the cell (Search) |
+| grid_length | integer | the objective's wire length of the routing, each edge at its least length |
+| tried | list | every routing attempt (Search) |
 | guard_refusals | integer | routed attempts that the shape guard refused |
-| cap_clashes | integer | placements not tried because a gate's end cap lies within Gat.d of another device's Activ |
 | walls | integer | placements tried with Metal2 only, which Metal1 alone cannot route: a diffusion-only net has stripes either side of another that joins the rows, or closes in a stripe of a net that has one in the other row (design review F-29) |
 | wire_length | integer | the sum over the plan's Metal1 shapes of their length less their width, in nm |
 | metal2_segments | integer | the Metal2 lines: Metal2 rects of one direction and one cross extent that overlap are one line |
 | shortest_on_grid | boolean | true when no routing with fewer Metal2 lines, or as few and shorter Metal1, exists on the grid |
-| placement | integer | index of the routed placement among those crgen tried, 0 being the optimum |
+| placement | integer | index of the routed placement in the placer's list, 0 being the optimum, or -1 when the fixed grid routed the cell |
 | rows | object | the routed rows, in the form of `placement.rows` |
 | terminals | list | one record for each diffusion stripe of the routed rows, below |
 
@@ -181,6 +183,54 @@ rail up their own column.
 `routing.rows` the placement that was routed, which the devices follow. Diffusion sharing is checked
 on both. `placement.routed_sites` is the width of the routed placement, and `width` equals it. Each
 pin carries `access`, the list of its access points (below).
+
+### Solved columns
+
+The router chooses the x of every column of the cell. A device column is named by its half-column
+index k, counted in the column model: the stripe of contact column c is k = 2c + 1, and the gate
+between stripes c and c + 1 is k = 2c + 2. An index names one x in both rows, so stripes and gates
+that face each other across the rows share their column. Other columns carry only wiring.
+
+| key | type | meaning |
+|---|---|---|
+| x | integer | the column's centre, a multiple of 5 nm, with 0 < x < width |
+| half | integer or null | the half-column index k of a device column, null for a wiring column |
+
+The entries are ordered by x, and x increases strictly from one entry to the next. Every index that
+a stripe or a gate of `routing.rows` uses, in either row, is listed exactly once, and no other index
+is listed. Below, X(k) is the x of half-column k.
+
+Each device is placed at x = X(g) - 405, with g the half-column of its first gate, because the
+PCell's Activ begins 405 nm (255 nm to its first contact column and the 150 nm stripe end) left of
+that gate. Its y is given by the placement (Column model). Stripe contacts are centred on X(k) of
+their stripe and gates on X(k) of their gate.
+
+The columns of each row must meet the rules below. A stripe is contacted when its record in
+`routing.terminals` takes at least one contact. At a shared stripe k, kL = k - 1 is the gate of the
+left device and kR = k + 1 the gate of the right one, and the fingers are compared by w / ng.
+
+| where | rule | reason |
+|---|---|---|
+| gates of one device | X(k + 2) - X(k) = 510 | the PCell's gate pitch |
+| inner stripe, or outer stripe of one device | exactly 255 from each gate of its device | the PCell's contact column |
+| shared stripe | X(kR) - X(kL) <= 810 | the two PCells' Activs meet (2 x 405) |
+| shared, contacted | both gates at least 255 from the stripe | Gat.a / 2 + Cnt.f + Cnt.a / 2 |
+| shared, contacted, equal fingers | at least one gate exactly 255 from the stripe | contacts on a PCell's contact column |
+| shared, contacted, unequal fingers | the wider finger's gate exactly 255 from the stripe | contacts on the wider PCell's contact column |
+| shared, unequal fingers | X(kR) - X(kL) >= 540 | 405 + Gat.a / 2 + Gat.d |
+| shared, not contacted, equal fingers | X(kR) - X(kL) >= 310 | Gat.a + Gat.b |
+| break after stripe kA, before stripe kB | X(kB) - X(kA) >= 510 | 2 x 150 + Act.b |
+| first stripe of the row | X(k) - 150 >= 105 (nMOS), 110 (pMOS) | Act.b / 2, and pSD.c less the template's pSD side |
+| last stripe of the row | X(k) + 150 <= width - 105 (nMOS), width - 110 (pMOS) | as for the first stripe |
+
+gen/draw_cell.py accepts a Cont on Activ only at a PCell's contact positions, so a contacted stripe
+lies on a PCell's contact column. A stripe shared by fingers of different widths offers the wider
+finger's positions (Terminals), which only the wider PCell's Activ holds. The narrower finger's gate
+then ends with its end cap beside the wider Activ and must keep Gat.d from it. The plan check
+recomputes every rule from the plan and the template's rules, and a plan that breaks one, or whose
+column list misses, repeats, misorders or garbles an entry, fails. Given a drawing of the plan with
+`--gds`, the plan check also compares the recorded columns with the GDS, in which every gate and the
+contacts of every stripe must be centred on X(k) of their half-column.
 
 ### Terminals
 
@@ -206,32 +256,33 @@ draws in place of the PCells' own (Drawing).
 
 ### Routing grid
 
-With the template of today the grid has five horizontal Metal1 tracks, 340 nm (M1.a + M1.b) apart.
+With the template of today the grid has six horizontal Metal1 tracks.
 
 | y (nm) | track | placed by |
 |---|---|---|
-| 1120 | over the nMOS row | a line pitch below the nMOS gap track |
+| 1120 | over the nMOS row | a line pitch (340 nm, M1.a + M1.b) below the nMOS gap track |
 | 1460 | nMOS gap track | M1.b plus half a line above the nMOS contacts' Metal1, which ends 20 nm inside the Activ (Cnt.c less M1.c1) |
+| 1680 | pin row | the pin grid row between the two gap tracks |
 | 1940 | pMOS gap track | M1.b plus half a line below the pMOS contacts' Metal1 |
 | 2280 | over the pMOS row | a line pitch above the pMOS gap track |
 | 2620 | over the pMOS row | a line pitch above the last |
 
-The two gap tracks carry the poly contacts (design review DR-15). The pin grid row at y 1680 between
-them is not a track, because a poly contact there comes within Gat.b of a facing nMOS gate (DR-20).
-Over each row the tracks go on at the line pitch as far as a track keeps M1.b from the Metal1 of the
-contact nearest the rail on the row's widest finger, and M1.e plus half a line from the rail
-(DR-22). With 740 nm nMOS fingers that Metal1 ends at y 760, and with 1120 nm pMOS fingers it starts
-at 3020. crgen derives the tracks from the template, and it stops with exit status 2 and "the gap
-between the rows ... cannot hold two poly contact tracks" when the gap tracks are less than a line
-pitch apart, their poly pads less than Gat.b apart, or a pad within Gat.d or its contact within
-Cnt.e of the Activ.
+The two gap tracks carry the poly contacts (design review DR-15). The pin row lies 220 nm from each,
+so a column holds either a node on the pin row or nodes on the gap tracks, which the spacing rule
+below keeps. A poly contact stands on the pin row only over a straight gate (one net in both rows),
+because over a column of facing gates of two nets its poly would come within Gat.b of the other
+net's end cap (DR-20). Over each row the tracks go on at the line pitch as far as a track keeps M1.b
+from the Metal1 of the contact nearest the rail on the row's widest finger, and M1.e plus half a line
+from the rail (DR-22). crgen derives the tracks from the template, and it stops with exit status 2
+and "the gap between the rows ... cannot hold two poly contact tracks" when the gap tracks are less
+than a line pitch apart, their poly pads less than Gat.b apart, or a pad within Gat.d or its contact
+within Cnt.e of the Activ.
 
-Vertical Metal1 runs on the half-column grid, x = 255 k + shift (stripes at odd k, gates at even k),
-and on the pin grid columns (480 nm apart) that lie further than 80 nm from every half-column, so
-that no half-column's line covers them. Columns closer than 170 nm (half a line and half of M1.b) to
-a cell side are left out. The shift is fixed for each attempt. Of the shifts that the placement's
-slack in the cell width allows, in 5 nm steps, crgen takes the one whose half-columns come within 50
-nm of the most pin grid columns, and of those the one nearest half the slack.
+Vertical Metal1 runs on every column: the device half-columns and the columns for wiring alone
+(Solved columns), each at least 170 nm (half a line and half of M1.b) from the cell sides. A column
+for wiring alone lies between every two used half-columns, left of the first and right of the last
+(two there), and any of them may stand exactly on a pin grid column (DR-24). One that draws nothing
+stands 5 nm right of its left neighbour, so that the solver does not try its every x.
 
 Nodes are Metal1 squares of 160 nm at every track crossing, contact nodes of 160 by 260 nm (the
 contact with M1.c1 beyond it along the column) at every contact position of a routed stripe, and
@@ -239,65 +290,76 @@ rail nodes on the rail under every VDD and VSS stripe. A rail draws on the grid 
 stripes, as far as their contacts. Edges run along each track between neighbouring columns and up
 each column between consecutive nodes, and an edge is drawn only with its two end nodes of the same
 net. Every Metal1 rect of the grid (a node, an edge, a poly contact's pad or a Via1 landing) is a
-site that at most one net draws. Sites that touch carry one net. Two sites closer than M1.b that do
-not touch are drawn together only with a third site that fills the space between them, so the grid
-meets M1.b by construction. Each net is one tree over its Metal1 and Metal2 nodes, its stripes and
-its gates. An internal net keeps within three half-columns of its terminals, a port within six.
+site that at most one net draws, and its sides follow its columns' x. Sites of one column that touch
+carry one net. Two sites closer than M1.b are drawn together only where sites of their net fill the
+space between them (one site, or the edges of one track between their columns), or else their columns
+stand far enough apart: for sites in different columns the rule is a distance between the two
+columns, which applies when both are drawn, and it is built for every pair of columns that the rule
+can reach at their least spacing. Corners are measured straight across. Each net is one tree over its
+Metal1 and Metal2 nodes, its stripes and its gates. An internal net keeps within three half-columns
+of its terminals, a port within six, counting the columns for wiring between.
 
 Each gate, or a pair of gates of one net facing each other across the rows, takes a poly contact on
-one of the two gap tracks, over its own column or jogged in poly up to two half-columns aside, and
-at most two. The contact's Metal1 pad is 260 by 160 nm, M1.c1 beyond the contact along the line.
-Poly bars join gates of one net in neighbouring gate columns of a row, Gat.d above the nMOS Activ or
-below the pMOS Activ. Poly keeps Gat.b from every other gate's poly and Gat.d from the Activ, and
-half of Gat.b from the cell's sides. Neither a bar nor a second contact of the same gate leaves a
-notch under Gat.b. A pair of gates of one net facing each other across the rows is always drawn
-joined by a straight poly line, whether it takes a contact or is reached through a poly bar.
+one of the gap tracks (or the pin row, above), over its own column or jogged in poly to a column up
+to four columns aside, and at most two. The contact's Metal1 pad is 260 by 160 nm, M1.c1 beyond the
+contact along the line. Poly bars join gates of one net in neighbouring gate columns of a row, Gat.d
+above the nMOS Activ or below the pMOS Activ. Poly keeps Gat.b from every other gate's poly and Gat.d
+from the Activ, and half of Gat.b from the cell's sides, each as a distance between columns. Neither
+a bar nor a second contact of the same gate leaves a notch under Gat.b. A pair of gates of one net
+facing each other across the rows is always drawn joined by a straight poly line.
 
 Metal2 lines are 290 nm wide, the Metal2 landing of the technology LEF's Via1_XY. They lie on the
-stripe columns (510 nm apart) over every track and run vertically between neighbouring tracks and
-horizontally between neighbouring stripe columns. The rails take no Metal2. A Via1 (Via1_XY) joins a
-track node to the Metal2 node above it, and its Metal1 landing (290 by 210 nm) is a site of the
-Metal1 grid. Metal2 keeps M2.b by the same rule as Metal1, Via1 cuts keep V1.b, and no Metal2 node
-is drawn without a line of its net (M2.d). Plans record the Metal2 as straight runs.
+stripe half-columns over every track but the pin row and run vertically between neighbouring tracks
+and horizontally between neighbouring stripe half-columns. The rails take no Metal2. A Via1
+(Via1_XY) joins a track node to the Metal2 node above it, and its Metal1 landing (290 by 210 nm) is a
+site of the Metal1 grid. Metal2 keeps M2.b by the same rule as Metal1, Via1 cuts keep V1.b, and no
+Metal2 node is drawn without a line of its net (M2.d). Plans record the Metal2 as straight runs.
 
 Every signal port has at least two access points. An access point is a pin grid point inside the
-cell that a Metal1 site of the net covers, at which one of the technology LEF's single-cut Via1 (the
-template's `via1`) fits with its Metal1 landing M1.b from the Metal1 of other nets and the rails,
-its cut V1.b from every Via1 of the cell, and its Metal2 landing M2.b from the Metal2 of other nets.
-No track lies on a pin grid row, so every access point is on a vertical line (design review F-28).
-The pin lists all the net's Metal1 shapes and is labelled at its first access point. A model that
-draws a Metal1 island under M1.d (a net in two Metal1 pieces joined by Metal2 or poly) is refused
-and the search goes on.
+cell that the net's Metal1 covers (a column standing exactly on the pin grid column, or a pin-row
+edge passing over it), at which one of the technology LEF's single-cut Via1 (the template's `via1`)
+fits with its Metal1 landing M1.b from the Metal1 of other nets and the rails, its cut V1.b from
+every Via1 of the cell, and its Metal2 landing M2.b from the Metal2 of other nets. Each point and
+each Via1 shape at it is a literal of its own in the model. The pin lists all the net's Metal1
+shapes and is labelled at its first access point. A model that draws a Metal1 island under M1.d (a
+net in two Metal1 pieces joined by Metal2 or poly) is refused and the search goes on.
 
 ### Search
 
-z3 minimises first the Metal2 lines, each worth 1,000,000 nm of Metal1, then the length of every
-drawn edge and pad. An attempt has its own limit, `attempt_rlimit` on Metal1 alone and
-`metal2_attempt_rlimit` with Metal2 (the defaults are in the table of options below). A search that
-finds no routing within it excludes the placement, and an improvement that is undecided within it
-ends with the best routing found (`shortest_on_grid` false). Widths are tried from the optimum's up
-to `--wider` sites wider. At each width the placements of that width and the narrower ones widened
-are taken alternately, `width_placements` of them on Metal1 alone and then `metal2_placements` with
-Metal2. A placement in which a narrower finger shares a stripe with a wider one, so that its gate's
-end cap lies within Gat.d of the wider Activ, is not tried and is counted in `cap_clashes` (design
-review F-27). A placement in which a net joined only by diffusion has stripes on both sides of
-another such net that joins the rows is tried with Metal2 only and is counted in `walls` (design
-review F-29): every stripe is held to its rail, since no track passes between a contact position
-and the rail, so the second net's Metal1 from row to row parts the cell in two. The same holds for a
-stripe of a net with a stripe in the other row that lies between two stripes of a diffusion-only
-net, which close it in with the rail. crgen checks that no track passes between a contact and its
-rail before it makes either claim. It never takes a net that drives a gate for the net that parts
-or closes, and an enclosed net's gates must lie more than a column from the span, since poly may
-carry a net across.
+z3 minimises first the Metal2 lines, each worth 1,000,000 nm of Metal1, then the wire length, in
+which each drawn edge and pad counts at its least length: a horizontal edge at its columns' least
+spacing, so that each step of the descent saves a whole edge (DR-27). The search runs as follows,
+all within the cell's one rlimit.
+
+1. The least width, with its first two placements on Metal1 alone. The simple cells route here.
+2. The widest width (the optimum's plus `--wider`), `width_placements` placements on Metal1 alone
+   and then `metal2_placements` with Metal2, until one routes.
+3. One site narrower at a time while a placement still routes there, on Metal1 alone and then with
+   Metal2, each attempt bounded below the best so far (fewer sites, or as many with fewer Metal2
+   lines). A width where nothing routes ends the search (DR-26).
+4. The narrowest routing found again, with the shortest wiring sought, within the larger of the two
+   attempt limits. The plan records `shortest_on_grid` true when that descent was proved.
+
+Steps 1 to 3 stop at the first routing of each attempt. Until a routing is found, they spend at most
+half of the routing rlimit. Where they find nothing, the fixed half-column grid of the previous
+router (every device column at 255 k + shift, vertical lines on the pin grid columns that no
+half-column covers, no pin row) routes the cell with what is left, trying each width from the least
+upward. The plan then carries `routing.fixed_grid` true, and its columns are the half-columns at
+their fixed x (design review F-32). A placement in which a net joined only by diffusion has stripes
+on both sides of another such net that joins the rows, or closes in a stripe of a net with a stripe
+in the other row, is tried with Metal2 only and is counted in `walls` (design review F-29).
+
+Every attempt is listed in `routing.tried`: its placement (an index into the placer's list, or -1
+for the fixed grid's own), its width, whether Metal2 was offered, the rlimit it used, its Metal2
+lines when it routed, and "routed" or crgen's reason. `routing.grid_length` is the objective's
+length of the plan's routing.
 
 The placer offers, after the optimum, further placements at each width, most gates of one net facing
 each other first and within two breaks (plus two for each site wider) of the optimum. Their
 enumeration has its own budget (`enumeration_rlimit`) inside the cell's rlimit, shared evenly among
-the widths still to come, and ends with what it has found when that is spent. The count of gates
-facing their own net starts from the most that can (a matching). Besides the placer's placements,
-the optimum spread by one or two empty columns wherever no device spans the gap is tried. All of it
-runs within the one rlimit of the cell. A cell that spends it, or whose attempts all fail, stops
-crgen with exit status 2, and no plan is written.
+the widths still to come, and ends with what it has found when that is spent. A cell whose attempts
+all fail, or that spends its rlimit before any routing, stops crgen with exit status 2, and no plan
+is written.
 
 | option | default | meaning |
 |---|---|---|

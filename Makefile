@@ -87,19 +87,20 @@ build/plan/routed/%.json: $$(firstword $$(wildcard cells/$$*/$$*.cdl tests/cases
 	@mkdir -p $(@D)
 	$(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) -o $@ $<
 
-# routing of every placed cell: exit 2 (no route within the budget) is recorded, anything else fails
-route-attempts: $(CRGEN)
-	@mkdir -p build/route; start=$$SECONDS; status=0; : > build/route/attempts.txt; \
-	for pair in $(foreach name,$(UNROUTED) $(UNROUTED_CASES),$(name):$(or $(WIDER_$(name)),4)); do \
-	  cell=$${pair%%:*}; wider=$${pair#*:}; \
-	  cdl=$$(ls cells/$$cell/$$cell.cdl tests/cases/$$cell.cdl 2>/dev/null | head -n 1); \
-	  begin=$$SECONDS; $(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) --wider $$wider -o build/route/$$cell.json $$cdl \
-	    > build/route/$$cell.log 2>&1; code=$$?; \
-	  echo "$$cell exit $$code in $$((SECONDS - begin)) s: $$(head -n 1 build/route/$$cell.log)" >> build/route/attempts.txt; \
-	  case $$code in 0|2) ;; *) status=1 ;; esac; \
-	done; cat build/route/attempts.txt; echo "stage route-attempts: $$((SECONDS - start)) s"; exit $$status
+# routing of every placed cell that does not route, each its own job: exit 2 (no route within the
+# budget) is recorded, anything else fails
+ATTEMPTS := $(foreach name,$(UNROUTED) $(UNROUTED_CASES),build/route/$(name).status)
 
-# every plan against its CDL and CP-SAT's proved optimum
+route-attempts: $(ATTEMPTS)
+	@cat $^ > build/route/attempts.txt; cat build/route/attempts.txt
+
+build/route/%.status: $(CRGEN)
+	@mkdir -p $(@D); cdl=$$(ls cells/$*/$*.cdl tests/cases/$*.cdl 2>/dev/null | head -n 1); begin=$$SECONDS; \
+	$(CRGEN) --template $(TEMPLATE) --rlimit $(RLIMIT) --wider $(or $(WIDER_$*),4) -o build/route/$*.json $$cdl \
+	  > build/route/$*.log 2>&1; code=$$?; \
+	echo "$* exit $$code in $$((SECONDS - begin)) s: $$(head -n 1 build/route/$*.log)" > $@; \
+	case $$code in 0|2) ;; *) cat $@; exit 1 ;; esac
+
 # every plan against its CDL and CP-SAT's proved optimum; a plan that crgen refused to write fails the stage,
 # and the others are still checked, so that a placement fault shows in their messages too
 check-plans: $(CRGEN) | $(SETUP)
@@ -145,7 +146,7 @@ template: | $(SETUP)
 # tests/test_routed_drc.py draws the routed cases' plans
 unit: $(SETUP) $(CRGEN) $(foreach case,$(ROUTED_CASES),build/plan/routed/$(case).json)
 	@start=$$SECONDS; status=0; \
-	(cd build/crgen && ctest --output-on-failure) || status=1; \
+	(cd build/crgen && ctest --output-on-failure -j "$$(nproc)") || status=1; \
 	$(PY) -m pytest -q tests || status=1; \
 	echo "stage unit: $$((SECONDS - start)) s"; exit $$status
 

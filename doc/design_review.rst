@@ -703,8 +703,11 @@ pending row that holds it open.
      - None yet. The placer does not see gap passages, and the grid cannot put a line between a pad
        and its neighbouring stripe. What would change it is a placement model that keeps a passage
        for each net that joins the rows (and keeps such nets out of F-29's order), or pads that
-       can move off their gate column by poly further than one half-column. Both are architecture
-       work beyond this router.
+       can move off their gate column by poly further than one half-column. The solved columns
+       (DR-24 to DR-27) now let a stripe move away from a pad, with a wiring column between, and a
+       pad be jogged up to four columns aside. crmux2_cmos_1 still finds no routing: on solved
+       columns its 4 attempts end unrouted or undecided, and the fixed grid finds none in 3
+       (``make route-attempts`` on the sources of 548e81b, 2026-12-23).
      - Nothing covers a fix. The runs above were made on a working copy with debugging switches;
        their logs are not kept. Pending: ``crimux-brief:cell:crmux2_tg_1``,
        ``crimux-brief:cell:crmux2_cmos_1``.
@@ -753,7 +756,11 @@ pending row that holds it open.
      - None yet. The contact-centre tracks are not taken: they route neither mux, and they
        lengthen creinvn_2's wiring. The runs show what a transmission gate's select pair needs:
        either Metal2 for the crossing data nets, with pin access kept beside that Metal2, or a gap
-       that holds a crossing beside a column of two pads. The grid has neither.
+       that holds a crossing beside a column of two pads. The solved columns give the second in
+       principle, but tg_select still does not route: its Metal1 attempt at 4 sites is proved
+       unroutable and the one at 5 is undecided within 20,000,000 units (``make route-attempts``
+       on the sources of 548e81b). A working copy with Metal2 on every column, wiring columns
+       included, was also undecided at 5 sites (2026-12-23).
      - tests/cases/tg_select.cdl in ``make route-attempts``, tried one site wider than its
        optimum. CI prints its line, and its exit status 2 is recorded, not failed. It is a listed
        miss until a grid routes it. Pending: ``crimux-brief:cell:crmux2_tg_1``.

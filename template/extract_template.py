@@ -38,7 +38,7 @@ LAYERS = {
 }
 
 RULES = [
-    "Act.a", "Act.b",
+    "Act.a", "Act.b", "Act.c",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",

@@ -128,3 +128,38 @@ def test_a_run_just_past_m1e_counts_and_one_at_it_does_not():
 def test_longest_run_fails_on_a_plan_without_shapes():
     with pytest.raises(AssertionError):
         longest_run({"cell": "garbled"}, 1120, 160)
+
+
+def pin_row_pads(plan, pin_row):
+    """Poly contacts of a plan centred on the pin row: a Cont there over GatPoly."""
+    poly = [shape["rect"] for shape in plan["shapes"] if shape["layer"] == "GatPoly"]
+    found = 0
+    for shape in plan["shapes"]:
+        x0, y0, x1, y1 = shape["rect"]
+        if shape["layer"] != "Cont" or (y0 + y1) // 2 != pin_row:
+            continue
+        found += any(p[0] <= x0 and p[1] <= y0 and p[2] >= x1 and p[3] >= y1 for p in poly)
+    return found
+
+
+def test_a_deck_case_has_a_pad_on_the_pin_row():
+    """The gap's pin row carries poly contacts over straight gates; at least one case run through both
+    decks above draws one there, so the decks see its Gat.b and Cnt.e."""
+    cases = []
+    for case in CASES:
+        path = os.path.join(ROOT, "build", "plan", "routed", f"{case}.json")
+        assert os.path.exists(path), f"no plan {path} (make plans)"
+        with open(path, encoding="utf-8") as handle:
+            plan = json.load(handle)
+        tracks = plan["routing"]["tracks"]
+        assert len(tracks) == 6, f"{case} has tracks {tracks}, not six with the pin row"
+        if pin_row_pads(plan, tracks[2]):
+            cases.append(case)
+    assert cases, "no deck case has a poly contact on the pin row"
+
+
+def test_pin_row_pads_counts_a_cont_over_poly_only():
+    plan = {"shapes": [{"layer": "GatPoly", "rect": [0, 1530, 300, 1830]}, {"layer": "Cont", "rect": [70, 1600, 230, 1760]},
+                       {"layer": "Cont", "rect": [500, 1600, 660, 1760]}]}
+    assert pin_row_pads(plan, 1680) == 1
+    assert pin_row_pads(plan, 1460) == 0

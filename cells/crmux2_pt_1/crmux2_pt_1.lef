@@ -10,7 +10,7 @@ MACRO crmux2_pt_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN crmux2_pt_1 0 0 ;
-  SIZE 4.32 BY 3.78 ;
+  SIZE 3.84 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D0
@@ -18,7 +18,7 @@ MACRO crmux2_pt_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.805 2.2 0.965 3.28 ;
+        RECT 0.4 2.2 0.56 3.28 ;
     END
   END D0
   PIN D1
@@ -26,7 +26,9 @@ MACRO crmux2_pt_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.805 0.5 0.965 1.54 ;
+        RECT 0.4 0.5 0.56 1.04 ;
+        RECT 0.09 1.04 0.56 1.2 ;
+        RECT 0.4 1.2 0.56 1.54 ;
     END
   END D1
   PIN S
@@ -34,9 +36,8 @@ MACRO crmux2_pt_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.295 1.38 0.455 1.86 ;
-        RECT 0.295 1.86 0.76 2.02 ;
-        RECT 0.4 2.02 0.56 2.7 ;
+        RECT 1.31 1.86 1.57 2.02 ;
+        RECT 1.36 2.02 1.52 2.7 ;
     END
   END S
   PIN Y
@@ -44,13 +45,17 @@ MACRO crmux2_pt_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.355 0.94 3.515 1.04 ;
-        RECT 3.355 1.04 3.77 1.2 ;
-        RECT 3.61 1.2 3.77 1.38 ;
-        RECT 3.61 1.38 4.025 2.02 ;
-        RECT 3.865 2.02 4.025 2.54 ;
-        RECT 3.355 2.54 4.025 2.7 ;
-        RECT 3.355 2.7 3.515 3.28 ;
+        RECT 2.9 0.94 3.06 1.04 ;
+        RECT 2.8 1.04 3.06 1.2 ;
+        RECT 2.8 1.2 2.96 2.2 ;
+        RECT 3.14 1.38 3.64 1.54 ;
+        RECT 3.48 1.54 3.64 2.2 ;
+        RECT 2.8 2.2 3.64 2.36 ;
+        RECT 2.8 2.36 2.96 2.54 ;
+        RECT 3.14 2.36 3.3 2.54 ;
+        RECT 3.48 2.36 3.64 2.54 ;
+        RECT 2.8 2.54 3.64 2.7 ;
+        RECT 2.9 2.7 3.06 3.28 ;
     END
   END Y
   PIN VDD
@@ -59,9 +64,8 @@ MACRO crmux2_pt_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.825 2.54 1.985 3.56 ;
-        RECT 2.845 2.61 3.005 3.56 ;
-        RECT 0 3.56 4.32 4 ;
+        RECT 2.39 2.61 2.55 3.56 ;
+        RECT 0 3.56 3.84 4 ;
     END
   END VDD
   PIN VSS
@@ -70,24 +74,30 @@ MACRO crmux2_pt_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.32 0.22 ;
-        RECT 1.825 0.22 1.985 1.14 ;
-        RECT 2.845 0.22 3.005 0.76 ;
+        RECT 0 -0.22 3.84 0.22 ;
+        RECT 2.39 0.22 2.55 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.335 0.88 2.495 1.04 ;
-      RECT 1.315 0.94 1.475 1.38 ;
-      RECT 2.335 1.04 2.75 1.2 ;
-      RECT 2.59 1.2 2.75 1.86 ;
-      RECT 1.315 1.38 2.29 1.54 ;
-      RECT 1.315 1.86 1.78 2.02 ;
-      RECT 2.08 1.86 2.8 2.02 ;
-      RECT 1.315 2.02 1.475 2.46 ;
-      RECT 2.08 2.02 2.24 2.2 ;
-      RECT 2.08 2.2 2.495 2.36 ;
-      RECT 2.335 2.36 2.495 2.46 ;
+      RECT 1.735 0.88 1.895 1.04 ;
+      RECT 0.91 0.94 1.07 1.38 ;
+      RECT 1.735 1.04 2.145 1.2 ;
+      RECT 2.385 1.04 2.55 1.2 ;
+      RECT 1.985 1.2 2.145 1.38 ;
+      RECT 2.385 1.2 2.545 1.38 ;
+      RECT 0.91 1.38 1.57 1.54 ;
+      RECT 1.985 1.38 2.595 1.54 ;
+      RECT 0.91 1.54 1.07 2.2 ;
+      RECT 1.985 1.86 2.595 2.02 ;
+      RECT 1.985 2.02 2.145 2.2 ;
+      RECT 2.385 2.02 2.545 2.36 ;
+      RECT 0.885 2.2 1.07 2.36 ;
+      RECT 1.735 2.2 2.145 2.36 ;
+      RECT 0.885 2.36 1.045 2.54 ;
+      RECT 1.735 2.36 1.895 2.46 ;
+      RECT 0.885 2.54 1.07 2.7 ;
+      RECT 0.91 2.7 1.07 3.28 ;
   END
 END crmux2_pt_1
 

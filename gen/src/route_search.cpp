@@ -505,6 +505,10 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
     std::unique_ptr<Routing> best;
     long ceiling = rlimit / 2;  // the solved columns' share until they have routed, the fixed grid's after
     auto attempt = [&](int p, int sites, bool use_metal2, bool shortest) {
+        // an attempt that failed is not made again
+        for (const auto& record : tried)
+            if (!shortest && record.placement == p && record.sites == sites && record.metal2 == use_metal2 && record.result != "routed")
+                return;
         ++attempts;
         Tried record{p, sites, use_metal2, 0, -1, ""};
         bool narrower = best && sites < best->sites;

@@ -314,8 +314,9 @@ pending row that holds it open.
        narrowest routing found, with the larger of the two attempt limits (60,000,000 units);
        the plan records ``shortest_on_grid``.
      - The ctests ``inverter_routes_at_its_optimum`` and ``nand2_routes_at_four_sites`` require
-       ``proved`` within the ctest budget of 50,000,000 units. The pinned two-core run of doc/ci.md
-       is not made for this change.
+       ``proved`` within the ctest budget of 50,000,000 units. The pinned two-core run of c3f1881 in
+       doc/ci.md gives the generator's time with every central cell routed that routes today; it
+       is over its budget (F-32).
    * - DR-28
      - crfa14_1's 0.15 um fingers are dog bones, which the column model does not draw.
      - high
@@ -629,7 +630,15 @@ pending row that holds it open.
        With solved columns (DR-25 to DR-27) the exclusion is gone: a stripe shared by fingers of
        different widths keeps its contacts on the wider finger's own stripe, and the narrower gate
        stands 540 nm (405 + 65 + Gat.d) from the wider one, 30 nm more than the PCell pitch. The
-       kit's Activ step, which would keep them 510 nm apart, is not drawn yet.
+       kit's Activ step, which would keep them 510 nm apart, is not drawn yet. It was tried on a
+       working copy (2026-12-23): the contacts on the narrower finger's own stripe and positions,
+       the gates a contacted pitch apart (430 nm over a stripe with no contact, for Act.c), and
+       gen/draw_cell.py cutting the Activ beside every gate end cap back to Gat.d. crmux2_pt_1 then
+       routed at 10 sites with two steps (0.42 beside 0.74 um on VSS, 0.64 beside 1.12 um on VDD),
+       clean in both of the kit's decks and its LVS deck, but two sites wider than with the 540 nm
+       rule, because the narrower finger offers fewer contact positions; crmux2_tg_1 and
+       crmux2_cmos_1 still found no routing. So it is not taken; offering both, stepped or not, on
+       each such stripe is what would keep both results.
      - The crgen unit test ``device_rules_between_columns`` (the Gat.d rule at 540 nm passes and
        535 fails, with the wider finger on either side); both of the kit's decks on the routed plans
        (tests/test_routed_drc.py). Pending: ``crimux-brief:route:activ_step``,

@@ -1,44 +1,47 @@
 # CI times
 
 .ci/run prints the wall time of each stage. The figures below are from a run of .ci/run on a clean
-clone of f62b2fe (the whole-cell router with F-29's walls and the LVS test of the routed cases) with
-../shared beside it, an empty HOME and LC_ALL=C, pinned to two cores (`taskset -c 0,1 bash .ci/run`),
-on 2026-12-23. It was green (exit status 0, SIGNOFF OPEN with 10 checks passed). Core-minutes are
-taken as twice the wall time, which is the most two cores can spend. Other work ran on the
-machine's other six cores during the run. The run of e48ac1b, the whole-cell router before the
-walls, is given beside it.
+clone of c3f1881 (the solved-column router with the fixed grid as its fallback) with ../shared beside
+it, an empty HOME and LC_ALL=C, pinned to two cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-23.
+It was green (exit status 0, SIGNOFF OPEN with 10 checks passed, faults 4 of 4). Core-minutes are
+taken as twice the wall time, which is the most two cores can spend. Other work ran on the machine's
+other six cores during the run. The run of f62b2fe, the whole-cell router on the fixed grid alone,
+is given beside it.
 
-| stage | wall time, f62b2fe (s) | core-minutes, at most | wall time, e48ac1b (s) | budget (core-minutes) |
+| stage | wall time, c3f1881 (s) | core-minutes, at most | wall time, f62b2fe (s) | budget (core-minutes) |
 |---|---|---|---|---|
-| install (virtual environment, tool and kit checks) | 29 | 1.0 | 24 | not budgeted |
-| generator: crgen build, five placed cells, creinvn_2, crmux2_pt_1 and nine cases routed | 184 | 6.1 | 182 | 10, with the GDS and route attempts |
-| route attempts: routing of crmux2_cmos_1, crmux2_tg_1 and crfa14_1, each ending with exit status 2 | 131 | 4.4 | 136 | (in the 10 above) |
-| cells: GDS and LEF of creinvn_2 and crmux2_pt_1 | 5 | 0.2 | 4 | (in the 10 above) |
-| extraction (signoff extract) | 4 | 0.1 | 1 | 45, with characterisation |
-| unit tests (24 ctest, 320 pytest) | 342 | 11.4 | 286 | 5 |
-| plan check with CP-SAT | 11 | 0.4 | 17 | (in the 10 of the generator) |
-| pre-layout truth tables, four cells at tt and ss | 29 | 1.0 | 23 | not budgeted |
+| install (virtual environment, tool and kit checks) | 16 | 0.5 | 29 | not budgeted |
+| generator: crgen build, five placed cells, creinvn_2, crmux2_pt_1 and nine cases routed | 465 | 15.5 | 184 | 10, with the GDS and route attempts |
+| route attempts: crmux2_cmos_1, crmux2_tg_1, crfa14_1 and tg_select, as parallel jobs, each ending with exit status 2 | 328 | 10.9 | 131 | (in the 10 above) |
+| cells: GDS and LEF of creinvn_2 and crmux2_pt_1 | 2 | 0.1 | 5 | (in the 10 above) |
+| extraction (signoff extract) | 1 | 0.0 | 4 | 45, with characterisation |
+| unit tests (24 ctest in parallel, 404 pytest and one listed miss) | 313 | 10.4 | 342 | 5 |
+| plan check with CP-SAT | 10 | 0.3 | 11 | (in the 10 of the generator) |
+| pre-layout truth tables, four cells at tt and ss | 11 | 0.4 | 29 | not budgeted |
 | block flow | not built | | | 8 |
-| signoff run, whole, with four faults (three of them in a CDL) | 324 | 10.8 | 333 | 32 |
-| total | 1059 | 35.3 | 1006 | 100 |
+| signoff run, whole, with four faults (three of them in a CDL) | 445 | 14.8 | 324 | 32 |
+| total | 1591 | 53.0 | 1059 | 100 |
 
 Two stages are over their budget, written down here plainly:
-- crgen's stages (generator, route attempts, cells and plan check) take 331 s, at most 11.0
-  core-minutes against the generator's 10. The walls of F-29 spare creinvn_2, crmux2_tg_1 and
-  crmux2_cmos_1 some attempts, but the generator stage did not get shorter on the pin, and the
-  route attempts only by 5 s.
-- The unit tests take 342 s, at most 11.4 core-minutes against 5. Each routed plan is drawn once for
-  the contact, DRC and LVS tests. tests/test_routed_drc.py runs both of the kit's decks on nine
-  routed cases, and tests/test_routed_lvs.py, new in this run, runs the kit's LVS deck on the same
-  nine and on a wrong nand3 schematic, which took the stage from 286 s to 342 s.
+- crgen's stages (generator, route attempts, cells and plan check) take 805 s, at most 26.8
+  core-minutes against the generator's 10. The solved columns take far longer than the fixed grid to
+  prove a placement unroutable (design review F-32): crmux2_pt_1, nand3 and aoi21 each spend most of
+  their rlimit of 200,000,000 units, and the search for the shortest wiring of the narrowest routing
+  may take 60,000,000 more.
+- The unit tests take 313 s, at most 10.4 core-minutes against 5. The ctests that route cases in
+  full (routes_same_bytes_twice, routing_refuses_rlimit_spent, refuses_unroutable and the units)
+  and both of the kit's DRC decks and its LVS deck on nine routed cases are most of it.
 
-The faults check took 292 s of the signoff stage for four faults:
-shared_diffusion_dropped rebuilds crgen and reruns `make check-plans`, which routes creinvn_2,
-crmux2_pt_1 and the cases again; enable_inverted_creinvn_2, d0_d1_swapped_crmux2_pt_1 and
-select_inverted_crmux2_pt_1 each place and route their patched cell again and draw and extract it.
-The four CDL faults of crmux2_tg_1 and crmux2_cmos_1 are not built, since crgen does not route those
-cells (design review F-23, F-27, F-29, F-30), so the faults check with all seven CDL faults is not
-measured.
+The faults check took 428 s of the signoff stage for four faults: shared_diffusion_dropped rebuilds
+crgen and reruns `make check-plans`, which routes creinvn_2, crmux2_pt_1 and the cases again;
+enable_inverted_creinvn_2, d0_d1_swapped_crmux2_pt_1 and select_inverted_crmux2_pt_1 each place and
+route their patched cell again and draw and extract it. The four CDL faults of crmux2_tg_1 and
+crmux2_cmos_1 are not built, since crgen does not route those cells (design review F-29 to F-32), so
+the faults check with all seven CDL faults is not measured.
+
+An unpinned clean-clone run of 548e81b on eight cores (other runs sharing them) took 336 s for the
+generator, 543 s for the route attempts when they still ran one after another, and 720 s for the
+test stage; it failed only on crmux2_pt_1's committed LEF, which was still the 9-site one.
 
 Characterisation, the block flow, the other planted faults and the 25 mismatch samples are not built
 yet either, so these figures say nothing yet about the 60-minute limit with the whole library. The

@@ -792,3 +792,20 @@ pending row that holds it open.
        creinvn_2 and aoi21 are routed that way today.
      - ``make plans`` and signoff on creinvn_2; ``make route-attempts`` on tg_select,
        crmux2_tg_1 and crmux2_cmos_1. Pending: ``crimux-brief:route:solved_columns_cost``.
+   * - F-33
+     - The placer offers placements that the solved columns cannot draw. It still counts a shared
+       stripe as 510 nm, but with solved columns a stripe shared by fingers of different widths
+       needs 540 nm between the gates (F-27), while a folded PCell and a gate faced across the rows
+       hold their columns fixed. In crmux2_cmos_1's placement optimum these rules contradict each
+       other: the device rules alone are unsat at 8 and at 12 sites (a debugging run on a working
+       copy that stopped after the device rules, 2026-12-23), so that placement cannot route at
+       any width. The enumeration of further placements ends at its budget with 6 placements for
+       crmux2_cmos_1 and 1 for crmux2_tg_1, whose one placement is an F-29 wall.
+     - high
+     - None yet. The placement stage must know the column rules (the 540 nm of a shared stripe with
+       unequal fingers, or the Activ step that keeps 510 nm, with the contact positions it costs),
+       so that the placements it offers can be drawn; that changes the placement model and the
+       CP-SAT cross-check with it.
+     - Nothing covers a fix. ``make route-attempts`` records both muxes as not routed. Pending:
+       ``crimux-brief:cell:crmux2_tg_1``, ``crimux-brief:cell:crmux2_cmos_1``,
+       ``crimux-brief:route:placement_column_rules``.

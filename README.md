@@ -10,8 +10,8 @@ row (0.48 x 3.78 um) and abut the kit's sg13g2_stdcell cells.
 | cell | function | area (um2) | kit counterpart (um2) | state |
 |---|---|---|---|---|
 | creinvn_2 | Z = !A, high impedance when TE_B = 1 | 18.144 | sg13g2_einvn_2 (16.330) | drawn by crgen at 10 sites (6 Metal2 lines) on the fixed half-column grid, DRC, LVS and logic clean; over its area goal |
-| crmux2_cmos_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-30, F-32) |
-| crmux2_tg_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-29, F-31, F-32) |
+| crmux2_cmos_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-30, F-32, F-33) |
+| crmux2_tg_1 | Y = S ? D1 : D0 | | sg13g2_mux2_1 (18.144) | schematic and placement; crgen does not route it yet (design review F-29, F-31, F-32, F-33) |
 | crmux2_pt_1 | Y = S ? D1 : D0 | 14.515 | sg13g2_mux2_1 (18.144) | drawn by crgen on solved columns at 8 sites on Metal1 alone, two access points a pin, DRC, LVS and logic clean; guarded by its swap and select faults |
 | crfa14_1 | SUM = A ^ B ^ CIN, COUT = A.B + CIN.(A ^ B) | | 2 x sg13g2_xor2_1 + sg13g2_mux2_1 (47.174) | schematic and placement; not routed (0.15 um fingers) |
 

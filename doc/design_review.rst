@@ -244,9 +244,7 @@ pending row that holds it open.
        passes at 0.18 um where one of 1.005 um does not), ``metal1_wide_means_wider_than`` and
        ``wide_spacing_needs_width_and_run``; the template's M1.e width (300 nm) and run (1000 nm) in
        tests/test_template.py. The outer tracks of today lie 0.82 and 0.86 um from the rails, so no
-       routed case draws a line at M1.e from a rail. Two routed cases draw along the outer tracks
-       over more than M1.e's run, and both pass both of the kit's decks in tests/test_routed_drc.py.
-       At 759f356 aoi21 drew 1,180 nm on the track beside VSS, and pass_pair 1,180 nm on the track
+       routed case draws a line at M1.e from a rail. At 759f356 aoi21 drew 1,180 nm on the track beside VSS, and pass_pair 1,180 nm on the track
        beside VDD. The test ``test_outer_tracks_carry_a_run_past_m1e_in_the_deck_cases`` fails when
        no deck case keeps such a run beside either rail. Missed since the solved columns: pass_pair
        now routes at 4 sites without that run, and no case draws one beside VDD, so the test is a

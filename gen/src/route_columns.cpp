@@ -37,7 +37,7 @@ XRect at_column(int column, long half_x, long y0, long y1) { return {column, col
 Model::Model(const Netlist& netlist, const Geometry& geometry, const Placement& placement, int sites, bool metal2)
     : netlist(netlist), geometry(geometry), placement(placement), sites(sites), width(sites * geometry.site_width),
       metal2(metal2), solver(context), no(context.bool_val(false)), yes(context.bool_val(true)), lines(context.int_val(0)) {
-    if (geometry.width_nm(placement.columns) > width + geometry.site_width)
+    if (geometry.width_nm(placement.columns) > width)
         throw InputError(netlist.path, "placement wider than " + std::to_string(sites) + " sites");
 
     // the rows' stripes, gates and fingers by half-column; narrower fingers are drawn by the PCell as a dog

@@ -11,7 +11,7 @@ XRect gap_between(const Model& model, const XRect& a, const XRect& b) {
     XRect gap;
     Gap found = model.gap(a, b);
     if (found.solved) {
-        bool a_left = found.left == a.c1 && found.right == b.c0 && (a.c1 < b.c0);
+        bool a_left = a.c1 < b.c0;
         gap.c0 = found.left;
         gap.c1 = found.right;
         gap.o0 = a_left ? a.o1 : b.o1;

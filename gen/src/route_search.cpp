@@ -607,8 +607,12 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
     }
     if (best) return finish();
 
+    if (used >= rlimit)
+        throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " spent on routing after " + std::to_string(attempts) +
+                                           " attempts (last: " + tried.back().result + ")");
+
     // the fixed half-column grid with what is left, where the solved columns found no routing
-    if (used < rlimit) {
+    {
         Geometry grid = fixed::without_pin_row(geometry);
         try {
             auto found = fixed::route_cell(netlist, grid, placements, rlimit - used, seed, wider, attempt_rlimit, metal2_attempt_rlimit,
@@ -645,13 +649,6 @@ Routing route_cell(const Netlist& netlist, const Geometry& geometry, const std::
                                                " attempts, and none on the fixed grid: " + failed.what());
         }
     }
-    if (used >= rlimit)
-        throw InputError(netlist.path, "rlimit " + std::to_string(rlimit) + " spent on routing after " + std::to_string(attempts) +
-                                           " attempts (last: " + tried.back().result + ")");
-    throw InputError(netlist.path, "does not route in " + std::to_string(attempts) + " attempts on " +
-                                       std::to_string(placements.size()) + " placements (" + std::to_string(walls) +
-                                       " tried with Metal2 only, which Metal1 alone cannot route) of " + std::to_string(least) + " to " +
-                                       std::to_string(most) + " sites (rlimit used " + std::to_string(used) + ")");
 }
 
 }

@@ -2,7 +2,7 @@ separate_arguments(OPTIONS)
 file(REMOVE ${OUT} ${OUT}.second ${OUT}.full)
 
 # both short budgets are measured on a run with the full one
-if(RLIMIT STREQUAL "JUST_SHORT" OR RLIMIT STREQUAL "FALLBACK_SHORT")
+if(RLIMIT STREQUAL "JUST_SHORT" OR RLIMIT STREQUAL "ROUTING_SHORT")
   execute_process(COMMAND ${CRGEN} --template ${TEMPLATE} ${OPTIONS} -o ${OUT}.full ${CDL} RESULT_VARIABLE status)
   if(NOT status EQUAL 0)
     message(FATAL_ERROR "the full budget failed with status ${status}")
@@ -21,7 +21,7 @@ if(RLIMIT STREQUAL "JUST_SHORT")
   set(extra --rlimit ${short})
 endif()
 
-if(RLIMIT STREQUAL "FALLBACK_SHORT")
+if(RLIMIT STREQUAL "ROUTING_SHORT")
   # placement and one unit: the budget is spent while routing, before any attempt has routed
   string(REGEX MATCH "\"rlimit_used\": [0-9]+" placed "${plan}")
   if(NOT placed)

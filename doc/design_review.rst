@@ -807,3 +807,9 @@ pending row that holds it open.
      - Nothing covers a fix. ``make route-attempts`` records both muxes as not routed. Pending:
        ``crimux-brief:cell:crmux2_tg_1``, ``crimux-brief:cell:crmux2_cmos_1``,
        ``crimux-brief:route:placement_column_rules``.
+   * - F-34
+     - The documents named no temperature range or SUM load, and two cell pages kept an earlier
+       layout's size and pins.
+     - medium
+     - The READMEs state both limits and the shipped layouts.
+     - Working-copy runs of 2026-12-24; no test.

@@ -23,6 +23,12 @@ crmux2_pt_1 are drawn from crgen's routed plans alone, so a fault planted in the
 their layout.
 Every missing cell, view, study and fault is listed in signoff/pending.
 
+The cells are checked at tt (1.2 V, 25 C) and ss (1.08 V, 125 C) only. crmux2_pt_1 and crfa14_1
+finish some edges through a pass device that stops a threshold short of the rail, and those edges
+slow sharply as the temperature falls, so ss at 125 C does not bound their delay. At ss and 1.08 V
+both cells fail the 2 ns truth-table walk at 25 C and at -40 C (the walk of study/adder/truth.py on
+their schematics, run with those two corners on a working copy on 2026-12-24).
+
 ## Build and test
 
     make            # set-up, then every view of every built cell: GDS, LEF, extracted netlist; copies views

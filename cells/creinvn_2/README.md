@@ -34,25 +34,26 @@ each two-finger device as one unit and keeps these widths. Its rows take fingers
 (nMOS) and 1.12 um (pMOS); wider fingers for creinvn_2 are not tried yet.
 
 The stack is therefore about 19 % narrower (nMOS) and 16 % narrower (pMOS) than the kit's
-sg13g2_einvn_2 (1.48 and 2.24 um). crgen routes it in 9 sites, the kit cell's width.
+sg13g2_einvn_2 (1.48 and 2.24 um). crgen routes it in 10 sites, one more than the kit cell.
 
 | figure | creinvn_2 | sg13g2_einvn_2 |
 |---|---|---|
-| area (um2) | 16.330 | 16.330 |
+| area (um2) | 18.144 | 16.330 |
 | A to Z fall, tt (ps) | 52.7 | 46.8 |
 | A to Z rise, tt (ps) | 63.3 | 57.8 |
 | A to Z fall, ss (ps) | 78.9 | 68.6 |
 | A to Z rise, ss (ps) | 93.3 | 84.7 |
 
-The area is signoff's figure (run of 2026-12-23 on crgen's 9-site layout after design review F-26). The
-delays are from `make study-einvn`, run on 2026-12-23 on the same layout (benches/cmp_einvn_2.sp):
-both cells are extracted by `signoff extract`, enabled, loaded with 10 fF and driven by a 60 ps
-straight ramp, with the delay taken at 50 %. These are one bench's figures, before
-characterisation. The same bench, run for the kit's cell at the first point of the kit's own
-Liberty table (31 ps ramp, 5.56 fF), gave 38.7 ps rise and 30.8 ps fall against the table's 27.6
-and 24.1 ps, so the bench and the kit's Liberty differ by up to 40 % at that point. The comparison
-between the two cells in one bench is not affected, but the absolute values are not yet confirmed
-by a second method (a pending row).
+The area is that of the shipped 10-site layout, as signoff measured it (a signoff run of the drawn
+checks, logic, goals and rebuilt, 2026-12-24). The delays were measured on the earlier 9-site layout
+and are not yet repeated on this one. They are from `make study-einvn`, run on 2026-12-23
+(benches/cmp_einvn_2.sp): both cells are extracted by `signoff extract`, enabled, loaded with 10 fF
+and driven by a 60 ps straight ramp, with the delay taken at 50 %. These are one bench's figures,
+before characterisation. The same bench, run for the kit's cell at the first point of the kit's own
+Liberty table (31 ps ramp, 5.56 fF), gave 38.7 ps rise and 30.8 ps fall against the table's 27.6 and
+24.1 ps, so the bench and the kit's Liberty differ by up to 40 % at that point. The comparison
+between the two cells in one bench is not affected, but the absolute values are not yet confirmed by
+a second method (a pending row).
 
 ## Layout
 

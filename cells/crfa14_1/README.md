@@ -62,6 +62,10 @@ little while their input sits at the weak low. These states will show in the lea
 
 Every device has the minimum length of 0.13 um. The cell has 14 pMOS and 6 nMOS fingers.
 
+SUM is rated for light loads only, such as the 5 fF of the truth bench. Its pull-down is the
+0.30 um MN3, driven from the ratioed node SUMB, and into 300 fF at ss it does not settle within a
+10 ns vector (the same walk with 10 ns vectors, run on a working copy on 2026-12-24).
+
 ## Levels before layout
 
 `build/venv/bin/python study/adder/truth.py` runs benches/fa14_truth.sp on the schematic at both corners. The
@@ -82,7 +86,9 @@ vector. The table gives the worst level of each output over all arrivals.
 | 1 1 1 | 1.200 | 1.200 | 1.080 | 1.080 |
 
 The corners are tt (1.2 V, 25 C) and ss (1.08 V, 125 C). Every vector passes at both corners,
-where the limit is 10 % of VDD from the expected rail.
+where the limit is 10 % of VDD from the expected rail. At ss and 1.08 V the same walk fails at
+25 C and at -40 C, because the weak low of H rises as the temperature falls and SUM settles late
+(the walk run with those two corners on a working copy on 2026-12-24).
 
 ## The XOR node H
 

@@ -60,29 +60,41 @@ all arrivals, that is the one farthest from the rail that its logic value names.
 The corners are tt (1.2 V, 25 C) and ss (1.08 V, 125 C). At ss X stays between 0.407 V and
 0.668 V in the states where it is passed weakly, yet XB comes within 10 mV of its rails and Y
 reaches its rails, so every vector passes at both corners. The limit is 10 % of VDD from the
-expected rail. A keeper is allowed only with its reason in the datasheet, and these levels need
-none.
+expected rail. A keeper is allowed only with its reason in the datasheet. These levels are those
+of tt and ss only. At ss and 1.08 V the same walk fails at 25 C and at -40 C (run with those two
+corners on a working copy on 2026-12-24), and whether the cell needs a keeper is left to the
+select-path study.
 
 ## Layout
 
 The layout is drawn from crgen's routed plan alone (build/plan/routed/crmux2_pt_1.json, `make
-CELL=crmux2_pt_1 gds`), so a fault planted in the CDL reaches it. The least width, 6 sites, does
-not route with two access points on every pin, and 40 of the placements offered put the 0.42 um
-MN1 or the 0.64 um MP1 beside a wider finger on a shared stripe, where its gate's end cap breaks
-Gat.d (design review F-27), so they are not tried. The whole-cell router routes the 33rd placement
-at 9 sites (4.32 x 3.78 um, 16.330 um2 against 18.144 um2 for sg13g2_mux2_1) on Metal1 alone,
-with each inverter apart from the pass pair:
+CELL=crmux2_pt_1 gds`), so a fault planted in the CDL reaches it. The least placement width is
+6 sites, and neither of its first two placements routes there with two access points on every pin.
+crgen routes the second placement on solved columns at 10, 9 and then 8 sites, and at 7 sites
+none of the eight placements tried routes within its rlimit. The cell is 8 sites wide (3.84 x
+3.78 um, 14.515 um2 against 18.144 um2 for sg13g2_mux2_1) and is routed on Metal1 alone, with the
+pass pair apart from the two inverters, which share their rail stripe:
 
 | row | left to right |
 |---|---|
-| nMOS | D1, S, X, break, VSS, X, XB, break, VSS, XB, Y |
-| pMOS | D0, S, X, break, VDD, X, XB, break, VDD, XB, Y |
+| nMOS | D1, S, X, break, XB, X, VSS, XB, Y |
+| pMOS | D0, S, X, break, XB, X, VDD, XB, Y |
 
-Each pin covers two pin grid points at which the technology LEF's Via1 fits clear of the other
-nets: D0 on its pMOS stripe's contacts (x 0.96 um, y 2.52 and 2.94 um), D1 on its nMOS stripe
-(y 0.84 and 1.26 um), S on a vertical line at x 0.48 um (y 2.10 and 2.52 um) and Y at (3.84, 1.68)
-and (3.36, 2.94) um. The faults d0_d1_swapped_crmux2_pt_1 and select_inverted_crmux2_pt_1 are
-planted in the CDL by signoff, and crgen places and routes each copy again. In the signoff run of
-2026-12-23 on this layout the cell passed drc, lvs, pex, lef, original, abutment, logic at tt and
-ss, and rebuilt, and its area goal. Its Liberty, specify block and mismatch bench are not built
-yet.
+MN1 (0.42 um) and MN2 (0.74 um) share the VSS stripe with their gates 0.655 um apart, where fingers
+of unequal width on a shared stripe need 0.54 um (design review F-27), and MP1 and MP2 stand at the
+same columns on the VDD stripe. Each pin covers at least two pin grid points at which the technology
+LEF's Via1 fits clear of the other nets:
+
+| pin | x (um) | y (um) |
+|---|---|---|
+| D0 | 0.48 | 2.52, 2.94 |
+| D1 | 0.48 | 0.84, 1.26 |
+| S | 1.44 | 2.10, 2.52 |
+| Y | 2.88 | 1.26, 1.68, 2.10, 2.52 |
+
+The plan and figures are from `make build/plan/routed/crmux2_pt_1.json` on 2026-12-24, and the pin
+shapes are in cells/crmux2_pt_1/crmux2_pt_1.lef. The faults d0_d1_swapped_crmux2_pt_1 and
+select_inverted_crmux2_pt_1 are planted in the CDL by signoff, and crgen places and routes each copy
+again. In a signoff run of the drawn checks, logic, goals and rebuilt on 2026-12-24, on this layout,
+the cell passed drc, lvs, pex, lef, original, abutment, logic at tt and ss, rebuilt and its area
+goal. Its Liberty, specify block and mismatch bench are not built yet.

@@ -80,10 +80,8 @@ pass pair apart from the two inverters, which share their rail stripe:
 | nMOS | D1, S, X, break, XB, X, VSS, XB, Y |
 | pMOS | D0, S, X, break, XB, X, VDD, XB, Y |
 
-MN1 (0.42 um) and MN2 (0.74 um) share the VSS stripe with their gates 0.655 um apart, where fingers
-of unequal width on a shared stripe need 0.54 um (design review F-27), and MP1 and MP2 stand at the
-same columns on the VDD stripe. Each pin covers at least two pin grid points at which the technology
-LEF's Via1 fits clear of the other nets:
+Each pin covers at least two pin grid points at which the technology LEF's Via1 fits clear of the
+other nets:
 
 | pin | x (um) | y (um) |
 |---|---|---|
